@@ -1,0 +1,14 @@
+* geltrimlna: lna_core with its pad, Pi models and ground return
+.include inductors.spice
+.include lna_core.spice
+
+* The input is matched with the 0.4 nH return in place: wT (Ls + Lret) gives
+* most of the 50 ohm, so Ls stays at 0.3 nH and M1 runs near 9 GHz fT.
+.subckt geltrimlna VDD VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0
+xpad RFIN PADIN VSS rf_pad
+xlg PADIN G VSS ind_gate
+xcore VDD VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
+xls S RETURN VSS ind_source
+xreturn RETURN VSS gnd_return
+xld VDD TANK VSS ind_load
+.ends geltrimlna

@@ -1,0 +1,2 @@
+* datasheet constants
+.param trim_target=4.9x
