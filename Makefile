@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml
 BENCHES := sparam noise supply powerdown bias tran inductors trim
 
-.PHONY: all netlists test results clean
+.PHONY: all netlists test results crossings clean
 
 all: results
 
@@ -25,7 +25,17 @@ test: netlists
 	signoff run $(CONFIG)
 
 results: netlists
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 clean:
 	rm -rf build
+
+# crossings of the specification's ranges, outside CI; ss_cold is one of the five corners
+CROSSINGS := ss_cold ss_hot_low ff_cold_high ff_hot_1v62
+
+crossings: netlists
+	@for corner in $(CROSSINGS); do \
+	    for bench in sparam noise supply bias tran trim; do \
+	        signoff sim crossings/geltrimlna-crossings.toml $$bench --corner $$corner --samples 0 --at iref_scale=1.0 2>&1 | head -1; \
+	    done; \
+	done | tee crossings/results.txt

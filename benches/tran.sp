@@ -1,20 +1,36 @@
-tran: transient gain of geltrimlna for a 2.44 GHz tone of -40 dBm available, mid codes
+tran: transient gain of geltrimlna for a 2.44 GHz tone, mid codes
 .include ../spice/geltrimlna.spice
 .include harness.spice
 .include codes.spice
-.param frequency=2.44g
-* EMF amplitude of -40 dBm available from 50 ohm
-.param emf={sqrt(8*50*1e-7)}
-.param period={1/frequency}
-.param window_start={40*period} window_stop={48*period}
 
-vsource source 0 dc 0 sin(0 {emf} {frequency})
+* EMF of -40 dBm available from 50 ohm
+vsource source 0 dc 0 sin(0 6.3246m 2.44g)
 rsource source rfin 50
 
-* starts from the operating point, so only the input network and the tank settle
-.tran 2p {window_stop}
-.meas tran in_pp pp v(rfin) from=window_start to=window_stop
-.meas tran out_pp pp v(rfout) from=window_start to=window_stop
-.meas tran gain_db param='20*log10(out_pp/in_pp)'
-.meas tran out_mv param='out_pp/2*1000'
+.control
+* starts from the operating point, so only the input network and the tank
+* settle; the window is periods 40 to 48 of 2.44 GHz
+save v(rfin) v(rfout) @m.xdut.xcore.xfollower.xmf.msky130_fd_pr__nfet_01v8[id]
+tran 2p 19.67n
+meas tran in_pp pp v(rfin) from=16.39n to=19.67n
+meas tran out_pp pp v(rfout) from=16.39n to=19.67n
+meas tran follower_min min @m.xdut.xcore.xfollower.xmf.msky130_fd_pr__nfet_01v8[id] from=16.39n to=19.67n
+let gain_db = 20*log10(out_pp/in_pp)
+let out_mv = out_pp/2*1000
+let follower_min_ma = follower_min*1000
+print gain_db out_mv follower_min_ma
+let gain_40 = gain_db
+
+* 10 dB more (-30 dBm), where the follower must still conduct every cycle;
+* the @m probe reads the schematic, and the extracted core will renumber it
+alter @vsource[sin] = [ 0 20m 2.44g ]
+tran 2p 19.67n
+meas tran in_pp pp v(rfin) from=16.39n to=19.67n
+meas tran out_pp pp v(rfout) from=16.39n to=19.67n
+meas tran follower_min min @m.xdut.xcore.xfollower.xmf.msky130_fd_pr__nfet_01v8[id] from=16.39n to=19.67n
+let gain_30_db = 20*log10(out_pp/in_pp)
+let follower_min_30_ma = follower_min*1000
+let compression_db = tran1.gain_40 - gain_30_db
+print gain_30_db follower_min_30_ma compression_db
+.endc
 .end

@@ -13,10 +13,11 @@ C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=T0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CFIX model=cap_mim_m3_1 W=28.9 L=28.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l7 lab=TANK}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l8 lab=VSS}
-T {2.8 pF puts the tt tank midway between codes 3 and 4} 30 -310 0 0 0.2 0.2 {}
+T {1.72 pF puts the tt optimum between codes 3 and 4} 30 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 -150 0 0 {name=RQ W=2 L=16 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l9 lab=TANK}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l10 lab=VDD}
+T {400 ohm sets the gain near 19 dB and the loaded Q near 6, so a step moves the slope less} 30 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -330 0 0 {name=MIP0 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l11 lab=T0B}
 C {devices/lab_pin.sym} 320 -360 0 0 {name=l12 lab=VDD}
@@ -48,7 +49,7 @@ C {devices/lab_pin.sym} 920 -200 0 0 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 880 -230 0 0 {name=l33 lab=T2}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=l34 lab=VSS}
 T {static inverters, they draw only leakage} 300 -420 0 0 0.2 0.2 {}
-T {unit: 198 fF in series with a 72 um switch, Q near 30 when on} 0 -40 0 0 0.2 0.2 {}
+T {unit: 204 fF in series with an 80 um switch (9.9 ohm at tt), Q near 32 when on} 0 -40 0 0 0.2 0.2 {}
 T {off, the switch drain is pulled to the inverted bit, so no code leaves a DC path} 0 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CU0 model=cap_mim_m3_1 W=9.95 L=9.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l35 lab=TANK}

@@ -48,12 +48,13 @@ foreach port {VDD VSS TANK T2 T1 T0} {
 
 # fixed share of the tank
 mim CFIX 0 -300 28.9 TANK VSS
-note "2.8 pF puts the tt tank midway between codes 3 and 4" 30 -310
+note "1.72 pF puts the tt optimum between codes 3 and 4" 30 -310
 
 # tank damping
 puts "C {sky130_fd_pr/res_generic_po.sym} 0 -150 0 0 {name=RQ W=2 L=16 model=res_generic_po spiceprefix=X mult=1}"
 label 0 -180 TANK
 label 0 -120 VDD
+note "400 ohm sets the gain near 19 dB and the loaded Q near 6, so a step moves the slope less" 30 -160
 
 # bit complements for the pull-ups
 foreach bit {0 1 2} {
@@ -65,7 +66,7 @@ note "static inverters, they draw only leakage" 300 -420
 
 # switched units, 2^k of each for bit k
 set unit 0
-note "unit: 198 fF in series with a 72 um switch, Q near 30 when on" 0 -40
+note "unit: 204 fF in series with an 80 um switch (9.9 ohm at tt), Q near 32 when on" 0 -40
 note "off, the switch drain is pulled to the inverted bit, so no code leaves a DC path" 0 -20
 foreach bit {0 1 2} {
     for {set copy 0} {$copy < (1 << $bit)} {incr copy} {
