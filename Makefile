@@ -34,8 +34,9 @@ clean:
 CROSSINGS := ss_cold ss_hot_low ff_cold_high ff_hot_1v62
 
 crossings: netlists
-	@for corner in $(CROSSINGS); do \
+	@{ echo "# written by make crossings: signoff sim on the schematic at each crossing, iref_scale 1.0"; \
+	for corner in $(CROSSINGS); do \
 	    for bench in sparam noise supply bias tran trim; do \
 	        signoff sim crossings/geltrimlna-crossings.toml $$bench --corner $$corner --samples 0 --at iref_scale=1.0 2>&1 | head -1; \
 	    done; \
-	done | tee crossings/results.txt
+	done; } | tee crossings/results.txt

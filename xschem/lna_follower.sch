@@ -48,6 +48,7 @@ T {one finger of the sink} 640 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -50 0 0 {name=CVBS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l22 lab=IBF}
 C {devices/lab_pin.sym} 400 -20 0 0 {name=l23 lab=VSS}
+T {0.82 pF keeps the sink gate quiet at the signal} 430 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -250 0 0 {name=COUT model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -280 0 0 {name=l24 lab=OUT}
 C {devices/lab_pin.sym} 1300 -220 0 0 {name=l25 lab=RFOUT}
@@ -63,3 +64,4 @@ C {devices/lab_pin.sym} 520 170 0 1 {name=l30 lab=IBF}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l31 lab=PD}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l33 lab=VSS}
+T {MPF and MPS are minimum size, they only hold gates that the bias has already released} 550 190 0 0 0.2 0.2 {}

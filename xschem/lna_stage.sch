@@ -54,6 +54,7 @@ T {13 ohm, 20 times the DC resistance of Ls and the ground return} 850 -10 0 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -250 0 0 {name=CVB1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -280 0 0 {name=l26 lab=IB1}
 C {devices/lab_pin.sym} 1100 -220 0 0 {name=l27 lab=VSS}
+T {0.82 pF, with RB a pole near 8 MHz that keeps the replica's noise off the gate} 1130 -260 0 0 0.2 0.2 {}
 T {cascode gate} 1400 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -250 0 0 {name=MC W=8 L=0.25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -280 0 1 {name=l28 lab=IBC}
@@ -86,4 +87,4 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l47 lab=IBC}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l48 lab=PD}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l50 lab=VSS}
-T {minimum size, they only hold gates that the bias has already released} 850 190 0 0 0.2 0.2 {}
+T {MPD1 to MPD3 are minimum size, they only hold gates that the bias has already released} 850 190 0 0 0.2 0.2 {}

@@ -44,7 +44,7 @@ Every figure below is from the schematic (leaf cells as transistors with estimat
 | Gain difference 2.40 to 2.48 GHz after trim, before trim | 0.77 dB, 0.77 dB | at most 1.5 dB | trim |
 | Trim codes chosen (bias, tank) | 8, 4 | | trim |
 
-The same rows at every corner, and the trim at iref_scale 0.85, 1.0 and 1.15, come from `signoff run signoff/geltrimlna.toml` on the schematic. The worst figures of that run are a gain after trim of 17.33 dB (ff_hot), a noise figure of 2.67 dB (ss_hot), S11 of -18.4 dB (ss_cold), a flatness after trim of 0.77 dB (tt), K of 129 (ff_cold), a power-down current of 0.215 uA (ff_hot), a trim reach up of 20.37 % (ss_cold), a smallest step under 20 mismatch samples of 2.40 % (ff_cold) and a supply error after trim of 1.63 % (tt, iref_scale 1.15). The trim picks tank code 2 at ss, 4 at tt and 6 at ff, so no corner is pinned at an end of the bank.
+The same rows at every corner, and the trim at iref_scale 0.85, 1.0 and 1.15, come from `signoff run signoff/geltrimlna.toml` on the schematic. The worst figures of that run are a gain after trim of 17.33 dB (ff_hot), a noise figure of 2.67 dB (ss_hot), S11 of -18.4 dB (ss_cold), a flatness after trim of 0.77 dB (tt), K of 129 (ff_cold), a power-down current of 0.215 uA (ff_hot), a trim reach up of 20.37 % (ss_cold), a smallest step under 20 mismatch samples of 2.40 % (ff_cold) a supply error after trim of 1.63 % (tt, iref_scale 1.15), and a lowest follower current at -30 dBm of 1.97 mA (ss_cold). The trim picks tank code 2 at ss, 4 at tt and 6 at ff, so no corner is pinned at an end of the bank.
 
 The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings`, which records sparam, noise, supply, bias, tran and trim in `crossings/results.txt`. Every row holds there on the schematic, and the least gain after trim is 16.99 dB, at ss with low passives.
 
@@ -107,7 +107,7 @@ PD grounds the gates of M1, M2 and the follower, opens every output of the mirro
 | powerdown | deck | transient with PD high at the reset codes, all ones and all zeros, 100 ps edges | 5.6 s |
 | bias | deck | M1's DC current at the 16 bias codes, set with alter in one run | 3.2 s |
 | tran | deck | tones of -40 and -30 dBm at 2.44 GHz from the operating point, gain from settled amplitudes, the follower's lowest drain current | 30.7 s |
-| inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl` | 1.2 s |
+| inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no leaf cell, since it simulates the Pi models alone | 1.2 s |
 | trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 7.6 s |
 
 The times are wall times of one `signoff sim ... --corner tt --samples 0` each. Codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9494 mA at tt).
@@ -118,7 +118,7 @@ The times are wall times of one `signoff sim ... --corner tt --samples 0` each. 
 
 ## CI
 
-`.ci/run` runs `make test`: the netlists from xschem, the product tests, and `signoff run signoff/geltrimlna.toml` at all five corners, with 20 mismatch samples of the bias bench at each and the trim at three reference currents. That is 5 runs each of sparam, noise, supply, powerdown, bias and tran, 100 mismatch runs of bias, 15 of trim and one of inductors. The whole sign-off took 1 min 36 s of wall time (10 min of CPU) on 8 cores. `.ci/run` prints its own wall time.
+`.ci/run` runs `make test`: the netlists from xschem, the product tests, and `signoff run signoff/geltrimlna.toml` at all five corners, with 20 mismatch samples of the bias bench at each and the trim at three reference currents. That is 5 runs each of sparam, noise, supply, powerdown, bias and tran, 100 mismatch runs of bias, 15 of trim and one of inductors. The whole sign-off took 1 min 39 s of wall time (about 10 min of CPU) on 8 cores, and `.ci/run` took 102 s in a fresh clone with an empty HOME. `.ci/run` prints its own wall time.
 
 ## Open items
 
