@@ -9,10 +9,10 @@ all: results
 
 netlists: $(NETLISTS)
 
-xschem/lna_bias.sch: xschem/lna_bias.tcl
+xschem/lna_bias.sch: xschem/lna_bias.tcl xschem/drawing.tcl
 	tclsh $< > $@
 
-xschem/lna_bank.sch: xschem/lna_bank.tcl
+xschem/lna_bank.sch: xschem/lna_bank.tcl xschem/drawing.tcl
 	tclsh $< > $@
 
 build/netlists/%.spice: xschem/%.sch xschem/xschemrc
