@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml
 BENCHES := sparam noise supply powerdown bias tran inductors trim
 
-.PHONY: all netlists test results crossings clean
+.PHONY: all netlists test results crossings plots clean
 
 all: results
 
@@ -40,3 +40,7 @@ crossings: netlists
 	        signoff sim crossings/geltrimlna-crossings.toml $$bench --corner $$corner --samples 0 --at iref_scale=1.0 2>&1 | head -1; \
 	    done; \
 	done; } | tee crossings/results.txt
+
+# datasheet curves at tt, outside CI; needs gnuplot
+plots: netlists
+	cd doc/plots && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && ngspice -b curves.sp > curves.log && gnuplot curves.gp

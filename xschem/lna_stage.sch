@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 220 -130 0 1 {name=l3 lab=CASN}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l4 lab=GATE}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l5 lab=S}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l6 lab=VSS}
-T {2 mA at 12.5 uA/um for an fT near 9 GHz, so wT (Ls + 0.4 nH) gives the 50 ohm} 240 -110 0 0 0.2 0.2 {}
+T {2 mA at 12.5 uA/um, gm 26 mS; with Ls and the 0.4 nH return it gives 41 of the 52 ohm seen through Lg} 240 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=M2 W=160 L=0.25 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l7 lab=TANK}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l8 lab=IBC}

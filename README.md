@@ -44,6 +44,10 @@ Every figure below is from the schematic (leaf cells as transistors with estimat
 | Gain difference 2.40 to 2.48 GHz after trim, before trim | 0.77 dB, 0.77 dB | at most 1.5 dB | trim |
 | Trim codes chosen (bias, tank) | 8, 4 | | trim |
 
+![Gain at tank codes 2, 4 and 6, S11 and noise figure at tt](doc/plots/curves_tt.png)
+
+The curves are from `make plots` (`doc/plots/curves.sp` on the schematic at tt, plotted by gnuplot), outside CI.
+
 The same rows at every corner, and the trim at iref_scale 0.85, 1.0 and 1.15, come from `signoff run signoff/geltrimlna.toml` on the schematic. The worst figures of that run are a gain after trim of 17.33 dB (ff_hot), a noise figure of 2.67 dB (ss_hot), S11 of -18.4 dB (ss_cold), a flatness after trim of 0.77 dB (tt), K of 129 (ff_cold), a power-down current of 0.215 uA (ff_hot), a trim reach up of 20.37 % (ss_cold), a smallest step under 20 mismatch samples of 2.40 % (ff_cold) a supply error after trim of 1.63 % (tt, iref_scale 1.15), and a lowest follower current at -30 dBm of 1.97 mA (ss_cold). The trim picks tank code 2 at ss, 4 at tt and 6 at ff, so no corner is pinned at an end of the bank.
 
 The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings`, which records sparam, noise, supply, bias, tran and trim in `crossings/results.txt`. Every row holds there on the schematic, and the least gain after trim is 16.99 dB, at ss with low passives.
@@ -65,7 +69,7 @@ The project needs `signoff`, the sign-off tool of this workplace. `make test` (w
 
 ### Input match with the ground return
 
-The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, which is kept at circuit level (Kraemer, Dragomirescu and Plana, Accurate Electromagnetic Simulation and Measurement of Millimeter-wave Inductors in Bulk CMOS Technology, section III-B). The match is designed with it in place. The real part of the input impedance is about wT (Ls + Lret) plus the series losses, and because the return gives 0.4 nH of the 0.7 nH of degeneration, Ls is only 0.3 nH and M1 runs at 2 mA and 12.5 uA/um, with an fT near 9 GHz. Lg (16.6 nH at Q 20, 10.7 ohm) resonates with Cgs in series with CBLK, and the series part of the network is tuned so that the pad's 200 fF in parallel leaves S11 under -18 dB over the band.
+The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, which is kept at circuit level (Kraemer, Dragomirescu and Plana, Accurate Electromagnetic Simulation and Measurement of Millimeter-wave Inductors in Bulk CMOS Technology, section III-B). The match is designed with it in place. The real part of the input impedance is the degeneration's wT (Ls + Lret) plus the series losses. M1 runs at 2 mA and 12.5 uA/um (gm 26 mS, Cgg 119 fF), and at 2.44 GHz the core presents 52 ohm through Lg, 11 ohm of it series loss and 41 ohm from the 0.7 nH of degeneration. The return supplies 0.4 nH of that, so Ls is only 0.3 nH. In a one-off run with the return's inductance set to 1 pH (its 0.2 ohm kept), the real part seen through Lg fell to 34 ohm. Lg (16.6 nH at Q 20, 10.7 ohm) resonates with the gate capacitance in series with CBLK, and with the pad's 200 fF in parallel the port sees 55 + j1 ohm, so S11 stays under -18 dB over the band at every corner.
 
 ### Blocks
 
