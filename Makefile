@@ -1,19 +1,24 @@
 CELLS := lna_stage lna_bank lna_follower lna_bias
+GENERATED := lna_bank lna_bias
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml
 BENCHES := sparam noise supply powerdown bias tran inductors trim
 
-.PHONY: all netlists test results crossings plots clean
+.PHONY: all netlists schematics test results crossings plots clean
 
 all: results
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(GENERATED:%=build/generated/%.sch)
 
-xschem/lna_bias.sch: xschem/lna_bias.tcl xschem/drawing.tcl
+# lna_bank and lna_bias are typed out by their scripts; sign-off compares the
+# committed schematics with the copies in build/generated, and make schematics
+# renews them
+build/generated/%.sch: xschem/%.tcl xschem/drawing.tcl
+	@mkdir -p $(@D)
 	tclsh $< > $@
 
-xschem/lna_bank.sch: xschem/lna_bank.tcl xschem/drawing.tcl
-	tclsh $< > $@
+schematics:
+	for cell in $(GENERATED); do tclsh xschem/$$cell.tcl > xschem/$$cell.sch || exit 1; done
 
 build/netlists/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem

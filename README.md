@@ -83,7 +83,7 @@ The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, w
 | inductors | SPICE | per model | ind_gate, ind_source, ind_load, gnd_return, rf_pad, each with its stated values |
 | geltrimlna | SPICE | VDD VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | lna_core with pad, Pi models and ground return |
 
-lna_bank and lna_bias are regular arrays, so their schematics are written by `xschem/lna_bank.tcl` and `xschem/lna_bias.tcl`, and both are committed beside their generators. lna_stage and lna_follower are hand-written. Each device carries a note with the reason for its size.
+lna_bank and lna_bias are regular arrays, so their schematics are written by `xschem/lna_bank.tcl` and `xschem/lna_bias.tcl` with the drawing procs of `xschem/drawing.tcl`. Both schematics are committed beside their generators, `make schematics` renews them, and sign-off's rebuilt check fails if a committed one differs from a fresh copy. lna_stage and lna_follower are hand-written. Each device carries a note with the reason for its size.
 
 ### Bias
 
