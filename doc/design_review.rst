@@ -145,7 +145,10 @@ Second reading
        process, passives and iref_scale, then measures gain and flatness at
        the corner's own supply and temperature with those codes.
      - Trim bench. In the sign-off run the worst flatness after trim is
-       0.77 dB and the least gain 17.33 dB (ff_hot).
+       0.77 dB and the least gain 17.33 dB (ff_hot). A one-off copy of the
+       bench that trimmed at each corner's own supply and temperature chose
+       the same tank codes at ss and ff and moved the bias code by one at
+       iref_scale 1.15, with flatness within 0.02 dB of the 27 C trim.
    * - R12
      - high
      - One mirror output fed M1's diode and the cascode stack in series, two
