@@ -121,7 +121,7 @@ First reading
      - tran starts from its operating point. Sweeps use alter, and the
        tester's amplitudes come from .ac.
      - The README gives each bench's tt time. The sign-off run took 1 min
-       36 s of wall time on 8 cores. The register and its wake bench are not
+       39 s of wall time on 8 cores. The register and its wake bench are not
        built yet.
 
 Second reading

@@ -122,7 +122,7 @@ The times are wall times of one `signoff sim ... --corner tt --samples 0` each. 
 
 ## CI
 
-`.ci/run` runs `make test`: the netlists from xschem, the product tests, and `signoff run signoff/geltrimlna.toml` at all five corners, with 20 mismatch samples of the bias bench at each and the trim at three reference currents. That is 5 runs each of sparam, noise, supply, powerdown, bias and tran, 100 mismatch runs of bias, 15 of trim and one of inductors. The whole sign-off took 1 min 39 s of wall time (about 10 min of CPU) on 8 cores, and `.ci/run` took 102 s in a fresh clone with an empty HOME. `.ci/run` prints its own wall time.
+`.ci/run` runs `make test`: the netlists from xschem, the product tests, and `signoff run signoff/geltrimlna.toml` at all five corners, with 20 mismatch samples of the bias bench at each and the trim at three reference currents. That is 5 runs each of sparam, noise, supply, powerdown, bias and tran, 100 mismatch runs of bias, 15 of trim and one of inductors. The whole sign-off took 1 min 39 s of wall time (about 10 min of CPU) on 8 cores, and `.ci/run` took 93 s in a fresh clone with an empty HOME. `.ci/run` prints its own wall time.
 
 ## Open items
 
