@@ -40,7 +40,7 @@ Every figure below is from the schematic (leaf cells as transistors with estimat
 | Bias trim step, largest and smallest | 2.928 %, 2.920 % | at most 3 %, above 0 | bias |
 | I(15)/I(8) of M1 against 41/34 | -0.088 % | | bias |
 | Inductor models, worst L, R or Q error | 0.0026 % | at most 2 % | inductors |
-| Gain after trim, least of 9 points | 18.29 dB | at least 12 dB | trim |
+| Gain after trim, least of 9 points (iref_scale 1.0) | 18.29 dB | at least 12 dB | trim |
 | Gain difference 2.40 to 2.48 GHz after trim, before trim | 0.77 dB, 0.77 dB | at most 1.5 dB | trim |
 | Trim codes chosen (bias, tank) | 8, 4 | | trim |
 
