@@ -8,7 +8,7 @@ BENCHES := sparam noise supply powerdown bias tran inductors trim
 
 all: results
 
-netlists: $(NETLISTS) $(GENERATED:%=build/generated/%.sch)
+netlists: $(NETLISTS) build/netlists/lna_core.spice $(GENERATED:%=build/generated/%.sch)
 
 # lna_bank and lna_bias are typed out by their scripts; sign-off compares the
 # committed schematics with the copies in build/generated, and make schematics
@@ -24,6 +24,11 @@ build/netlists/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# lna_core's schematic for LVS and for runs without its layout: the four
+# leaves and the core above them, with no wire loads
+build/netlists/lna_core.spice: $(NETLISTS) spice/lna_core.spice
+	cat $(NETLISTS) spice/lna_core.spice > $@
 
 test: netlists
 	tclsh tests/run.tcl

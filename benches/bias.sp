@@ -1,4 +1,5 @@
 bias: M1 drain current at the 16 bias codes, mid tank code
+.include ../spice/lna_core.spice
 .include ../spice/geltrimlna.spice
 .include harness.spice
 

@@ -1,4 +1,5 @@
 noise: noise figure of geltrimlna over the band, mid codes
+.include ../spice/lna_core.spice
 .include ../spice/geltrimlna.spice
 .include harness.spice
 .include codes.spice

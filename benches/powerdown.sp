@@ -1,4 +1,5 @@
 powerdown: supply current with PD high at the reset codes, all ones and all zeros
+.include ../spice/lna_core.spice
 .include ../spice/geltrimlna.spice
 .include harness.spice
 
@@ -26,9 +27,9 @@ vt0 t0_s 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
 rt0 t0_s t0 1k
 
 .tran 0.1n 300n
-.meas tran idd_reset avg i(vdd) from=60n to=100n
-.meas tran idd_ones avg i(vdd) from=160n to=200n
-.meas tran idd_zeros avg i(vdd) from=260n to=300n
+.meas tran idd_reset avg par('i(vdd) + i(vddf)') from=60n to=100n
+.meas tran idd_ones avg par('i(vdd) + i(vddf)') from=160n to=200n
+.meas tran idd_zeros avg par('i(vdd) + i(vddf)') from=260n to=300n
 .meas tran idd_reset_ua param='-idd_reset*1e6'
 .meas tran idd_ones_ua param='-idd_ones*1e6'
 .meas tran idd_zeros_ua param='-idd_zeros*1e6'

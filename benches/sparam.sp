@@ -1,4 +1,5 @@
 sparam: two-port S-parameters of geltrimlna, 50-ohm ports, mixer load in place
+.include ../spice/lna_core.spice
 .include ../spice/geltrimlna.spice
 .include harness.spice
 .include codes.spice
@@ -10,7 +11,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
 * the ports are 50 ohm at DC too, so this is the current that .sp biases
 op
-let supply_ma = -i(vdd)*1000
+let supply_ma = -(i(vdd) + i(vddf))*1000
 print supply_ma
 
 * input match over the band, mid codes

@@ -1,4 +1,5 @@
 tran: transient gain of geltrimlna for a 2.44 GHz tone, mid codes
+.include ../spice/lna_core.spice
 .include ../spice/geltrimlna.spice
 .include harness.spice
 .include codes.spice
@@ -10,24 +11,25 @@ rsource source rfin 50
 .control
 * starts from the operating point, so only the input network and the tank
 * settle; the window is periods 40 to 48 of 2.44 GHz
-save v(rfin) v(rfout) @m.xdut.xcore.xfollower.xmf.msky130_fd_pr__nfet_01v8[id]
+save v(rfin) v(rfout) i(vddf)
 tran 2p 19.67n
 meas tran in_pp pp v(rfin) from=16.39n to=19.67n
 meas tran out_pp pp v(rfout) from=16.39n to=19.67n
-meas tran follower_min min @m.xdut.xcore.xfollower.xmf.msky130_fd_pr__nfet_01v8[id] from=16.39n to=19.67n
+let follower = -i(vddf)
+meas tran follower_min min follower from=16.39n to=19.67n
 let gain_db = 20*log10(out_pp/in_pp)
 let out_mv = out_pp/2*1000
 let follower_min_ma = follower_min*1000
 print gain_db out_mv follower_min_ma
 let gain_40 = gain_db
 
-* 10 dB more (-30 dBm), where the follower must still conduct every cycle;
-* the @m probe reads the schematic, and the extracted core will renumber it
+* 10 dB more (-30 dBm), where the follower must still conduct every cycle
 alter @vsource[sin] = [ 0 20m 2.44g ]
 tran 2p 19.67n
 meas tran in_pp pp v(rfin) from=16.39n to=19.67n
 meas tran out_pp pp v(rfout) from=16.39n to=19.67n
-meas tran follower_min min @m.xdut.xcore.xfollower.xmf.msky130_fd_pr__nfet_01v8[id] from=16.39n to=19.67n
+let follower = -i(vddf)
+meas tran follower_min min follower from=16.39n to=19.67n
 let gain_30_db = 20*log10(out_pp/in_pp)
 let follower_min_30_ma = follower_min*1000
 let compression_db = tran1.gain_40 - gain_30_db

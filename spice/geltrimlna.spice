@@ -1,15 +1,15 @@
-* geltrimlna: lna_core with its pad, Pi models and ground return
+* geltrimlna: lna_core with its pad, Pi models and ground return; lna_core itself
+* comes from its extraction or from spice/lna_core.spice
 .include inductors.spice
-.include lna_core.spice
 
 * The input is matched with the 0.4 nH return in place. Of the 52 ohm seen
 * through Lg at 2.44 GHz, 41 ohm come from the 0.7 nH of degeneration, most of
 * it the return's, so Ls stays at 0.3 nH. Without the return's inductance the
 * real part falls to 34 ohm.
-.subckt geltrimlna VDD VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0
+.subckt geltrimlna VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0
 xpad RFIN PADIN VSS rf_pad
 xlg PADIN G VSS ind_gate
-xcore VDD VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
+xcore VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
 xls S RETURN VSS ind_source
 xreturn RETURN VSS gnd_return
 xld VDD TANK VSS ind_load

@@ -215,7 +215,7 @@ proc tester::dispatch {handle command args} {
             exchange $handle [alters [dict get $state vdd] [dict get $state bias] [dict get $state tank] [dict get $state pd]]
         }
         current {
-            set lines [exchange $handle {op {let idd = -i(vdd)} {print idd} {destroy all}}]
+            set lines [exchange $handle {op {let idd = -i(vdd) - i(vddf)} {print idd} {destroy all}}]
             return [value $lines idd]
         }
         amplitudes {

@@ -41,8 +41,10 @@ proc mim {name x y side top bottom} {
     label $x [expr {$y + 30}] $bottom
 }
 
+# w is empty for the kit's fixed-width poly resistors
 proc resistor {model name x y w l plus minus {body {}}} {
-    puts "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name W=$w L=$l model=$model spiceprefix=X mult=1}"
+    set size [expr {$w eq "" ? "L=$l" : "W=$w L=$l"}]
+    puts "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name $size model=$model spiceprefix=X mult=1}"
     label $x [expr {$y - 30}] $plus
     label $x [expr {$y + 30}] $minus
     if {$body ne ""} {

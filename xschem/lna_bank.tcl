@@ -8,8 +8,9 @@ mim CFIX 0 -300 28.9 TANK VSS
 note "1.72 pF puts the tt optimum between codes 3 and 4" 30 -310
 
 # tank damping
-resistor res_generic_po RQ 0 -150 2 16 TANK VDD
+resistor res_high_po_5p73 RQ 0 -150 "" 5.78 TANK VDD VSS
 note "400 ohm sets the gain near 19 dB and the loaded Q near 6, so a step moves the slope less" 30 -160
+note "high-resistance poly, whose model holds its contact heads (about 58 ohm of the 400)" 30 -140
 
 # bit complements for the pull-ups
 foreach bit {0 1 2} {
@@ -28,7 +29,7 @@ foreach bit {0 1 2} {
         set x [expr {300 * $unit}]
         mim CU$unit $x 100 9.95 TANK N$unit
         fet nfet MS$unit [expr {$x + 80}] 250 80 0.15 20 N$unit T$bit VSS VSS
-        resistor res_high_po RP$unit [expr {$x + 200}] 250 0.35 23 N$unit T${bit}B VSS
+        resistor res_high_po_0p35 RP$unit [expr {$x + 200}] 250 "" 23 N$unit T${bit}B VSS
         incr unit
     }
 }

@@ -5,6 +5,7 @@ curves: gain, S11 and noise figure of geltrimlna at tt over 2.0 to 2.9 GHz, tank
 .include ../../build/netlists/lna_bank.spice
 .include ../../build/netlists/lna_follower.spice
 .include ../../build/netlists/lna_bias.spice
+.include ../../spice/lna_core.spice
 .include ../../spice/geltrimlna.spice
 .include ../../benches/harness.spice
 .include ../../benches/codes.spice
