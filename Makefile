@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml
 BENCHES := sparam noise supply powerdown bias tran inductors trim
 
-.PHONY: all netlists schematics test results crossings plots clean
+.PHONY: all netlists schematics layout test results crossings plots clean
 
 all: results
 
@@ -30,11 +30,23 @@ build/netlists/%.spice: xschem/%.sch xschem/xschemrc
 build/netlists/lna_core.spice: $(NETLISTS) spice/lna_core.spice
 	cat $(NETLISTS) spice/lna_core.spice > $@
 
-test: netlists
+# the drawn core, from its script alone
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || { tail -20 build/layout/lna_core.log; exit 1; }
+	@grep '^centroid\|^gate resistance\|^lna_core' build/layout/lna_core.log || true
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+test: netlists layout
 	tclsh tests/run.tcl
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
-results: netlists
+results: netlists layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 clean:
@@ -43,7 +55,7 @@ clean:
 # crossings of the specification's ranges, outside CI; ss_cold is one of the five corners
 CROSSINGS := ss_cold ss_hot_low ff_cold_high ff_hot_1v62
 
-crossings: netlists
+crossings: netlists layout
 	@{ echo "# written by make crossings: signoff sim on the schematic at each crossing, iref_scale 1.0"; \
 	for corner in $(CROSSINGS); do \
 	    for bench in sparam noise supply bias tran trim; do \

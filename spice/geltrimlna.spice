@@ -8,7 +8,13 @@
 * real part falls to 34 ohm.
 .subckt geltrimlna VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0
 xpad RFIN PADIN VSS rf_pad
-xlg PADIN G VSS ind_gate
+xlg PADIN LG VSS ind_gate
+
+* M1's poly gate resistance, estimated from the drawn fingers (80 of 2 um,
+* contacted at both ends, 1.6 ohm, and 0.3 ohm of bars and strap): the kit's
+* nfet_01v8 has rgatemod = 0 and the extraction is capacitance only, so it is
+* in series here, where the noise figure holds it
+rgate_m1 LG G 1.9
 xcore VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
 xls S RETURN VSS ind_source
 xreturn RETURN VSS gnd_return

@@ -9,8 +9,8 @@
 * Inductors in RF MCM-D, sections 2.2.1 and 4.2.
 
 .subckt ind_gate p1 p2 vss
-* stated f 2.44e9 l 16.6e-9 r 10.735 q 20 c 40e-15
-.param f_q=2.44g l_series=16.6n c_shunt=40f q_y11=20
+* stated f 2.44e9 l 11.8e-9 r 8.0398 q 20 c 40e-15
+.param f_q=2.44g l_series=11.8n c_shunt=40f q_y11=20
 .param omega={6.283185307179586*f_q}
 .param w_l={omega*l_series} x_lc={omega*omega*l_series*c_shunt}
 .param r_series={2*w_l*(1-x_lc)/(q_y11+sqrt(q_y11*q_y11+4*x_lc*(1-x_lc)))}
@@ -21,8 +21,8 @@ cshunt2 p2 vss {c_shunt}
 .ends ind_gate
 
 .subckt ind_source p1 p2 vss
-* stated f 2.44e9 l 0.3e-9 r 0.45960 q 10 c 10e-15
-.param f_q=2.44g l_series=0.3n c_shunt=10f q_y11=10
+* stated f 2.44e9 l 0.4e-9 r 0.61266 q 10 c 10e-15
+.param f_q=2.44g l_series=0.4n c_shunt=10f q_y11=10
 .param omega={6.283185307179586*f_q}
 .param w_l={omega*l_series} x_lc={omega*omega*l_series*c_shunt}
 .param r_series={2*w_l*(1-x_lc)/(q_y11+sqrt(q_y11*q_y11+4*x_lc*(1-x_lc)))}

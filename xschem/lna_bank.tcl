@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] drawing.tcl]
 header {VDD VSS TANK T2 T1 T0} -400 30
 
 # fixed share of the tank
-mim CFIX 0 -300 28.9 TANK VSS
+mim CFIX 0 -300 27.2 TANK VSS
 note "1.72 pF puts the tt optimum between codes 3 and 4" 30 -310
 
 # tank damping
