@@ -2,10 +2,11 @@
 * comes from its extraction or from spice/lna_core.spice
 .include inductors.spice
 
-* The input is matched with the 0.4 nH return in place. Of the 52 ohm seen
-* through Lg at 2.44 GHz, 41 ohm come from the 0.7 nH of degeneration, most of
-* it the return's, so Ls stays at 0.3 nH. Without the return's inductance the
-* real part falls to 34 ohm.
+* The input is matched with the 0.4 nH return in place. On the extracted core
+* at tt, 39 ohm are seen through Lg at 2.44 GHz, about 22 ohm of it from the
+* 0.8 nH of degeneration, half of that the return's; without the return's
+* inductance the real part falls to 28 ohm. Lg is 11.8 nH, sized with CBLK and
+* the extracted gate capacitance.
 .subckt geltrimlna VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0
 xpad RFIN PADIN VSS rf_pad
 xlg PADIN LG VSS ind_gate
