@@ -63,6 +63,11 @@ crossings: netlists layout
 	    done; \
 	done; } | tee crossings/results.txt
 
-# datasheet curves at tt, outside CI; needs gnuplot
-plots: netlists
+# datasheet curves at tt on the extracted core and the picture of the drawn
+# core, outside CI; needs gnuplot and the klayout module of $(PYTHON_EXE)
+PYTHON_EXE ?= python3
+
+plots: netlists layout
+	signoff extract signoff/lna_core.toml lna_core
 	cd doc/plots && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && ngspice -b curves.sp > curves.log && gnuplot curves.gp
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/lna_core.gds doc/plots/lna_core.png

@@ -8,8 +8,10 @@ then found two more in simulation. Each fault is listed below with its
 severity, the fix and the test or run that covers it. No limit was eased for
 any of them.
 
-Figures come from the schematic (leaf cells as transistors with estimated wire
-loads, Pi models for the inductors). "The sign-off run" means
+The figures of R1 to R15 come from the first cut's schematic (leaf cells as
+transistors with estimated wire loads, Pi models for the inductors). From R16
+on they come from the extracted core rejoined with the Pi models, unless a
+row says otherwise. "The sign-off run" means
 ``signoff run signoff/geltrimlna.toml``, whose figures at every corner are in
 ``build/signoff/geltrimlna/spec/values.csv``, and "at tt" means
 ``make results``.
@@ -201,6 +203,145 @@ Found in the first cut
      - M2, MR2 and MC are 0.25 um long.
      - The bias bench reads -0.088 % at tt. The note "Cascode DIBL skewed
        the bias ratio" gives the details.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as a design review before the core was drawn.
+Where a built part carries a finding, its case was run first, one bench at
+one corner, and then mended at its cause. R19, R24 and R25 are owed by parts
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R16
+     - high
+     - The kit's generator refuses a cap_mim_m3_1 side over 30 um. Asked for
+       CBLK's 38 by 38 um it printed "Capacitor width must be <= 30.0" and
+       drew 30 um, so LVS would have compared unlike devices.
+     - CBLK is four equal units of 18.93 um (2.91 pF) and COUT two of
+       21.88 um (1.94 pF), each unit its own instance, sized so that
+       (W + dw)(L + dw) keeps the capacitance.
+     - LVS of lna_core matches (``signoff run signoff/lna_core.toml``). On
+       the extraction the sign-off run gives S11 of -14.1 dB at worst
+       (ff_hot) and a transient gain of 15.45 dB at worst (ss_hot).
+   * - R17
+     - high
+     - rgatemod = 0 in the kit's nfet_01v8 and a capacitance-only extraction
+       leave M1's poly gate resistance out of every simulation.
+     - M1 is drawn as 80 fingers of 2 um with a poly contact at both ends of
+       every finger. The estimate from the drawn fingers is 1.6 ohm (643 ohm
+       end to end per finger, a twelfth of it, and two 145 ohm contacts in
+       parallel, over 80 fingers) plus 0.3 ohm of bars and strap. The
+       1.9 ohm stand in the rejoined netlist as rgate_m1, although the rule
+       asks for it only above 2 ohm.
+     - The noise bench holds it: 2.42 dB at tt against 2.29 dB without it in
+       a one-off run, a cost of 0.12 dB. The sign-off run reads 3.36 dB at
+       worst (ss_hot).
+   * - R18
+     - medium
+     - Drawn in the schematic's order, a 1 mV threshold gradient across the
+       bias array tilts each output against the diode by a few tenths of a
+       percent, with 0.37 % of margin on the reach up.
+     - The array places the diode, IB1, IBC and IBF units as point-symmetric
+       pairs dealt out by radius, with a ring of shorted dummies. MR1 sits
+       beside M1, MR2 and MC beside M2, in the same orientation and finger
+       width. The bank units share one orientation.
+     - ``make layout`` prints every group's centroid offset. The diode and
+       the three outputs sit at 0.000 um, and so do bits 1 to 3 of every
+       output. Bit 0 of IBC and of IBF sits 4.2 um off, and the fixed units
+       of those outputs 0.162 um the other way. On the extraction the
+       reach up is 20.23 % at worst (ff_cold) and I(15)/I(8) is 0.084 %
+       under 41/34 at tt.
+   * - R19
+     - medium
+     - The smallest step under mismatch (2.40 % in the first cut) says that
+       on some sample the largest step passes 3 % and the reach may fall
+       under 20 %.
+     - The datasheet will give the largest and smallest step and the least
+       reach over the 20 samples at every corner.
+     - Owed by the datasheet. The sign-off run on the extraction gives a
+       smallest step under mismatch of 2.06 % (ff_cold, sample 1).
+   * - R20
+     - medium
+     - Listing the four leaves keeps the drawn wiring out of every row, and
+       listing lna_core with wire-load capacitors fails LVS on ideal
+       elements.
+     - The models configuration lists lna_core alone with its layout key.
+       Its schematic netlist is the four leaves and spice/lna_core.spice,
+       which holds no wire loads.
+     - The sign-off run reads build/layout/lna_core.gds among its inputs and
+       simulates the netlist "extracted by Magic" in every bench.
+   * - R21
+     - medium
+     - A MIM's bottom plate carries its substrate capacitance. A one-off
+       sparam run at tt on the first cut with 33 fF on RFOUT and 17 fF on
+       the follower gate (COUT and CC as first drawn) lowered S21 over the
+       band from 15.00 to 14.74 dB. The same capacitance on OUT and TANK
+       gave 14.89 dB.
+     - COUT's bottom plates are on the follower's source, CC's on TANK, and
+       CBLK's on G, beside Lg's own port capacitance. Every bank unit keeps
+       its bottom plate on its switch, and every decoupling MIM on VSS.
+     - The extraction of lna_follower shows 3.6 fF from RFOUT to VSS and
+       42 fF from OUT to VSS. sparam, noise and tran run on the extraction
+       in the sign-off run.
+   * - R22
+     - high
+     - Once the core is drawn, a slip patched into a leaf schematic alone is
+       never simulated, and LVS does not compare resistor bodies.
+     - Each core slip is one patch to the leaf and to layout/lna_core.tcl,
+       with a build that redraws, or a slip in the core's own wiring.
+     - tank_bridge_missing (the bank-to-follower tank bridge left out) is
+       caught by lvs in signoff/lna_core.toml. bias_bits_reversed (bias bits
+       taken most significant first in the generator of lna_bias and in the
+       drawn array) passes LVS and is caught by trim_target at -19.96 % at
+       tt.
+   * - R23
+     - high
+     - A one-off bias run at tt with the poly RDEG's contact heads (29 ohm)
+       added read 2.125 mA in M1 and a largest step of 3.025 %, over the
+       row.
+     - RDEG is res_generic_m1, which has no heads. Once Ls was re-centred on
+       the extraction it became 16.4 ohm (W 0.8 um, L 100.8 um), 20 times
+       the 0.81 ohm of Ls and the return. RQ is res_high_po_5p73, whose
+       model holds its heads (about 58 of its 400 ohm). RB, RFG and the
+       bank pull-ups are res_high_po_0p35 and RCAS res_high_po_1p41, the
+       kit's drawn widths.
+     - Bias bench on the extraction: I(15)/I(8) 0.084 % under 41/34 at tt,
+       largest step 2.958 % at worst (ss_hot). The met1 joins and vias of
+       RDEG add about 2 ohm that the extraction does not see (0.2 mV at
+       MR1's source).
+   * - R24
+     - high
+     - A bit-order or pin slip between the register, the trim frame and the
+       core pins passes every short bench.
+     - Wake bench rows at every corner, sdo read back, and the Icarus bench
+       fed frames from the trim procedure's own writer.
+     - Owed by the trim register and its wake bench.
+   * - R25
+     - medium
+     - A wake bench written like tran takes about 40 minutes a corner.
+     - An explicit largest step of 50 to 100 ps until the tone starts.
+     - Owed by the wake bench; its tt time goes in the README.
+   * - R26
+     - medium
+     - The extraction renumbers devices. A one-off tran run at tt on the
+       extraction with the @m probe of MF's drain read follower_min as 0, so
+       the function, tran_compression and follower_current rows got no
+       value.
+     - MF's drain has its own pin VDDF on lna_follower, lna_core and
+       geltrimlna, fed at VDD by every bench through its own source. tran
+       reads the follower's current as -i(vddf), and the supply, powerdown,
+       sparam and trim benches add it to I(VDD).
+     - follower_current on the extraction: 2.08 mA at worst (ss_cold) in the
+       sign-off run.
 
 Not applicable
 --------------

@@ -643,6 +643,9 @@ proc draw_lna_stage {} {
     # plus two 145 ohm contacts in parallel (73 ohm) gives 126 ohm a finger
     # and 126 / 80 = 1.6 ohm; the met1 bars and the met4 strap to the far
     # link add 0.3 ohm, about 1.9 ohm in all
+    set finger [expr {48.2 * 2 / 0.15 / 12 + 145 / 2.0}]
+    puts [format "gate resistance M1 %.1f ohm over 80 fingers, %.1f ohm with bars and strap" \
+        [expr {$finger / 80}] [expr {$finger / 80 + 0.3}]]
     lna_stage_place M1 sky130_fd_pr__nfet_01v8 $pair $m1_y 0 w 2 l 0.15 nf 82
     lna_stage_place M2 sky130_fd_pr__nfet_01v8 $pair $m2_y 0 w 4 l 0.25 nf 42
     lna_stage_gate_bars $pair $m1_y 2 0.15 82 [expr {$pair - 21.7}] [expr {$pair + 21.7}] 1.4

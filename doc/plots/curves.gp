@@ -1,6 +1,6 @@
 set terminal pngcairo size 720,480 font ",10"
 set output "curves_tt.png"
-set multiplot layout 2,1 title "geltrimlna at tt, schematic, bias code 8 (make plots)"
+set multiplot layout 2,1 title "geltrimlna at tt, extracted core, bias code 8 (make plots)"
 set grid
 set xrange [2.0:2.9]
 set object 1 rect from 2.40, graph 0 to 2.48, graph 1 fillcolor rgb "#e8e8e8" behind

@@ -1,11 +1,7 @@
-curves: gain, S11 and noise figure of geltrimlna at tt over 2.0 to 2.9 GHz, tank codes 2, 4 and 6
+curves: gain, S11 and noise figure of geltrimlna at tt over 2.0 to 2.9 GHz, tank codes 2, 4 and 6, extracted core
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.include ../../build/netlists/lna_stage.spice
-.include ../../build/netlists/lna_bank.spice
-.include ../../build/netlists/lna_follower.spice
-.include ../../build/netlists/lna_bias.spice
-.include ../../spice/lna_core.spice
+.include ../../build/extracted/lna_core.spice
 .include ../../spice/geltrimlna.spice
 .include ../../benches/harness.spice
 .include ../../benches/codes.spice

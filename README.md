@@ -5,71 +5,84 @@ geltrimlna is a 2.4 GHz low-noise amplifier hard macro on SKY130 for the radio o
 The input stage is an inductively degenerated cascode of nfet_01v8, biased by a trimmed pfet mirror from a 100 uA bench reference. The load is a damped tank tuned by a binary cap_mim_m3_1 bank, and a source follower drives the mixer through a coupling capacitor. The leaf cells are xschem schematics and everything above them is hand-written SPICE. The gate, source and load inductors are lumped Pi models outside the core.
 
 ```
-          pad           Lg 16.6 nH, Q 20     lna_core                                           RFOUT
+          pad           Lg 11.8 nH, Q 20     lna_core (drawn)                                   RFOUT
 RFIN --+--1 ohm--[Pi]-- G --CBLK--+-- M1 -- M2 --+-- TANK --CC-- MF --COUT--+--> mixer
-       |                          |    |     |    |                          |    250 fF || 2 kohm
-     200 fF                      RB    S    IBC  lna_bank, RQ               MS
+       |                          |    |     |    |            |             |    250 fF || 2 kohm
+     200 fF                      RB    S    IBC  lna_bank, RQ  VDDF         MS
                                   |    |          |                          |
       IREF --> lna_bias --IB1--> MR2 on MR1     [Pi] Ld 1.5 nH, Q 10         IBF --> MSD
                         --IBC--> MC on RCAS        |
                         --IBF--> follower sink    VDD
                                        |
-                                     [Pi] Ls 0.3 nH, Q 10
+                                     [Pi] Ls 0.4 nH, Q 10
                                        |
                                  0.4 nH + 0.2 ohm ground return --> VSS
 ```
 
-## Results at tt
+## Results
 
-Every figure below is from the schematic (leaf cells as transistors with estimated wire loads, inductors as Pi models), at tt (1.8 V, 27 C) with mid codes unless noted. They were printed by `make results`, which runs `signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0` for each bench.
+Every figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is from `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`), with mid codes unless noted. M1's estimated gate resistance (1.9 ohm) is in series in every figure, and it costs 0.12 dB of noise figure at tt.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Transient gain at 2.44 GHz, -40 dBm | 18.90 dB | at least 12 dB | tran |
-| Gain at -40 dBm less gain at -30 dBm | 0.03 dB | at most 0.2 dB (project row) | tran |
-| Follower's lowest drain current over a cycle at -30 dBm | 1.98 mA | at least 1.25 mA (project row) | tran |
-| Noise figure, worst of 2.40 to 2.48 GHz | 2.07 dB | at most 4.5 dB | noise |
-| S11, worst over the band | -19.1 dB | at most -8 dB (stretch -10 dB) | sparam |
-| Rollett K, least of 0.1 to 10 GHz, 24 code pairs | 143 | above 1 | sparam |
-| Magnitude of delta, largest | 0.944 | below 1 | sparam |
-| Supply current and power | 4.95 mA, 8.91 mW | at most 12 mW | supply |
-| Supply current against the trim target | -0.012 % | within 1 % | supply |
-| Power-down supply current, worst of three code sets | 0.025 uA | (at ff_hot) at most 2 uA | powerdown |
-| M1 current at bias code 8 | 2.04 mA | | bias |
-| Bias trim reach down and up | 23.37 %, 20.48 % | at least 20 % | bias |
-| Bias trim step, largest and smallest | 2.928 %, 2.920 % | at most 3 %, above 0 | bias |
-| I(15)/I(8) of M1 against 41/34 | -0.088 % | | bias |
-| Inductor models, worst L, R or Q error | 0.0026 % | at most 2 % | inductors |
-| Gain after trim, least of 9 points (iref_scale 1.0) | 18.29 dB | at least 12 dB | trim |
-| Gain difference 2.40 to 2.48 GHz after trim, before trim | 0.77 dB, 0.77 dB | at most 1.5 dB | trim |
-| Trim codes chosen (bias, tank) | 8, 4 | | trim |
+| Row | Limit | Worst | Corner | tt | Source |
+|---|---|---|---|---|---|
+| Gain after trim, least of 9 points | at least 12 dB | 16.66 dB | ff_hot, iref_scale 1.15 | 17.62 dB | extracted |
+| Noise figure, worst of 2.40 to 2.48 GHz | at most 4.5 dB | 3.36 dB | ss_hot | 2.41 dB | extracted |
+| S11, worst over the band | at most -8 dB (stretch -10 dB) | -14.1 dB | ff_hot | -15.7 dB | extracted |
+| Gain difference 2.40 to 2.48 GHz after trim | at most 1.5 dB | 0.76 dB | tt | 0.76 dB | extracted |
+| Gain difference before trim (reported) | none | 2.08 dB | | 0.76 dB | extracted |
+| Rollett K, least of 0.1 to 10 GHz, 24 code pairs | above 1 | 109.5 | ff_cold | 116.4 | extracted |
+| Magnitude of delta, largest | below 1 | 0.945 | ff_cold | 0.944 | extracted |
+| Supply power, mid codes | at most 12 mW (tt) | 8.91 mW | tt | 8.91 mW (4.950 mA) | extracted |
+| Power-down supply current, worst of three code sets | at most 2 uA (ff_hot) | 0.217 uA | ff_hot | 0.072 uA | extracted |
+| Bias trim reach down | at least 20 % | 23.15 % | ff_cold | 23.38 % | extracted |
+| Bias trim reach up | at least 20 % | 20.23 % | ff_cold | 20.49 % | extracted |
+| Largest bias trim step | at most 3 % | 2.958 % | ss_hot | 2.928 % | extracted |
+| Smallest step under 20 mismatch samples | above 0 | 2.06 % | ff_cold, sample 1 | | extracted |
+| Supply current after trim against the target | within 5 % | 1.64 % | tt, iref_scale 1.15 | 0.002 % | extracted |
+| Inductor models, worst L, R or Q error | at most 2 % | 0.0007 % | tt | 0.0007 % | Pi models |
+| Transient gain at 2.44 GHz, -40 dBm | at least 12 dB | 15.45 dB | ss_hot | 18.23 dB | extracted |
+| Supply current against the trim target (project row) | within 1 % (tt) | -0.002 % | tt | -0.002 % | extracted |
+| Gain at -40 dBm less gain at -30 dBm (project row) | at most 0.2 dB | 0.025 dB | ss_hot | 0.023 dB | extracted |
+| Follower's lowest drain current at -30 dBm (project row) | at least 1.25 mA | 2.08 mA | ss_cold | 2.11 mA | extracted |
+
+The trim picks tank code 2 at ss, 4 at tt and 6 at ff, at every iref_scale, so no corner is pinned at an end of the bank. I(15)/I(8) of M1 is 0.084 % under 41/34 at tt. The rows of the Verilog-A model, the trim register and its flow are not built yet and stand in `signoff/pending`.
+
+`signoff run signoff/lna_core.toml` judges the core alone at tt, ss_hot and ff_cold: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match against the four leaves, the extraction, and its mid-code supply current within 0.99 % of the trim target at all three corners (limit 5 %).
 
 ![Gain at tank codes 2, 4 and 6, S11 and noise figure at tt](doc/plots/curves_tt.png)
 
-The curves are from `make plots` (`doc/plots/curves.sp` on the schematic at tt, plotted by gnuplot), outside CI.
+The curves are from `make plots` (`doc/plots/curves.sp` on the extracted core at tt, plotted by gnuplot), outside CI.
 
-The same rows at every corner, and the trim at iref_scale 0.85, 1.0 and 1.15, come from `signoff run signoff/geltrimlna.toml` on the schematic. The worst figures of that run are a gain after trim of 17.33 dB (ff_hot), a noise figure of 2.67 dB (ss_hot), S11 of -18.4 dB (ss_cold), a flatness after trim of 0.77 dB (tt), K of 129 (ff_cold), a power-down current of 0.215 uA (ff_hot), a trim reach up of 20.37 % (ss_cold), a smallest step under 20 mismatch samples of 2.40 % (ff_cold) a supply error after trim of 1.63 % (tt, iref_scale 1.15), and a lowest follower current at -30 dBm of 1.97 mA (ss_cold). The trim picks tank code 2 at ss, 4 at tt and 6 at ff, so no corner is pinned at an end of the bank.
+### The drawn core
 
-The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings`, which records sparam, noise, supply, bias, tran and trim in `crossings/results.txt`. Every row holds there on the schematic, and the least gain after trim is 16.99 dB, at ss with low passives.
+![lna_core as drawn by layout/lna_core.tcl](doc/plots/lna_core.png)
+
+lna_core is 480.5 um by 127.0 um (0.061 mm2), one row of lna_bias, lna_stage, lna_bank and lna_follower with their bottoms on a VSS rail and a PD and IBF channel and a VDD rail above them. The picture is written by `doc/plots/layout.py` from the GDS (`make plots`). `make layout` draws the whole core in about 2 s and prints each bias group's centroid offset from the array centre: the diode and the three outputs sit at 0.000 um, bit 0 of IBC and IBF 4.2 um off and their fixed units 0.162 um the other way. M1 is 80 fingers of 2 um with a poly contact at both ends of every finger, end dummies and a VSS guard ring, MR1 beside it and MR2 and MC beside M2 in the same orientation and finger width. Every port is labelled on met2 or met3 at the core's edge.
+
+### Input match on the extraction
+
+In a one-off run on the extracted core at tt (`tests/cases/review/match_extracted.sp`, after `signoff extract signoff/lna_core.toml lna_core`), S11 is -15.6 dB at worst over the band and the input seen through Lg at 2.44 GHz is 38.9 + j2.0 ohm. With the return's 0.4 nH set to 1 pH (its 0.2 ohm kept), the real part falls to 27.9 ohm, so the return supplies 11 ohm and the 0.8 nH of degeneration about 22 ohm of the input resistance.
+
+The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings` on the extracted core, which records sparam, noise, supply, bias, tran and trim with every row's verdict in `crossings/results.txt`. Every row of the specification holds there. The least gain after trim is 15.78 dB (ss at 85 C with low passives, tank code 6), the worst S11 -13.5 dB and the worst noise figure 3.27 dB at the same crossing. The project row trim_target, which defines the target at tt, reads -1.60 % to +1.20 % at the crossings, and the trim brings the supply current within 0.62 % there.
 
 ## Getting started
 
-On a fresh machine with the PDK under `PDK_ROOT`, ngspice, xschem and `signoff`:
+On a fresh machine with the PDK under `PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout and `signoff`:
 
 ```
 bash .ci/run
 make results
 ```
 
-`.ci/run` installs what is missing from Debian, builds the netlists, runs the product tests and the whole sign-off, and prints the pending list and its wall time. `make results` prints every bench at tt.
+`.ci/run` installs what is missing from Debian, builds the netlists and the drawn core, runs the product tests and both sign-off configurations, and prints the pending list and its wall time. `make results` prints every bench at tt.
 
-The project needs `signoff`, the sign-off tool of this workplace. `make test` (which CI runs) ends with `signoff run signoff/geltrimlna.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool of this workplace. `make test` (which CI runs) ends with `signoff run signoff/lna_core.toml` and `signoff run signoff/geltrimlna.toml`, whose last lines are the verdicts. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Design
 
 ### Input match with the ground return
 
-The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, which is kept at circuit level (Kraemer, Dragomirescu and Plana, Accurate Electromagnetic Simulation and Measurement of Millimeter-wave Inductors in Bulk CMOS Technology, section III-B). The match is designed with it in place. The real part of the input impedance is the degeneration's wT (Ls + Lret) plus the series losses. M1 runs at 2 mA and 12.5 uA/um (gm 26 mS, Cgg 119 fF), and at 2.44 GHz the core presents 52 ohm through Lg, 11 ohm of it series loss and 41 ohm from the 0.7 nH of degeneration. The return supplies 0.4 nH of that, so Ls is only 0.3 nH. In a one-off run with the return's inductance set to 1 pH (its 0.2 ohm kept), the real part seen through Lg fell to 34 ohm. Lg (16.6 nH at Q 20, 10.7 ohm) resonates with the gate capacitance in series with CBLK, and with the pad's 200 fF in parallel the port sees 55 + j1 ohm, so S11 stays under -18 dB over the band at every corner.
+The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, which is kept at circuit level (Kraemer, Dragomirescu and Plana, Accurate Electromagnetic Simulation and Measurement of Millimeter-wave Inductors in Bulk CMOS Technology, section III-B). The match is designed with it in place. The real part of the input impedance is the degeneration's wT (Ls + Lret) plus the series losses. M1 runs at 2 mA and 12.5 uA/um (gm 26 mS). On the extracted core the drawn gate adds about 80 fF of wiring capacitance, which lowers wT, so the return's 0.4 nH and an Ls of only 0.4 nH supply about 22 ohm, and Lg's own loss, M1's gate resistance and the source path most of the rest, 38.9 ohm in all at 2.44 GHz. Lg (11.8 nH at Q 20, 8.0 ohm) resonates with the gate capacitance in series with CBLK, slightly above the band, which keeps the port voltage within 0.3 dB from 2.40 to 2.48 GHz so that the trim's flattest output amplitude is also a flat voltage gain. S11 stays under -14 dB over the band at every corner.
 
 ### Blocks
 
@@ -77,21 +90,25 @@ The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, w
 |---|---|---|---|
 | lna_stage | xschem leaf | VDD VSS G S TANK IB1 IBC PD | CBLK, RB, M1, M2, replica cascode MR2 on MR1 with RDEG, cascode gate generator MC on RCAS, decoupling, power-down switches |
 | lna_bank | xschem leaf (generated) | VDD VSS TANK T2 T1 T0 | CFIX, 7 switched units of 204 fF with 80 um switches, pull-ups to the inverted bit, damping resistor RQ |
-| lna_follower | xschem leaf | VDD VSS TANK RFOUT IBF PD | CC, gate bias from VDD through RFG, follower MF, sink MS with diode MSD, COUT, power-down switches |
+| lna_follower | xschem leaf | VDD VDDF VSS TANK RFOUT IBF PD | CC, gate bias from VDD through RFG, follower MF with its drain on VDDF, sink MS with diode MSD, COUT, power-down switches |
 | lna_bias | xschem leaf (generated) | VDD VSS IREF PD B3 B2 B1 B0 IB1 IBC IBF | 34-unit pfet diode, three trimmed outputs of 26 + code units, IREF shunt and gate pull-up for power-down |
-| lna_core | SPICE | VDD VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | the four leaves and estimated wire loads |
+| lna_core | SPICE, drawn in Magic | VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | the four leaves; drawn whole by `layout/lna_core.tcl` |
 | inductors | SPICE | per model | ind_gate, ind_source, ind_load, gnd_return, rf_pad, each with its stated values |
-| geltrimlna | SPICE | VDD VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | lna_core with pad, Pi models and ground return |
+| geltrimlna | SPICE | VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | lna_core with pad, Pi models, M1's gate resistance and ground return |
 
-lna_bank and lna_bias are regular arrays, so their schematics are written by `xschem/lna_bank.tcl` and `xschem/lna_bias.tcl` with the drawing procs of `xschem/drawing.tcl`. Both schematics are committed beside their generators, `make schematics` renews them, and sign-off's rebuilt check fails if a committed one differs from a fresh copy. lna_stage and lna_follower are hand-written. Each device carries a note with the reason for its size.
+lna_bank and lna_bias are regular arrays, so their schematics are written by `xschem/lna_bank.tcl` and `xschem/lna_bias.tcl` with the drawing procs of `xschem/drawing.tcl`. Both schematics are committed beside their generators, `make schematics` renews them, and sign-off's rebuilt check fails if a committed one differs from a fresh copy. lna_stage and lna_follower are hand-written. Each device carries a note with the reason for its size. VDDF, the follower's drain, is a pin of its own so that the follower's current can be read on the extraction, whose devices are renumbered; it is tied to VDD outside the macro, and every bench feeds it from its own source at VDD.
+
+The kit's MIM generator draws no side over 30 um, so CBLK is four units of 18.93 um and COUT two of 21.88 um. Every MIM's bottom plate (met3, which carries the substrate capacitance) faces the lower-impedance net: COUT's the follower's source, CC's TANK, CBLK's G, the bank units' their switches and the decoupling MIMs' VSS. RDEG is a metal1 resistor, which has no contact heads. RQ and the bias resistors are high-resistance poly of the kit's drawn widths, whose model holds its heads.
+
+`layout/lna_core.tcl` draws the core in Magic in batch mode with the kit's device generators and explicit wires, one subcell per leaf and the core around them, and writes `build/layout/lna_core.gds` (`make layout`). The GDS and extraction are never committed.
 
 ### Bias
 
-Each output of lna_bias gives I(code) = Iu (26 + code), 100 uA at mid code 8. Every unit (W 4 um, L 2 um) is its own instance with its own series switch, so the ratio is exact at a fixed output voltage and the switches cascode the units. IB1 drives a low-voltage cascode replica: MR2 (1/20 of M2) on MR1 (1/20 of M1) with RDEG (13 ohm, 20 times the DC resistance of Ls and the return). M1's gate is the input node, one Vgs above ground, and M1 and MR1 both sit at the cascode gate less one M2 Vgs, so M1 carries 20 times IB1 at every code. IBC drives an M2 replica on a 3 kohm resistor that sets the cascode gate about 0.3 V above M2's Vgs. IBF drives the sink's diode, and the sink carries 25 times IBF. The follower gate is held at VDD through 24 kohm, which carries no DC current, so every DC current of the macro apart from the reference follows the trimmed mirror.
+Each output of lna_bias gives I(code) = Iu (26 + code), 100 uA at mid code 8. Every unit (W 4 um, L 2 um) is its own instance with its own series switch, so the ratio is exact at a fixed output voltage and the switches cascode the units. IB1 drives a low-voltage cascode replica: MR2 (1/20 of M2) on MR1 (1/20 of M1) with RDEG (16.4 ohm of metal1, 20 times the DC resistance of Ls and the return). M1's gate is the input node, one Vgs above ground, and M1 and MR1 both sit at the cascode gate less one M2 Vgs, so M1 carries 20 times IB1 at every code. IBC drives an M2 replica on a 3 kohm resistor that sets the cascode gate about 0.3 V above M2's Vgs. IBF drives the sink's diode, and the sink carries 25 times IBF. The follower gate is held at VDD through 24 kohm, which carries no DC current, so every DC current of the macro apart from the reference follows the trimmed mirror.
 
 ### Tank and trim
 
-The load inductor (1.5 nH at Q 10) is damped by RQ (400 ohm), which sets the gain near 19 dB at tt and lowers the loaded Q, so a tank step moves the band's slope less. The bank spans 1.20 pF, 42 % of the 2.83 pF that resonates with Ld, in 7 steps of 6 %. That is more than the 27 % first planned, because the trim runs at 27 C and the procedure's optimum at the fast corner lies 2.5 steps above the typical one. At tt the procedure's optimum lies between codes 3 and 4, and the slow and fast corners, whose MIM capacitance moves by 11.5 %, pick codes 2 and 6.
+The load inductor (1.5 nH at Q 10) is damped by RQ (400 ohm), which sets the gain near 18 dB at tt and lowers the loaded Q, so a tank step moves the band's slope less. The bank switches 1.20 pF in 7 steps of 204 fF, about 42 % of the tank capacitance. That is more than the 27 % first planned, because the trim runs at 27 C and the procedure's optimum at the fast corner lies 2.5 steps above the typical one. CFIX (27.2 um, 1.49 pF) was cut on the extraction, which adds about 160 fF of wiring to TANK and an overlap capacitance across every MIM, so that at tt the procedure's optimum again lies between codes 3 and 4, and the slow and fast corners, whose MIM capacitance moves by 11.5 %, pick codes 2 and 6.
 
 The trim procedure (`tcl/trim.tcl`) sees only a tester. It picks the bias code whose supply current is nearest the datasheet target and fails unless that is within 5 %, then the tank code with the smallest spread of the output amplitudes at 2.40, 2.44 and 2.48 GHz, the lower code on a tie, and writes both as one 8-bit frame (pd, bias[3:0], tank[2:0]). A reading must be a plain finite decimal inside the tester's stated window, or the procedure stops with a named error. Because a shipped part keeps one pair of codes, the trim bench runs the procedure at 27 C and 1.8 V with the corner's process, passives and reference, and then measures the gain at the corner's own supply and temperature with those codes.
 
@@ -105,25 +122,27 @@ PD grounds the gates of M1, M2 and the follower, opens every output of the mirro
 
 | Bench | Kind | Measures | tt time |
 |---|---|---|---|
-| sparam | deck | .sp at mid codes over the band; K and delta from 0.1 to 10 GHz at every tank code with bias codes 0, 8 and 15; I(VDD) of its operating point | 7.1 s |
-| noise | deck | .noise to RFOUT at 9 points, noiseless source, F against 4 k 290 Rs | 1.7 s |
-| supply | deck | mean I(VDD) of a settled transient, power, error from the trim target | 2.6 s |
-| powerdown | deck | transient with PD high at the reset codes, all ones and all zeros, 100 ps edges | 5.6 s |
-| bias | deck | M1's DC current at the 16 bias codes, set with alter in one run | 3.2 s |
-| tran | deck | tones of -40 and -30 dBm at 2.44 GHz from the operating point, gain from settled amplitudes, the follower's lowest drain current | 30.7 s |
-| inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no leaf cell, since it simulates the Pi models alone | 1.2 s |
-| trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 7.6 s |
+| sparam | deck | .sp at mid codes over the band; K and delta from 0.1 to 10 GHz at every tank code with bias codes 0, 8 and 15; I(VDD) + I(VDDF) of its operating point | 22.2 s |
+| noise | deck | .noise to RFOUT at 9 points, noiseless source, F against 4 k 290 Rs | 7.6 s |
+| supply | deck | mean I(VDD) + I(VDDF) of a settled transient, power, error from the trim target | 11.6 s |
+| powerdown | deck | transient with PD high at the reset codes, all ones and all zeros, 100 ps edges | 24.9 s |
+| bias | deck | M1's DC current at the 16 bias codes, set with alter in one run | 14.5 s |
+| tran | deck | tones of -40 and -30 dBm at 2.44 GHz from the operating point, gain from settled amplitudes, the follower's lowest drain current as I(VDDF) | 108.6 s |
+| inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no cell, since it simulates the Pi models alone | 1.1 s |
+| trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 27.2 s |
 
-The times are wall times of one `signoff sim ... --corner tt --samples 0` each. Codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9494 mA at tt).
+The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. Codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
 
 ## Tests
 
 `tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C.
 
+Two planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt).
+
 ## CI
 
-`.ci/run` runs `make test`: the netlists from xschem, the product tests, and `signoff run signoff/geltrimlna.toml` at all five corners, with 20 mismatch samples of the bias bench at each and the trim at three reference currents. That is 5 runs each of sparam, noise, supply, powerdown, bias and tran, 100 mismatch runs of bias, 15 of trim and one of inductors. The whole sign-off took 1 min 39 s of wall time (about 10 min of CPU) on 8 cores, and `.ci/run` took 93 s in a fresh clone with an empty HOME. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents and the bias_bits_reversed fault. The whole models sign-off took 5 min 0 s of wall time (29 min of CPU) on 8 cores, and the fault reruns the sign-off in a copy for about 5 min 30 s more. .ci/run prints its own wall time, and WALL_TIME_PENDING.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the Verilog-A model, the trim register with its Icarus bench and flow, the layout of lna_core, the planted faults, the wake bench, and the datasheet. The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
+`signoff/pending` lists what is not met or not built: the Verilog-A model and its bench, the trim register with its Icarus bench, reset test and flow, the wake bench, the two planted faults that come with the model and the register, and the datasheet. The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
