@@ -317,7 +317,9 @@ not built yet.
      - Bias bench on the extraction: I(15)/I(8) 0.084 % under 41/34 at tt,
        largest step 2.958 % at worst (ss_hot). The met1 joins and vias of
        RDEG add about 2 ohm that the extraction does not see (0.2 mV at
-       MR1's source).
+       MR1's source). ngspice ignores the tref of the kit's
+       res_generic_m1 model (a warning in every log), so RDEG's temperature
+       coefficient runs from 27 C instead of 30 C, about 1 % of its value.
    * - R24
      - high
      - A bit-order or pin slip between the register, the trim frame and the

@@ -1,41 +1,62 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
 # from the project root; writes build/layout/lna_core.gds
 
-# lna_bias
+# shared drawing steps
 
-proc lna_bias_um {value} {
+proc lna_um {value} {
     return [format %.3fum $value]
 }
 
-proc lna_bias_paint {layer x1 y1 x2 y2} {
-    box values [lna_bias_um $x1] [lna_bias_um $y1] [lna_bias_um $x2] [lna_bias_um $y2]
+proc lna_paint {layer x1 y1 x2 y2} {
+    box values [lna_um $x1] [lna_um $y1] [lna_um $x2] [lna_um $y2]
     paint $layer
 }
 
+# contacts with their metal pads, centred at x, y
+proc lna_via1 {x y} {
+    lna_paint met1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    lna_paint met2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    lna_paint via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc lna_via2 {x y} {
+    lna_paint met2 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    lna_paint met3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    lna_paint via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc lna_via3 {x y} {
+    lna_paint met3 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    lna_paint met4 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    lna_paint via3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# lna_bias
+
 # port label, numbered in the schematic's order
 proc lna_bias_label {name layer x1 y1 x2 y2} {
-    box values [lna_bias_um $x1] [lna_bias_um $y1] [lna_bias_um $x2] [lna_bias_um $y2]
+    box values [lna_um $x1] [lna_um $y1] [lna_um $x2] [lna_um $y2]
     label $name c $layer
     port make [expr {[lsearch {VDD VSS IREF PD B3 B2 B1 B0 IB1 IBC IBF} $name] + 1}]
 }
 
 # met1 pad (w by h) under a met2 pad
 proc lna_bias_via1 {x y {w 0.26} {h 0.34}} {
-    lna_bias_paint metal1 [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
-    lna_bias_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
-    lna_bias_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    lna_paint metal1 [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+    lna_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+    lna_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc lna_bias_via2 {x y} {
-    lna_bias_paint metal2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
-    lna_bias_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    lna_bias_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    lna_paint metal2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
+    lna_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    lna_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc lna_bias_via3 {x y} {
-    lna_bias_paint metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    lna_bias_paint metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    lna_bias_paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    lna_paint metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    lna_paint metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    lna_paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # the generator checks the values on one probe instance, which is then
@@ -51,8 +72,8 @@ proc lna_bias_device {kind parameters} {
 }
 
 proc lna_bias_place {cell name x y} {
-    box values [lna_bias_um $x] [lna_bias_um $y] [lna_bias_um $x] [lna_bias_um $y]
-    getcell $cell child 0 0 parent [lna_bias_um $x] [lna_bias_um $y]
+    box values [lna_um $x] [lna_um $y] [lna_um $x] [lna_um $y]
+    getcell $cell child 0 0 parent [lna_um $x] [lna_um $y]
     identify $name
 }
 
@@ -168,7 +189,7 @@ proc lna_bias_centroids {plan pitch_x pitch_y} {
 }
 
 proc lna_bias_track {y x1 x2} {
-    lna_bias_paint metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    lna_paint metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 proc draw_lna_bias {} {
@@ -249,12 +270,12 @@ proc draw_lna_bias {} {
             }
             lna_bias_place $unit_cell $unit_name $x [expr {$y + 0.18}]
             lna_bias_place $switch_cell $switch_name $sx [expr {$y - 0.18}]
-            lna_bias_paint metal1 [expr {$x + 1.03}] [expr {$y - 2.0}] [expr {$sx - 0.18}] [expr {$y + 2.0}]
+            lna_paint metal1 [expr {$x + 1.03}] [expr {$y - 2.0}] [expr {$sx - 0.18}] [expr {$y + 2.0}]
             lna_bias_via1 [expr {$x - 1.145}] [expr {$y + 1.6}]
             if {$group eq "dummy"} {
                 # dummies tie gate, drain and source to VDD
-                lna_bias_paint metal1 [expr {$x - 1.26}] [expr {$y + 1.6}] [expr {$sx + 0.41}] [expr {$y + 2.435}]
-                lna_bias_paint metal1 [expr {$x + 1.03}] [expr {$y - 2.435}] [expr {$sx + 0.41}] [expr {$y - 1.9}]
+                lna_paint metal1 [expr {$x - 1.26}] [expr {$y + 1.6}] [expr {$sx + 0.41}] [expr {$y + 2.435}]
+                lna_paint metal1 [expr {$x + 1.03}] [expr {$y - 2.435}] [expr {$sx + 0.41}] [expr {$y - 1.9}]
                 continue
             }
             if {$first eq ""} {
@@ -264,7 +285,7 @@ proc draw_lna_bias {} {
             set control [expr {$bit eq "fixed" || $bit eq "" ? "pd_buf" : "${bit}_off"}]
             set control_y [expr {$y + [dict get $row_track $control]}]
             lna_bias_via1 [expr {$sx + 0.295}] [expr {$y + [dict get $row_track [dict get $output_net $group]]}]
-            lna_bias_paint metal1 [expr {$sx - 0.13}] [expr {$control_y}] [expr {$sx + 0.13}] [expr {$y - 2.3}]
+            lna_paint metal1 [expr {$sx - 0.13}] [expr {$control_y}] [expr {$sx + 0.13}] [expr {$y - 2.3}]
             lna_bias_via1 $sx $control_y
             lna_bias_via1 $x [expr {$y + 2.355}] 0.26 0.3
         }
@@ -272,7 +293,7 @@ proc draw_lna_bias {} {
         # row wiring
         lna_bias_track [expr {$y + 1.6}] [expr {$x0 - 2.2}] [expr {$x0 + ($columns - 1) * $pitch_x + 3.4}]
         if {$first ne ""} {
-            lna_bias_paint metal1 [expr {$first - 0.98}] [expr {$y + 2.205}] [expr {$last + 0.98}] [expr {$y + 2.505}]
+            lna_paint metal1 [expr {$first - 0.98}] [expr {$y + 2.205}] [expr {$last + 0.98}] [expr {$y + 2.505}]
             dict for {net offset} $row_track {
                 if {$net eq "VDD"} continue
                 lna_bias_track [expr {$y + $offset}] $track_left $track_right
@@ -291,19 +312,19 @@ proc draw_lna_bias {} {
     set tap_right [expr {$x0 + ($columns - 1) * $pitch_x + 3.31}]
     set tap_bottom [expr {$y0 + $tap_y - 0.205}]
     set tap_top [expr {$y0 + $rows * $pitch_y + $tap_y + 0.205}]
-    lna_bias_paint nwell [expr {$tap_left - 0.3}] [expr {$tap_bottom - 0.3}] [expr {$tap_right + 0.3}] [expr {$tap_top + 0.3}]
+    lna_paint nwell [expr {$tap_left - 0.3}] [expr {$tap_bottom - 0.3}] [expr {$tap_right + 0.3}] [expr {$tap_top + 0.3}]
     for {set r 0} {$r <= $rows} {incr r} {
         set y [expr {$y0 + $r * $pitch_y + $tap_y}]
-        lna_bias_paint nsubdiff $tap_left [expr {$y - 0.205}] $tap_right [expr {$y + 0.205}]
-        lna_bias_paint locali [expr {$tap_left + 0.04}] [expr {$y - 0.085}] [expr {$tap_right - 0.04}] [expr {$y + 0.085}]
-        lna_bias_paint nsc [expr {$tap_left + 0.12}] [expr {$y - 0.085}] [expr {$tap_right - 0.12}] [expr {$y + 0.085}]
+        lna_paint nsubdiff $tap_left [expr {$y - 0.205}] $tap_right [expr {$y + 0.205}]
+        lna_paint locali [expr {$tap_left + 0.04}] [expr {$y - 0.085}] [expr {$tap_right - 0.04}] [expr {$y + 0.085}]
+        lna_paint nsc [expr {$tap_left + 0.12}] [expr {$y - 0.085}] [expr {$tap_right - 0.12}] [expr {$y + 0.085}]
     }
     foreach x [list $tap_left [expr {$tap_right - 0.41}]] {
-        lna_bias_paint nsubdiff $x $tap_bottom [expr {$x + 0.41}] $tap_top
-        lna_bias_paint locali [expr {$x + 0.12}] [expr {$tap_bottom + 0.04}] [expr {$x + 0.29}] [expr {$tap_top - 0.04}]
-        lna_bias_paint nsc [expr {$x + 0.12}] [expr {$tap_bottom + 0.12}] [expr {$x + 0.29}] [expr {$tap_top - 0.12}]
-        lna_bias_paint metal1 [expr {$x + 0.04}] [expr {$tap_bottom + 0.1}] [expr {$x + 0.37}] [expr {$tap_top - 0.1}]
-        lna_bias_paint mcon [expr {$x + 0.12}] [expr {$tap_bottom + 0.2}] [expr {$x + 0.29}] [expr {$tap_top - 0.2}]
+        lna_paint nsubdiff $x $tap_bottom [expr {$x + 0.41}] $tap_top
+        lna_paint locali [expr {$x + 0.12}] [expr {$tap_bottom + 0.04}] [expr {$x + 0.29}] [expr {$tap_top - 0.04}]
+        lna_paint nsc [expr {$x + 0.12}] [expr {$tap_bottom + 0.12}] [expr {$x + 0.29}] [expr {$tap_top - 0.12}]
+        lna_paint metal1 [expr {$x + 0.04}] [expr {$tap_bottom + 0.1}] [expr {$x + 0.37}] [expr {$tap_top - 0.1}]
+        lna_paint mcon [expr {$x + 0.12}] [expr {$tap_bottom + 0.2}] [expr {$x + 0.29}] [expr {$tap_top - 0.2}]
         for {set r 0} {$r < $rows} {incr r} {
             lna_bias_via1 [expr {$x + 0.205}] [expr {$y0 + $r * $pitch_y + 1.6}] 0.33 0.34
         }
@@ -318,12 +339,12 @@ proc draw_lna_bias {} {
     for {set c 0} {$c < $columns} {incr c} {
         set x [expr {$x0 + $c * $pitch_x}]
         set bottom [expr {$c == 0 ? $logic_vdd - 0.3 : $y0 + 1.3}]
-        lna_bias_paint metal3 [expr {$x - 0.6}] $bottom [expr {$x + 0.6}] $bus_bottom
+        lna_paint metal3 [expr {$x - 0.6}] $bottom [expr {$x + 0.6}] $bus_bottom
         for {set r 0} {$r < $rows} {incr r} {
             lna_bias_via2 $x [expr {$y0 + $r * $pitch_y + 1.6}]
         }
     }
-    lna_bias_paint metal3 [expr {$tap_left - 0.3}] $bus_bottom [expr {$tap_right + 0.3}] $height
+    lna_paint metal3 [expr {$tap_left - 0.3}] $bus_bottom [expr {$tap_right + 0.3}] $height
     lna_bias_label VDD metal3 [expr {$tap_left - 0.3}] $bus_bottom [expr {$tap_right + 0.3}] $height
 
     # logic row: pfets left, nfets right, gates down into their channel,
@@ -366,32 +387,32 @@ proc draw_lna_bias {} {
             set sx [expr {$x + $side * $strip}]
             if {[string match *_mid $net]} {
                 if {$side == 1} {
-                    lna_bias_paint metal1 [expr {$sx - 0.115}] $diff_bottom [expr {$sx + $logic_pitch - 2 * $strip + 0.115}] $top
+                    lna_paint metal1 [expr {$sx - 0.115}] $diff_bottom [expr {$sx + $logic_pitch - 2 * $strip + 0.115}] $top
                 }
                 continue
             }
             set ty [dict get $drain_track $net]
             if {$ty + 0.17 > $top} {
-                lna_bias_paint metal1 [expr {$sx - 0.115}] [expr {$top - 0.1}] [expr {$sx + 0.115}] [expr {$ty + 0.17}]
+                lna_paint metal1 [expr {$sx - 0.115}] [expr {$top - 0.1}] [expr {$sx + 0.115}] [expr {$ty + 0.17}]
             }
             lna_bias_via1 $sx $ty
             dict lappend drain_x $net $sx
         }
         set gy [dict get $gate_track $gate]
-        lna_bias_paint metal1 [expr {$x - 0.13}] [expr {$gy - 0.17}] [expr {$x + 0.13}] [expr {$diff_bottom + $bar + 0.1}]
+        lna_paint metal1 [expr {$x - 0.13}] [expr {$gy - 0.17}] [expr {$x + 0.13}] [expr {$diff_bottom + $bar + 0.1}]
         lna_bias_via1 $x $gy
         dict lappend gate_x $gate $x
         incr slot
     }
     set logic_end [expr {$logic_x + $slot * $logic_pitch}]
     set nwell_end [expr {$logic_x + 10 * $logic_pitch + 0.72}]
-    lna_bias_paint nwell [expr {$logic_x - 0.72}] [expr {$diff_bottom - 0.5}] $nwell_end [expr {$tap_bottom}]
+    lna_paint nwell [expr {$logic_x - 0.72}] [expr {$diff_bottom - 0.5}] $nwell_end [expr {$tap_bottom}]
 
     # logic VDD comes down the first strap, VSS drops to the rail
     dict lappend drain_x VDD $x0
     lna_bias_via2 $x0 $logic_vdd
     dict lappend drain_x VSS $logic_end
-    lna_bias_paint metal1 [expr {$logic_end - 0.2}] 0.43 [expr {$logic_end + 0.2}] [expr {$logic_vdd + 0.17}]
+    lna_paint metal1 [expr {$logic_end - 0.2}] 0.43 [expr {$logic_end + 0.2}] [expr {$logic_vdd + 0.17}]
     lna_bias_via1 $logic_end $logic_vdd 0.4 0.34
 
     # channel tracks, stretched to the spines and jumpers
@@ -404,7 +425,7 @@ proc draw_lna_bias {} {
     dict lappend gate_x pd_n $jumper
     lna_bias_via2 $jumper [dict get $drain_track pd_n]
     lna_bias_via2 $jumper [dict get $gate_track pd_n]
-    lna_bias_paint metal3 [expr {$jumper - 0.25}] [expr {[dict get $gate_track pd_n] - 0.2}] [expr {$jumper + 0.25}] [expr {[dict get $drain_track pd_n] + 0.2}]
+    lna_paint metal3 [expr {$jumper - 0.25}] [expr {[dict get $gate_track pd_n] - 0.2}] [expr {$jumper + 0.25}] [expr {[dict get $drain_track pd_n] + 0.2}]
     dict lappend gate_x pd_buf [dict get $left_spine pd_buf]
     lna_bias_via2 [dict get $left_spine pd_buf] [dict get $gate_track pd_buf]
     foreach {net points} [dict get $drain_x] {
@@ -418,12 +439,12 @@ proc draw_lna_bias {} {
         set gy [dict get $gate_track $net]
         lna_bias_via2 $x $gy
         dict lappend gate_x $net $x
-        lna_bias_paint metal3 [expr {$x - 0.25}] [expr {$gy - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.5}]
-        lna_bias_paint metal3 0 [expr {$y - 0.5}] [expr {$x + 0.25}] [expr {$y + 0.5}]
+        lna_paint metal3 [expr {$x - 0.25}] [expr {$gy - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.5}]
+        lna_paint metal3 0 [expr {$y - 0.5}] [expr {$x + 0.25}] [expr {$y + 0.5}]
         lna_bias_label $net metal3 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
     }
     set y [dict get $left_port IREF]
-    lna_bias_paint metal3 0 [expr {$y - 0.5}] [expr {[dict get $left_spine IREF] + 0.25}] [expr {$y + 0.5}]
+    lna_paint metal3 0 [expr {$y - 0.5}] [expr {[dict get $left_spine IREF] + 0.25}] [expr {$y + 0.5}]
     lna_bias_label IREF metal3 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
 
     # PD comes down on met4 from the top edge
@@ -431,9 +452,9 @@ proc draw_lna_bias {} {
     lna_bias_via2 $pd_x [dict get $gate_track PD]
     lna_bias_via3 $pd_x [dict get $gate_track PD]
     dict lappend gate_x PD $pd_x
-    lna_bias_paint metal3 [expr {$pd_x - 0.5}] [expr {$height - 1.5}] [expr {$pd_x + 0.5}] $height
+    lna_paint metal3 [expr {$pd_x - 0.5}] [expr {$height - 1.5}] [expr {$pd_x + 0.5}] $height
     lna_bias_via3 $pd_x [expr {$height - 0.75}]
-    lna_bias_paint metal4 [expr {$pd_x - 0.3}] [expr {[dict get $gate_track PD] - 0.25}] [expr {$pd_x + 0.3}] [expr {$height - 0.5}]
+    lna_paint metal4 [expr {$pd_x - 0.3}] [expr {[dict get $gate_track PD] - 0.25}] [expr {$pd_x + 0.3}] [expr {$height - 0.5}]
     lna_bias_label PD metal3 [expr {$pd_x - 0.5}] [expr {$height - 1.0}] [expr {$pd_x + 0.5}] $height
 
     foreach {net points} [dict get $gate_x] {
@@ -448,28 +469,28 @@ proc draw_lna_bias {} {
         if {$net eq "pd_buf"} {
             set low [dict get $gate_track pd_buf]
         }
-        lna_bias_paint metal3 [expr {$x - 0.25}] [expr {$low - 0.2}] [expr {$x + 0.25}] [expr {$top_row + [dict get $row_track $net] + 0.2}]
+        lna_paint metal3 [expr {$x - 0.25}] [expr {$low - 0.2}] [expr {$x + 0.25}] [expr {$top_row + [dict get $row_track $net] + 0.2}]
     }
     dict for {net y} $right_port {
         set x [dict get $right_spine $net]
         set high [expr {$top_row + [dict get $row_track $net] + 0.2}]
-        lna_bias_paint metal3 [expr {$x - 0.25}] [expr {$y - 0.5}] [expr {$x + 0.25}] $high
-        lna_bias_paint metal3 $x [expr {$y - 0.5}] $width [expr {$y + 0.5}]
+        lna_paint metal3 [expr {$x - 0.25}] [expr {$y - 0.5}] [expr {$x + 0.25}] $high
+        lna_paint metal3 $x [expr {$y - 0.5}] $width [expr {$y + 0.5}]
         lna_bias_label $net metal3 [expr {$width - 1.0}] [expr {$y - 0.5}] $width [expr {$y + 0.5}]
     }
     set x [dict get $right_spine IBF]
-    lna_bias_paint metal3 [expr {$x - 0.5}] [expr {$bottom_row - 1.6 - 0.2}] [expr {$x + 0.5}] $height
+    lna_paint metal3 [expr {$x - 0.5}] [expr {$bottom_row - 1.6 - 0.2}] [expr {$x + 0.5}] $height
     lna_bias_label IBF metal3 [expr {$x - 0.5}] [expr {$height - 1.0}] [expr {$x + 0.5}] $height
 
     # VSS rail over the nfets' tap
     set tap_start [expr {$logic_x + 11 * $logic_pitch - 0.9}]
-    lna_bias_paint metal2 0 0 $width 1.2
-    lna_bias_paint psubdiff $tap_start 0.25 [expr {$logic_end + 0.4}] 0.95
-    lna_bias_paint locali [expr {$tap_start + 0.04}] 0.515 [expr {$logic_end + 0.36}] 0.685
-    lna_bias_paint psc [expr {$tap_start + 0.12}] 0.515 [expr {$logic_end + 0.28}] 0.685
-    lna_bias_paint metal1 $tap_start 0.43 [expr {$logic_end + 0.4}] 0.77
-    lna_bias_paint mcon [expr {$tap_start + 0.12}] 0.515 [expr {$logic_end + 0.28}] 0.685
-    lna_bias_paint via1 [expr {$tap_start + 0.1}] 0.47 [expr {$logic_end + 0.3}] 0.73
+    lna_paint metal2 0 0 $width 1.2
+    lna_paint psubdiff $tap_start 0.25 [expr {$logic_end + 0.4}] 0.95
+    lna_paint locali [expr {$tap_start + 0.04}] 0.515 [expr {$logic_end + 0.36}] 0.685
+    lna_paint psc [expr {$tap_start + 0.12}] 0.515 [expr {$logic_end + 0.28}] 0.685
+    lna_paint metal1 $tap_start 0.43 [expr {$logic_end + 0.4}] 0.77
+    lna_paint mcon [expr {$tap_start + 0.12}] 0.515 [expr {$logic_end + 0.28}] 0.685
+    lna_paint via1 [expr {$tap_start + 0.1}] 0.47 [expr {$logic_end + 0.3}] 0.73
     lna_bias_label VSS metal2 0 0 $width 1.2
 
     lna_bias_centroids $plan $pitch_x $pitch_y
@@ -479,17 +500,8 @@ proc draw_lna_bias {} {
 
 # lna_stage
 
-proc lna_stage_um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc lna_stage_paint {layer x1 y1 x2 y2} {
-    box [lna_stage_um $x1] [lna_stage_um $y1] [lna_stage_um $x2] [lna_stage_um $y2]
-    paint $layer
-}
-
 proc lna_stage_port {name index layer x1 y1 x2 y2} {
-    lna_stage_paint $layer $x1 $y1 $x2 $y2
+    lna_paint $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.5um 0 0 0 c $layer
     port make $index
 }
@@ -499,9 +511,9 @@ proc lna_stage_via {via x1 y1 x2 y2} {
     set metals [dict get {viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
     foreach metal $metals {
         set grow [expr {$metal eq "locali" ? 0.0 : 0.06}]
-        lna_stage_paint $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+        lna_paint $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     }
-    lna_stage_paint $via $x1 $y1 $x2 $y2
+    lna_paint $via $x1 $y1 $x2 $y2
 }
 
 # vias from metal (from) up to metal (to) on one footprint
@@ -516,7 +528,7 @@ proc lna_stage_place {instance device x y orient args} {
     set cell [magic::gencell_makecell sky130::$device {*}$args]
     load lna_stage
     box 0um 0um 0um 0um
-    set where [list child 0 0 parent [lna_stage_um $x] [lna_stage_um $y]]
+    set where [list child 0 0 parent [lna_um $x] [lna_um $y]]
     if {$orient eq "0"} {
         getcell $cell {*}$where
     } else {
@@ -542,7 +554,7 @@ proc lna_stage_stripe {x nf pitch j} {
 proc lna_stage_band {layer x1 x2 y w side from to} {
     set a [expr {$y + $side * ($w / 2.0 + $from)}]
     set b [expr {$y + $side * ($w / 2.0 + $to)}]
-    lna_stage_paint $layer $x1 [expr {min($a, $b)}] $x2 [expr {max($a, $b)}]
+    lna_paint $layer $x1 [expr {min($a, $b)}] $x2 [expr {max($a, $b)}]
 }
 
 # source or drain strap to y_end
@@ -552,9 +564,9 @@ proc lna_stage_strap {x y w y_end} {
     set side [expr {$y_end < $y ? -1 : 1}]
     set far [expr {$y + $side * ($w / 2.0 - 0.03)}]
     set near [expr {$y + $side * 0.1}]
-    lna_stage_paint metal1 [expr {$x - 0.13}] [expr {min($near, $far) - 0.03}] [expr {$x + 0.13}] [expr {max($near, $far) + 0.03}]
-    lna_stage_paint via1 [expr {$x - 0.13}] [expr {min($near, $far)}] [expr {$x + 0.13}] [expr {max($near, $far)}]
-    lna_stage_paint metal2 [expr {$x - 0.13}] [expr {min($y_end, $near - 0.03)}] [expr {$x + 0.13}] [expr {max($y_end, $near + 0.03)}]
+    lna_paint metal1 [expr {$x - 0.13}] [expr {min($near, $far) - 0.03}] [expr {$x + 0.13}] [expr {max($near, $far) + 0.03}]
+    lna_paint via1 [expr {$x - 0.13}] [expr {min($near, $far)}] [expr {$x + 0.13}] [expr {max($near, $far)}]
+    lna_paint metal2 [expr {$x - 0.13}] [expr {min($y_end, $near - 0.03)}] [expr {$x + 0.13}] [expr {max($y_end, $near + 0.03)}]
 }
 
 # gate bars at both ends of the inner fingers, met1 out to x_left and x_right
@@ -613,17 +625,17 @@ proc lna_stage_dummy_ties {x y w length nf} {
 # drain out on met1 to x_drain, source over the ring tie to a leg at x_leg
 # that drops to the VSS rail
 proc lna_stage_switch {x y drain_side x_drain x_leg} {
-    lna_stage_paint metal1 [expr {$x - 0.145}] [expr {$y + 0.66}] [expr {$x + 0.145}] [expr {$y + 1.02}]
-    lna_stage_paint via1 [expr {$x - 0.13}] [expr {$y + 0.72}] [expr {$x + 0.13}] [expr {$y + 0.98}]
-    lna_stage_paint metal1 [expr {$x - 0.145}] [expr {$y - 1.02}] [expr {$x + 0.145}] [expr {$y - 0.66}]
+    lna_paint metal1 [expr {$x - 0.145}] [expr {$y + 0.66}] [expr {$x + 0.145}] [expr {$y + 1.02}]
+    lna_paint via1 [expr {$x - 0.13}] [expr {$y + 0.72}] [expr {$x + 0.13}] [expr {$y + 0.98}]
+    lna_paint metal1 [expr {$x - 0.145}] [expr {$y - 1.02}] [expr {$x + 0.145}] [expr {$y - 0.66}]
     set drain [expr {$x + $drain_side * 0.22}]
     set source [expr {$x - $drain_side * 0.22}]
-    lna_stage_paint metal1 [expr {min($x_drain, $drain)}] [expr {$y - 0.3}] [expr {max($x_drain, $drain)}] [expr {$y + 0.3}]
-    lna_stage_paint metal1 [expr {min($x_leg, $source)}] [expr {$y - 0.3}] [expr {max($x_leg, $source)}] [expr {$y + 0.3}]
+    lna_paint metal1 [expr {min($x_drain, $drain)}] [expr {$y - 0.3}] [expr {max($x_drain, $drain)}] [expr {$y + 0.3}]
+    lna_paint metal1 [expr {min($x_leg, $source)}] [expr {$y - 0.3}] [expr {max($x_leg, $source)}] [expr {$y + 0.3}]
     set ring [expr {$x - $drain_side * 0.79}]
-    lna_stage_paint viali [expr {$ring - 0.085}] [expr {$y - 0.085}] [expr {$ring + 0.085}] [expr {$y + 0.085}]
+    lna_paint viali [expr {$ring - 0.085}] [expr {$y - 0.085}] [expr {$ring + 0.085}] [expr {$y + 0.085}]
     set leg [expr {$x_leg + ($x_leg > $x ? -0.5 : 0.5)}]
-    lna_stage_paint metal1 [expr {min($x_leg, $leg)}] 1.19 [expr {max($x_leg, $leg)}] [expr {$y + 0.3}]
+    lna_paint metal1 [expr {min($x_leg, $leg)}] 1.19 [expr {max($x_leg, $leg)}] [expr {$y + 0.3}]
     lna_stage_via via1 [expr {min($x_leg, $leg) + 0.02}] 1.25 [expr {max($x_leg, $leg) - 0.02}] 1.9
 }
 
@@ -672,41 +684,41 @@ proc draw_lna_stage {} {
     }
 
     # S, CASN and TANK buses
-    lna_stage_paint metal2 [expr {$pair - 19.95}] 1.0 [expr {$pair + 19.95}] 3.0
+    lna_paint metal2 [expr {$pair - 19.95}] 1.0 [expr {$pair + 19.95}] 3.0
     lna_stage_via via2 [expr {$pair - 19.85}] 1.1 [expr {$pair + 19.85}] 2.9
     lna_stage_port S 4 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.1
-    lna_stage_paint metal2 [expr {$pair - 19.4}] 8.3 [expr {$pair + 19.4}] 9.3
-    lna_stage_paint metal2 [expr {$pair - 11.5}] 16.2 [expr {$pair + 11.5}] 17.2
+    lna_paint metal2 [expr {$pair - 19.4}] 8.3 [expr {$pair + 19.4}] 9.3
+    lna_paint metal2 [expr {$pair - 11.5}] 16.2 [expr {$pair + 11.5}] 17.2
     lna_stage_via via2 [expr {$pair - 11.4}] 16.3 [expr {$pair + 11.4}] 17.1
-    lna_stage_paint metal3 [expr {$pair - 11.5}] 16.2 130.2 18.2
-    lna_stage_paint metal3 127.3 16.2 130.2 32.0
+    lna_paint metal3 [expr {$pair - 11.5}] 16.2 130.2 18.2
+    lna_paint metal3 127.3 16.2 130.2 32.0
     lna_stage_port TANK 5 metal3 130.2 28.0 $width 32.0
 
     # gate links, met2 for GATE and met3 for IBC
     foreach link [list [expr {$pair - 21.7}] [expr {$pair + 20.9}]] {
-        lna_stage_paint metal2 $link 3.2 [expr {$link + 0.8}] 8.0
+        lna_paint metal2 $link 3.2 [expr {$link + 0.8}] 8.0
         lna_stage_via via1 [expr {$link + 0.1}] 3.26 [expr {$link + 0.7}] 4.01
         lna_stage_via via1 [expr {$link + 0.1}] 7.19 [expr {$link + 0.7}] 7.94
         lna_stage_stack 2 4 [expr {$link + 0.1}] 4.4 [expr {$link + 0.7}] 6.8
     }
-    lna_stage_paint metal4 [expr {$pair - 21.7}] 4.34 [expr {$pair + 21.7}] 6.86
+    lna_paint metal4 [expr {$pair - 21.7}] 4.34 [expr {$pair + 21.7}] 6.86
     foreach link [list [expr {$pair - 13.7}] [expr {$pair + 12.9}]] {
-        lna_stage_paint metal3 $link 9.5 [expr {$link + 0.8}] 15.9
+        lna_paint metal3 $link 9.5 [expr {$link + 0.8}] 15.9
         lna_stage_stack 1 3 [expr {$link + 0.1}] 9.56 [expr {$link + 0.7}] 10.11
         lna_stage_stack 1 3 [expr {$link + 0.1}] 15.29 [expr {$link + 0.7}] 15.84
     }
 
     # ring ties to the VSS track
-    lna_stage_paint metal1 77.6 4.6 84.285 6.6
-    lna_stage_paint metal1 87.115 4.6 89.165 6.6
+    lna_paint metal1 77.6 4.6 84.285 6.6
+    lna_paint metal1 87.115 4.6 89.165 6.6
     foreach ring {84.085 87.145 88.965} {
-        lna_stage_paint viali $ring 4.8 [expr {$ring + 0.17}] 6.4
+        lna_paint viali $ring 4.8 [expr {$ring + 0.17}] 6.4
     }
-    lna_stage_paint metal1 77.6 11.7 84.705 13.7
-    lna_stage_paint metal1 86.695 11.7 87.705 13.7
-    lna_stage_paint metal1 89.695 11.7 97.505 13.7
+    lna_paint metal1 77.6 11.7 84.705 13.7
+    lna_paint metal1 86.695 11.7 87.705 13.7
+    lna_paint metal1 89.695 11.7 97.505 13.7
     foreach ring {84.505 86.725 87.505 89.725 97.305} {
-        lna_stage_paint viali $ring 11.8 [expr {$ring + 0.17}] 13.6
+        lna_paint viali $ring 11.8 [expr {$ring + 0.17}] 13.6
     }
     lna_stage_via via1 77.7 4.8 78.5 6.4
     lna_stage_via via1 77.7 11.8 78.5 13.6
@@ -717,8 +729,8 @@ proc draw_lna_stage {} {
     lna_stage_place MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
 
     # MR1 gate to the IB1 track
-    lna_stage_paint metal1 79.0 3.2 86.085 4.44
-    lna_stage_paint metal1 79.0 6.76 86.565 8.0
+    lna_paint metal1 79.0 3.2 86.085 4.44
+    lna_paint metal1 79.0 6.76 86.565 8.0
     lna_stage_via via1 79.1 3.3 79.7 4.34
     lna_stage_via via1 79.1 6.86 79.7 7.9
     foreach j {0 1 2 3 4} {
@@ -729,54 +741,54 @@ proc draw_lna_stage {} {
             lna_stage_strap $x $m1_y 2 9.1
         }
     }
-    lna_stage_paint metal2 80.2 1.2 86.79 3.0
-    lna_stage_paint metal2 80.2 1.2 83.5 9.7
-    lna_stage_paint metal2 85.03 8.4 86.37 9.1
+    lna_paint metal2 80.2 1.2 86.79 3.0
+    lna_paint metal2 80.2 1.2 83.5 9.7
+    lna_paint metal2 85.03 8.4 86.37 9.1
 
     # MR2 and MC gate bars, MC drain onto the top one
-    lna_stage_paint metal1 85.285 9.5 92.0 10.54
-    lna_stage_paint metal1 85.825 14.86 92.0 15.9
-    lna_stage_paint metal1 88.585 14.5 88.815 14.86
-    lna_stage_paint metal2 91.2 9.5 92.0 15.9
+    lna_paint metal1 85.285 9.5 92.0 10.54
+    lna_paint metal1 85.825 14.86 92.0 15.9
+    lna_paint metal1 88.585 14.5 88.815 14.86
+    lna_paint metal2 91.2 9.5 92.0 15.9
     lna_stage_via via1 91.3 9.6 91.9 10.44
     lna_stage_via via1 91.3 14.96 91.9 15.8
     lna_stage_strap 85.16 $m2_y 4 8.4
     lna_stage_strap 86.24 $m2_y 4 8.4
     lna_stage_strap 85.7 $m2_y 4 16.7
     lna_stage_via via1 85.57 16.1 85.83 16.7
-    lna_stage_paint metal1 79.0 16.1 85.9 16.7
+    lna_paint metal1 79.0 16.1 85.9 16.7
     lna_stage_via via1 79.1 16.1 79.7 16.7
     lna_stage_strap 88.16 $m2_y 4 16.2
     lna_stage_strap 89.24 $m2_y 4 16.2
-    lna_stage_paint metal2 88.03 16.0 89.37 35.3
+    lna_paint metal2 88.03 16.0 89.37 35.3
 
     # VSS and IB1 tracks
-    lna_stage_paint metal2 77.6 0.0 78.6 21.5
-    lna_stage_paint metal2 79.0 0.35 79.8 38.6
+    lna_paint metal2 77.6 0.0 78.6 21.5
+    lna_paint metal2 79.0 0.35 79.8 38.6
     lna_stage_via via1 79.1 0.4 79.7 1.0
 
     # IBC down to the cascode gates
-    lna_stage_paint metal4 91.2 10.6 92.7 44.0
+    lna_paint metal4 91.2 10.6 92.7 44.0
     lna_stage_via via3 91.3 10.7 92.6 11.7
-    lna_stage_paint metal3 91.2 10.6 96.4 11.8
+    lna_paint metal3 91.2 10.6 96.4 11.8
     lna_stage_via via2 91.3 10.7 91.9 11.7
 
     # RCAS
     lna_stage_place RCAS sky130_fd_pr__res_high_po_1p41 83.7 27.375 0 l 11.73
-    lna_stage_paint metal1 83.2 18.75 84.2 19.6
-    lna_stage_paint viali 83.3 18.78 84.1 18.95
+    lna_paint metal1 83.2 18.75 84.2 19.6
+    lna_paint viali 83.3 18.78 84.1 18.95
     lna_stage_stack 1 3 83.3 20.5 84.1 21.3
-    lna_stage_paint metal1 83.2 34.4 89.37 35.2
+    lna_paint metal1 83.2 34.4 89.37 35.2
     lna_stage_via via1 88.1 34.5 89.3 35.1
 
     # CVB1, plates fed on met3 from the lane
     lna_stage_place CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 30.5 0 w 20 l 20
     lna_stage_via via2 77.7 20.4 78.5 21.4
-    lna_stage_paint metal3 77.6 20.3 105.1 21.5
+    lna_paint metal3 77.6 20.3 105.1 21.5
     lna_stage_via via2 79.1 37.7 79.7 38.5
-    lna_stage_paint metal3 79.0 37.6 103.3 38.6
+    lna_paint metal3 79.0 37.6 103.3 38.6
     lna_stage_via via3 102.5 37.7 103.3 38.5
-    lna_stage_paint metal4 102.4 37.6 105.8 38.6
+    lna_paint metal4 102.4 37.6 105.8 38.6
 
     # CBLK units, bottom-plate contacts turned to the middle
     set cblk_left 45.195
@@ -788,15 +800,15 @@ proc draw_lna_stage {} {
     lna_stage_place CBLK3 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_top 0 w 18.93 l 18.93
     lna_stage_place CBLK4 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_top h w 18.93 l 18.93
     foreach y [list $cblk_bottom $cblk_top] {
-        lna_stage_paint metal4 [expr {$cblk_left + 10.3}] [expr {$y - 9.605}] [expr {$cblk_right - 10.3}] [expr {$y + 9.605}]
+        lna_paint metal4 [expr {$cblk_left + 10.3}] [expr {$y - 9.605}] [expr {$cblk_right - 10.3}] [expr {$y + 9.605}]
     }
-    lna_stage_paint metal3 [expr {$cblk_left - 10.395}] [expr {$cblk_bottom + 9.6}] [expr {$cblk_right + 10.395}] [expr {$cblk_top - 9.6}]
-    lna_stage_paint metal4 [expr {$cblk_left - 10.0}] [expr {$cblk_bottom + 9.2}] [expr {$cblk_left + 8.54}] [expr {$cblk_top - 9.2}]
-    lna_stage_paint metal4 [expr {$cblk_right - 8.54}] [expr {$cblk_bottom + 9.2}] [expr {$cblk_right + 10.0}] [expr {$cblk_top - 9.2}]
-    lna_stage_paint metal4 [expr {$cblk_left + 8.3}] [expr {$cblk_bottom + 9.935}] [expr {$cblk_right - 8.3}] [expr {$cblk_top - 9.935}]
+    lna_paint metal3 [expr {$cblk_left - 10.395}] [expr {$cblk_bottom + 9.6}] [expr {$cblk_right + 10.395}] [expr {$cblk_top - 9.6}]
+    lna_paint metal4 [expr {$cblk_left - 10.0}] [expr {$cblk_bottom + 9.2}] [expr {$cblk_left + 8.54}] [expr {$cblk_top - 9.2}]
+    lna_paint metal4 [expr {$cblk_right - 8.54}] [expr {$cblk_bottom + 9.2}] [expr {$cblk_right + 10.0}] [expr {$cblk_top - 9.2}]
+    lna_paint metal4 [expr {$cblk_left + 8.3}] [expr {$cblk_bottom + 9.935}] [expr {$cblk_right - 8.3}] [expr {$cblk_top - 9.935}]
     set middle [expr {($cblk_left + $cblk_right) / 2.0}]
     lna_stage_port G 3 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] [expr {$cblk_bottom - 9.6}]
-    lna_stage_paint metal4 [expr {$cblk_right + 9.5}] 3.4 [expr {$pair - 20.9}] 7.8
+    lna_paint metal4 [expr {$cblk_right + 9.5}] 3.4 [expr {$pair - 20.9}] 7.8
 
     # RDEG in four pieces of 25.2 um under CBLK, REPS in at the top
     # the plain met1 heads, joins and vias add about 2 ohm that the
@@ -805,13 +817,13 @@ proc draw_lna_stage {} {
     foreach piece {1 2 3 4} {
         lna_stage_place RDEG$piece sky130_fd_pr__res_generic_m1 62.885 [expr {1.2 + 2.0 * $piece}] 90 w 0.8 l 25.2
     }
-    lna_stage_paint metal1 48.0 2.7 50.2 5.7
-    lna_stage_paint metal1 75.5 4.7 77.3 7.7
-    lna_stage_paint metal1 48.0 6.7 50.2 9.7
-    lna_stage_paint metal1 75.5 1.19 77.3 3.7
-    lna_stage_paint metal1 72.0 1.19 77.3 2.5
+    lna_paint metal1 48.0 2.7 50.2 5.7
+    lna_paint metal1 75.5 4.7 77.3 7.7
+    lna_paint metal1 48.0 6.7 50.2 9.7
+    lna_paint metal1 75.5 1.19 77.3 3.7
+    lna_paint metal1 72.0 1.19 77.3 2.5
     lna_stage_via via1 72.1 1.25 77.2 1.9
-    lna_stage_paint metal1 75.5 8.2 83.4 9.7
+    lna_paint metal1 75.5 8.2 83.4 9.7
     lna_stage_via via1 80.3 8.3 83.3 9.6
 
     # CVCAS and the IBC stub
@@ -820,28 +832,28 @@ proc draw_lna_stage {} {
     lna_stage_place CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 26.9 0 w 30 l 30
     lna_stage_port IBC 7 metal3 0 15.5 0.6 16.5
     lna_stage_via via2 0.16 15.6 0.44 16.4
-    lna_stage_paint metal2 0.1 15.54 1.7 16.46
-    lna_stage_paint metal2 1.2 4.1 1.7 16.46
+    lna_paint metal2 0.1 15.54 1.7 16.46
+    lna_paint metal2 1.2 4.1 1.7 16.46
     lna_stage_via via1 1.25 4.15 1.65 4.65
     lna_stage_stack 2 4 1.25 7.6 1.65 8.2
-    lna_stage_paint metal4 1.19 7.54 2.5 12.6
-    lna_stage_paint metal4 20.0 41.5 24.0 44.0
-    lna_stage_paint metal4 20.0 42.95 92.7 44.0
-    lna_stage_paint metal3 16.5 1.2 18.5 11.8
+    lna_paint metal4 1.19 7.54 2.5 12.6
+    lna_paint metal4 20.0 41.5 24.0 44.0
+    lna_paint metal4 20.0 42.95 92.7 44.0
+    lna_paint metal3 16.5 1.2 18.5 11.8
     lna_stage_via via2 16.6 1.3 18.4 1.9
 
     # RB, IB1 end left, GATE end up to CBLK1
     lna_stage_port IB1 6 metal3 0 9.5 7.3 10.5
     lna_stage_stack 1 3 6.6 9.6 7.2 10.4
-    lna_stage_paint metal1 6.5 0.35 7.3 10.46
-    lna_stage_paint metal1 6.5 0.35 79.8 1.05
+    lna_paint metal1 6.5 0.35 7.3 10.46
+    lna_paint metal1 6.5 0.35 79.8 1.05
     lna_stage_place RB sky130_fd_pr__res_high_po_0p35 16.5 8.0 90 l 23
-    lna_stage_paint metal1 4.9 7.8 6.6 8.2
-    lna_stage_paint metal1 28.0 7.8 31.7 8.2
+    lna_paint metal1 4.9 7.8 6.6 8.2
+    lna_paint metal1 28.0 7.8 31.7 8.2
     lna_stage_stack 1 4 31.0 7.7 31.6 8.3
-    lna_stage_paint metal4 30.9 7.5 35.5 8.5
-    lna_stage_paint viali 15.1 7.175 15.5 7.345
-    lna_stage_paint metal1 15.0 1.19 15.6 7.4
+    lna_paint metal4 30.9 7.5 35.5 8.5
+    lna_paint viali 15.1 7.175 15.5 7.345
+    lna_paint metal1 15.0 1.19 15.6 7.4
     lna_stage_via via1 15.06 1.25 15.54 1.9
 
     # power-down switches
@@ -851,9 +863,9 @@ proc draw_lna_stage {} {
     lna_stage_switch 3.0 4.4 -1 1.2 4.7
     lna_stage_switch 9.5 4.4 -1 7.0 11.2
     lna_stage_switch 29.0 4.4 1 30.1 27.3
-    lna_stage_paint metal1 29.6 4.1 30.1 8.2
-    lna_stage_paint metal2 2.7 4.95 33.65 5.55
-    lna_stage_paint metal2 33.15 4.95 33.65 44.06
+    lna_paint metal1 29.6 4.1 30.1 8.2
+    lna_paint metal2 2.7 4.95 33.65 5.55
+    lna_paint metal2 33.15 4.95 33.65 44.06
     lna_stage_port PD 8 metal3 32.9 43.4 33.9 $height
     lna_stage_via via2 33.2 43.5 33.6 44.0
 
@@ -864,27 +876,18 @@ proc draw_lna_stage {} {
 
 # lna_bank
 
-proc lna_bank_um {value} {
-    return [format %.3fum $value]
-}
-
-proc lna_bank_paint {layer x1 y1 x2 y2} {
-    box values [lna_bank_um $x1] [lna_bank_um $y1] [lna_bank_um $x2] [lna_bank_um $y2]
-    paint $layer
-}
-
 # paint a rectangle given relative to a device origin
 proc lna_bank_paint_at {layer origin_x origin_y x1 y1 x2 y2} {
-    lna_bank_paint $layer [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
+    lna_paint $layer [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
         [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]
 }
 
 # via1 with both metals carried 0.03 um past the cut area along y, which
 # the directional enclosure rule wants even where a strip is narrower
 proc lna_bank_via1 {x1 y1 x2 y2} {
-    lna_bank_paint metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    lna_bank_paint metal2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    lna_bank_paint via1 $x1 $y1 $x2 $y2
+    lna_paint metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    lna_paint metal2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    lna_paint via1 $x1 $y1 $x2 $y2
 }
 
 proc lna_bank_via1_at {origin_x origin_y x1 y1 x2 y2} {
@@ -896,16 +899,16 @@ proc lna_bank_via1_at {origin_x origin_y x1 y1 x2 y2} {
 proc lna_bank_place {cell name x y {orient ""}} {
     box 0 0 0 0
     if {$orient eq ""} {
-        getcell $cell child 0 0 parent [lna_bank_um $x] [lna_bank_um $y]
+        getcell $cell child 0 0 parent [lna_um $x] [lna_um $y]
     } else {
-        getcell $cell $orient child 0 0 parent [lna_bank_um $x] [lna_bank_um $y]
+        getcell $cell $orient child 0 0 parent [lna_um $x] [lna_um $y]
     }
     identify $name
     select clear
 }
 
 proc lna_bank_port {name index layer x1 y1 x2 y2} {
-    lna_bank_paint $layer $x1 $y1 $x2 $y2
+    lna_paint $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
@@ -943,12 +946,14 @@ proc draw_lna_bank {} {
     # away from the tank bus that crosses the top plates
     # placed by its lower-left corner, which stays where the rail and the left port reach it
     set shift [expr {(28.9 - $fixside) / 2.0}]
-    lna_bank_place $fixcap CFIX [expr {17.2 - $shift}] [expr {17.5 - $shift}] 90
-    lna_bank_paint metal3 2.55 0.45 31.85 2.2
-    lna_bank_paint via2 3.0 0.5 31.4 1.2
+    set fix_x [expr {17.2 - $shift}]
+    set fix_y [expr {17.5 - $shift}]
+    lna_bank_place $fixcap CFIX $fix_x $fix_y 90
+    lna_paint metal3 2.55 0.45 31.85 2.2
+    lna_paint via2 3.0 0.5 31.4 1.2
 
     # vss rail
-    lna_bank_paint metal2 1.0 0.0 134.6 1.5
+    lna_paint metal2 1.0 0.0 134.6 1.5
 
     # switched units
     # offsets are taken from the generated switch: 21 diffusion strips on a
@@ -990,14 +995,14 @@ proc draw_lna_bank {} {
         set gate_bus [dict get $bus_y T$bit]
         lna_bank_paint_at metal1 $x $y -4.705 -2.39 6.3 -2.16
         lna_bank_paint_at metal1 $x $y -4.225 2.16 6.3 2.39
-        lna_bank_paint metal1 [expr {$x + 5.9}] [expr {$y - 2.39}] \
+        lna_paint metal1 [expr {$x + 5.9}] [expr {$y - 2.39}] \
             [expr {$x + 6.3}] [expr {$gate_bus + 0.2}]
         lna_bank_via1 [expr {$x + 5.97}] [expr {$gate_bus - 0.13}] \
             [expr {$x + 6.23}] [expr {$gate_bus + 0.13}]
 
         # pull-up to the inverted bit
         set pullup_bus [dict get $bus_y T${bit}B]
-        lna_bank_paint metal1 [expr {$x + 7.25}] [expr {$y + 26.5}] \
+        lna_paint metal1 [expr {$x + 7.25}] [expr {$y + 26.5}] \
             [expr {$x + 7.55}] [expr {$pullup_bus + 0.2}]
         lna_bank_via1 [expr {$x + 7.27}] [expr {$pullup_bus - 0.13}] \
             [expr {$x + 7.53}] [expr {$pullup_bus + 0.13}]
@@ -1005,14 +1010,14 @@ proc draw_lna_bank {} {
 
     # control buses
     dict for {net y} $bus_y {
-        lna_bank_paint metal2 44.1 [expr {$y - 0.2}] 144.4 [expr {$y + 0.2}]
+        lna_paint metal2 44.1 [expr {$y - 0.2}] 144.4 [expr {$y + 0.2}]
     }
 
     # inverter supplies
-    lna_bank_paint metal1 134.0 0.5 134.5 21.0
+    lna_paint metal1 134.0 0.5 134.5 21.0
     lna_bank_via1 134.12 0.6 134.38 1.2
-    lna_bank_paint metal1 134.0 20.6 144.6 21.0
-    lna_bank_paint metal2 136.0 29.3 145.5 29.7
+    lna_paint metal1 134.0 20.6 144.6 21.0
+    lna_paint metal2 136.0 29.3 145.5 29.7
 
     # bit inverters, nfet at the origin and pfet 4.5 um above it
     for {set bit 0} {$bit < 3} {incr bit} {
@@ -1035,7 +1040,7 @@ proc draw_lna_bank {} {
         set gate_bus [dict get $bus_y T$bit]
         lna_bank_paint_at metal1 $x $y -0.145 0.255 0.145 3.975
         lna_bank_paint_at metal1 $x $y -1.75 1.8 0.145 2.2
-        lna_bank_paint metal1 [expr {$input - 0.15}] [expr {$y + 1.8}] \
+        lna_paint metal1 [expr {$input - 0.15}] [expr {$y + 1.8}] \
             [expr {$input + 0.15}] 36.0
         lna_bank_via1 [expr {$input - 0.13}] [expr {$gate_bus - 0.13}] \
             [expr {$input + 0.13}] [expr {$gate_bus + 0.13}]
@@ -1045,56 +1050,52 @@ proc draw_lna_bank {} {
         lna_bank_via1_at $x $y 0.09 -0.285 0.35 -0.025
         lna_bank_paint_at metal2 $x $y 0.07 -0.32 0.37 4.9
         lna_bank_via1_at $x $y 0.09 4.55 0.35 4.81
-        lna_bank_paint metal1 [expr {$x + 0.09}] [expr {$y + 5.1}] \
+        lna_paint metal1 [expr {$x + 0.09}] [expr {$y + 5.1}] \
             [expr {$x + 0.35}] [expr {$output_bus + 0.2}]
         lna_bank_via1 [expr {$x + 0.09}] [expr {$output_bus - 0.13}] \
             [expr {$x + 0.35}] [expr {$output_bus + 0.13}]
 
         # port
-        lna_bank_paint metal2 [expr {$input - 0.3}] 35.5 [expr {$input + 0.3}] 36.6
+        lna_paint metal2 [expr {$input - 0.3}] 35.5 [expr {$input + 0.3}] 36.6
         lna_bank_via1 [expr {$input - 0.13}] 35.6 [expr {$input + 0.13}] 35.86
-        lna_bank_paint via2 [expr {$input - 0.14}] 36.2 [expr {$input + 0.14}] 36.48
+        lna_paint via2 [expr {$input - 0.14}] 36.2 [expr {$input + 0.14}] 36.48
         lna_bank_port T$bit [expr {6 - $bit}] metal3 [expr {$input - 0.5}] 35.6 \
             [expr {$input + 0.5}] $height
     }
 
     # damping resistor, tank end stacked up to the tank bus
     lna_bank_place $damping RQ 149.0 17.0
-    lna_bank_paint locali 144.4 22.15 145.6 22.45
-    lna_bank_paint metal2 146.155 12.09 151.845 14.135
-    lna_bank_paint metal3 146.155 12.09 151.845 14.135
+    lna_paint locali 144.4 22.15 145.6 22.45
+    lna_paint metal2 146.155 12.09 151.845 14.135
+    lna_paint metal3 146.155 12.09 151.845 14.135
     lna_bank_via1 146.3 12.2 148.0 14.0
-    lna_bank_paint via2 148.4 12.2 150.0 14.0
-    lna_bank_paint via3 150.4 12.2 151.7 14.0
+    lna_paint via2 148.4 12.2 150.0 14.0
+    lna_paint via3 150.4 12.2 151.7 14.0
 
     # vdd
-    lna_bank_paint metal2 144.7 19.865 147.7 36.6
+    lna_paint metal2 144.7 19.865 147.7 36.6
     lna_bank_via1 146.3 20.0 147.5 21.7
-    lna_bank_paint via2 144.9 35.9 147.5 36.4
+    lna_paint via2 144.9 35.9 147.5 36.4
     lna_bank_port VDD 1 metal3 144.7 35.6 147.7 $height
 
     # tank bus, riser and ports
     # met4 stays 0.45 um inside the cell edges, so only the met3 port
-    # shapes meet a neighbour
-    lna_bank_paint metal4 20.0 10.0 153.55 17.5
-    lna_bank_paint metal4 149.6 10.0 153.55 36.6
-    lna_bank_paint metal4 0.45 20.0 3.5 32.0
-    lna_bank_paint via3 0.6 28.2 1.0 31.8
+    # shapes meet a neighbour; the bus and the left port reach over CFIX's
+    # top plate to its centre, whatever its size
+    lna_paint metal4 $fix_x 10.0 153.55 17.5
+    lna_paint metal4 149.6 10.0 153.55 36.6
+    lna_paint metal4 0.45 $fix_y 3.5 32.0
+    lna_paint via3 0.6 28.2 1.0 31.8
     lna_bank_port TANK 3 metal3 0.0 28.0 1.2 32.0
-    lna_bank_paint via3 152.95 28.2 153.4 31.8
+    lna_paint via3 152.95 28.2 153.4 31.8
     lna_bank_port TANK 3 metal3 152.8 28.0 $width 32.0
-    lna_bank_paint via3 149.9 35.8 153.35 36.4
+    lna_paint via3 149.9 35.8 153.35 36.4
     lna_bank_port TANK 3 metal3 149.7 35.6 153.7 $height
 
     lna_bank_port VSS 2 metal2 2.0 0.0 134.0 1.5
 }
 
 # lna_follower
-
-proc lna_follower_rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 # kit device with its lower-left corner at x, y; returns its bounding box
 proc lna_follower_place {device name x y args} {
@@ -1128,9 +1129,9 @@ proc lna_follower_fet {name x y w l nf {kind nfet_01v8}} {
     # both gate bars, joined at the left end outside the guard ring
     set gx1 [expr {$x1 - 0.8}]
     set gx2 [expr {[lindex $strips end] - 0.2}]
-    lna_follower_rect met1 $gx1 [expr {$bottom - 0.39}] $gx2 [expr {$bottom - 0.16}]
-    lna_follower_rect met1 $gx1 [expr {$top + 0.16}] $gx2 [expr {$top + 0.39}]
-    lna_follower_rect met1 $gx1 [expr {$bottom - 0.39}] [expr {$x1 - 0.2}] [expr {$top + 0.39}]
+    lna_paint met1 $gx1 [expr {$bottom - 0.39}] $gx2 [expr {$bottom - 0.16}]
+    lna_paint met1 $gx1 [expr {$top + 0.16}] $gx2 [expr {$top + 0.39}]
+    lna_paint met1 $gx1 [expr {$bottom - 0.39}] [expr {$x1 - 0.2}] [expr {$top + 0.39}]
     return [dict create bbox [list $x1 $y1 $x2 $y2] bottom $bottom top $top strips $strips gate [list $gx1 [expr {$x1 - 0.2}]]]
 }
 
@@ -1140,31 +1141,12 @@ proc lna_follower_bus {fet first y1 y2} {
     set xs {}
     for {set k $first} {$k < [llength $strips]} {incr k 2} {
         set x [lindex $strips $k]
-        lna_follower_rect met1 [expr {$x - 0.16}] [expr {$y1 - 0.06}] [expr {$x + 0.16}] [expr {$y2 + 0.06}]
-        lna_follower_rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        lna_paint met1 [expr {$x - 0.16}] [expr {$y1 - 0.06}] [expr {$x + 0.16}] [expr {$y2 + 0.06}]
+        lna_paint via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         lappend xs $x
     }
-    lna_follower_rect met2 [expr {[lindex $xs 0] - 0.3}] $y1 [expr {[lindex $xs end] + 0.3}] $y2
+    lna_paint met2 [expr {[lindex $xs 0] - 0.3}] $y1 [expr {[lindex $xs end] + 0.3}] $y2
     return [list [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
-}
-
-# contacts with their metal pads, centred at x, y
-proc lna_follower_via1 {x y} {
-    lna_follower_rect met1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    lna_follower_rect met2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    lna_follower_rect via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc lna_follower_via2 {x y} {
-    lna_follower_rect met2 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    lna_follower_rect met3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    lna_follower_rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc lna_follower_via3 {x y} {
-    lna_follower_rect met3 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
-    lna_follower_rect met4 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
-    lna_follower_rect via3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 # one-finger fet with its gate contact on top: source strip and guard ring
@@ -1175,22 +1157,22 @@ proc lna_follower_small {kind name x y w l} {
     set right [expr {$x2 - 0.72}]
 
     # guard contact on the ring's left side, joined to the source strip
-    lna_follower_rect mcon [expr {$x1 + 0.18}] [expr {$y1 + 0.5}] [expr {$x1 + 0.35}] [expr {$y1 + 0.67}]
-    lna_follower_rect met1 [expr {$x1 + 0.1}] [expr {$y1 - 1.2}] [expr {$x1 + 0.45}] [expr {$y1 + 0.8}]
-    lna_follower_rect met1 [expr {$x1 + 0.1}] [expr {$y1 - 1.2}] [expr {$x1 + 0.95}] [expr {$y1 - 0.6}]
-    lna_follower_rect met1 [expr {$x1 + 0.72}] [expr {$y1 - 1.2}] [expr {$x1 + 0.95}] [expr {$y1 + 1.2}]
-    lna_follower_via1 [expr {$x1 + 0.6}] [expr {$y1 - 0.9}]
+    lna_paint mcon [expr {$x1 + 0.18}] [expr {$y1 + 0.5}] [expr {$x1 + 0.35}] [expr {$y1 + 0.67}]
+    lna_paint met1 [expr {$x1 + 0.1}] [expr {$y1 - 1.2}] [expr {$x1 + 0.45}] [expr {$y1 + 0.8}]
+    lna_paint met1 [expr {$x1 + 0.1}] [expr {$y1 - 1.2}] [expr {$x1 + 0.95}] [expr {$y1 - 0.6}]
+    lna_paint met1 [expr {$x1 + 0.72}] [expr {$y1 - 1.2}] [expr {$x1 + 0.95}] [expr {$y1 + 1.2}]
+    lna_via1 [expr {$x1 + 0.6}] [expr {$y1 - 0.9}]
 
     # drain strip
     set dx [expr {$right - 0.115}]
-    lna_follower_rect met1 [expr {$dx - 0.115}] [expr {$y1 - 0.55}] [expr {$dx + 0.115}] [expr {$y1 + 1.2}]
-    lna_follower_rect met1 [expr {$dx - 0.115}] [expr {$y1 - 0.55}] [expr {$dx + 0.5}] [expr {$y1 - 0.05}]
-    lna_follower_via1 [expr {$dx + 0.2}] [expr {$y1 - 0.3}]
+    lna_paint met1 [expr {$dx - 0.115}] [expr {$y1 - 0.55}] [expr {$dx + 0.115}] [expr {$y1 + 1.2}]
+    lna_paint met1 [expr {$dx - 0.115}] [expr {$y1 - 0.55}] [expr {$dx + 0.5}] [expr {$y1 - 0.05}]
+    lna_via1 [expr {$dx + 0.2}] [expr {$y1 - 0.3}]
 
     # gate contact led above the guard ring
     set gx [expr {($x1 + $x2) / 2.0}]
-    lna_follower_rect met1 [expr {$gx - 0.145}] [expr {$y2 - 0.89}] [expr {$gx + 0.145}] [expr {$y2 + 0.9}]
-    lna_follower_via1 $gx [expr {$y2 + 0.6}]
+    lna_paint met1 [expr {$gx - 0.145}] [expr {$y2 - 0.89}] [expr {$gx + 0.145}] [expr {$y2 + 0.9}]
+    lna_via1 $gx [expr {$y2 + 0.6}]
     return [dict create source [list [expr {$x1 + 0.6}] [expr {$y1 - 0.9}]] \
         drain [list [expr {$dx + 0.2}] [expr {$y1 - 0.3}]] gate [list $gx [expr {$y2 + 0.6}]] bbox [list $x1 $y1 $x2 $y2]]
 }
@@ -1230,126 +1212,126 @@ proc draw_lna_follower {} {
     set height 68
 
     # tank: CC's bottom plate to the left edge
-    lna_follower_rect met3 0 28 [expr {$cx1 + 0.5}] 32
+    lna_paint met3 0 28 [expr {$cx1 + 0.5}] 32
 
     # FG: CC's top plate, the follower gate, RFG's top head and MPF's drain
-    lna_follower_rect met4 10 [expr {$cy2 - 1}] 14 44
-    lna_follower_rect met4 10 42.5 33.9 44
-    lna_follower_rect met1 33.2 35 33.8 44
-    lna_follower_via1 33.5 43.25
-    lna_follower_via2 33.5 43.25
-    lna_follower_via3 33.5 43.25
+    lna_paint met4 10 [expr {$cy2 - 1}] 14 44
+    lna_paint met4 10 42.5 33.9 44
+    lna_paint met1 33.2 35 33.8 44
+    lna_via1 33.5 43.25
+    lna_via2 33.5 43.25
+    lna_via3 33.5 43.25
     set head_x [expr {$rx1 + 1.005}]
-    lna_follower_rect met1 [expr {$head_x - 0.125}] [expr {$ry2 - 2.97}] [expr {$head_x + 0.125}] [expr {$ry2 - 0.86}]
-    lna_follower_rect met1 [expr {$head_x - 0.125}] 32 33.8 32.5
-    lna_follower_rect met2 32.15 13.9 32.75 32.55
-    lna_follower_via1 32.45 32.25
-    lna_follower_via1 32.45 14.2
+    lna_paint met1 [expr {$head_x - 0.125}] [expr {$ry2 - 2.97}] [expr {$head_x + 0.125}] [expr {$ry2 - 0.86}]
+    lna_paint met1 [expr {$head_x - 0.125}] 32 33.8 32.5
+    lna_paint met2 32.15 13.9 32.75 32.55
+    lna_via1 32.45 32.25
+    lna_via1 32.45 14.2
 
     # bands of the small devices: VDD, PD, IBF, FG
-    lna_follower_rect met1 7.2 11.0 20.7 11.4
-    lna_follower_rect met1 4.2 12.0 22.4 12.4
-    lna_follower_rect met1 1.2 13.0 35.8 13.4
-    lna_follower_rect met1 19.3 14.0 32.75 14.4
-    lna_follower_rect met1 35.2 13.0 35.8 [expr {$msbottom - 0.3}]
+    lna_paint met1 7.2 11.0 20.7 11.4
+    lna_paint met1 4.2 12.0 22.4 12.4
+    lna_paint met1 1.2 13.0 35.8 13.4
+    lna_paint met1 19.3 14.0 32.75 14.4
+    lna_paint met1 35.2 13.0 35.8 [expr {$msbottom - 0.3}]
 
     # lanes from the top pins
     foreach {name x y} {IBF 1.5 13.2 PD 4.5 12.2 VDD 7.5 11.2} {
-        lna_follower_rect met2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 67.2
-        lna_follower_via1 $x $y
-        lna_follower_via2 $x 67.2
+        lna_paint met2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 67.2
+        lna_via1 $x $y
+        lna_via2 $x 67.2
     }
 
     # IBF: MSD's gate and drain, MPS's drain, CVBS's top plate
     lassign [dict get $msd gate] gx gy
-    lna_follower_rect met1 [expr {$gx - 0.23}] [expr {$gy - 1.49}] [expr {$gx + 0.51}] [expr {$gy - 1.1}]
-    lna_follower_rect met1 [expr {$gx + 0.28}] [expr {$gy - 2.0}] [expr {$gx + 0.51}] [expr {$gy - 1.1}]
-    lna_follower_rect met2 [expr {$gx - 0.3}] $gy [expr {$gx + 0.3}] 13.2
-    lna_follower_via1 $gx 13.2
+    lna_paint met1 [expr {$gx - 0.23}] [expr {$gy - 1.49}] [expr {$gx + 0.51}] [expr {$gy - 1.1}]
+    lna_paint met1 [expr {$gx + 0.28}] [expr {$gy - 2.0}] [expr {$gx + 0.51}] [expr {$gy - 1.1}]
+    lna_paint met2 [expr {$gx - 0.3}] $gy [expr {$gx + 0.3}] 13.2
+    lna_via1 $gx 13.2
     lassign [dict get $mps drain] dx dy
-    lna_follower_rect met2 [expr {$dx - 0.3}] [expr {$dy - 0.3}] [expr {$dx + 1.425}] [expr {$dy + 0.3}]
-    lna_follower_rect met2 [expr {$dx + 0.825}] [expr {$dy - 0.3}] [expr {$dx + 1.425}] 13.2
-    lna_follower_via1 [expr {$dx + 1.125}] 13.2
-    lna_follower_via2 1.5 55
-    lna_follower_via3 1.5 55
-    lna_follower_rect met4 1.05 54.5 [expr {$vx1 + 0.8}] 55.5
+    lna_paint met2 [expr {$dx - 0.3}] [expr {$dy - 0.3}] [expr {$dx + 1.425}] [expr {$dy + 0.3}]
+    lna_paint met2 [expr {$dx + 0.825}] [expr {$dy - 0.3}] [expr {$dx + 1.425}] 13.2
+    lna_via1 [expr {$dx + 1.125}] 13.2
+    lna_via2 1.5 55
+    lna_via3 1.5 55
+    lna_paint met4 1.05 54.5 [expr {$vx1 + 0.8}] 55.5
 
     # PD: the three small gates
     foreach device [list $mps $mpf $mpg] {
         lassign [dict get $device gate] gx gy
-        lna_follower_rect met2 [expr {$gx - 0.3}] $gy [expr {$gx + 0.3}] 12.2
-        lna_follower_via1 $gx 12.2
+        lna_paint met2 [expr {$gx - 0.3}] $gy [expr {$gx + 0.3}] 12.2
+        lna_via1 $gx 12.2
     }
 
     # FG from MPF's drain
     lassign [dict get $mpf drain] dx dy
-    lna_follower_rect met2 [expr {$dx - 0.3}] [expr {$dy - 0.3}] [expr {$dx + 1.425}] [expr {$dy + 0.3}]
-    lna_follower_rect met2 [expr {$dx + 0.825}] [expr {$dy - 0.3}] [expr {$dx + 1.425}] 14.2
-    lna_follower_via1 [expr {$dx + 1.125}] 14.2
+    lna_paint met2 [expr {$dx - 0.3}] [expr {$dy - 0.3}] [expr {$dx + 1.425}] [expr {$dy + 0.3}]
+    lna_paint met2 [expr {$dx + 0.825}] [expr {$dy - 0.3}] [expr {$dx + 1.425}] 14.2
+    lna_via1 [expr {$dx + 1.125}] 14.2
 
     # VDD: MPG's source and n-well ring
     lassign [dict get $mpg source] sx sy
-    lna_follower_rect met2 [expr {$sx - 1.5}] [expr {$sy - 0.3}] [expr {$sx + 0.3}] [expr {$sy + 0.3}]
-    lna_follower_rect met2 [expr {$sx - 1.5}] [expr {$sy - 0.3}] [expr {$sx - 0.9}] 11.2
-    lna_follower_via1 [expr {$sx - 1.2}] 11.2
+    lna_paint met2 [expr {$sx - 1.5}] [expr {$sy - 0.3}] [expr {$sx + 0.3}] [expr {$sy + 0.3}]
+    lna_paint met2 [expr {$sx - 1.5}] [expr {$sy - 0.3}] [expr {$sx - 0.9}] 11.2
+    lna_via1 [expr {$sx - 1.2}] 11.2
 
     # FGB: MPG's drain to RFG's bottom head
     lassign [dict get $mpg drain] dx dy
-    lna_follower_rect met2 [expr {$dx - 0.3}] [expr {$dy - 0.3}] [expr {$dx + 1.325}] [expr {$dy + 0.3}]
-    lna_follower_rect met2 [expr {$dx + 0.725}] [expr {$dy - 0.3}] [expr {$dx + 1.325}] 8.0
-    lna_follower_via1 [expr {$dx + 1.025}] 8.0
-    lna_follower_rect met1 [expr {$dx + 0.725}] 7.7 [expr {$head_x + 0.125}] 8.3
+    lna_paint met2 [expr {$dx - 0.3}] [expr {$dy - 0.3}] [expr {$dx + 1.325}] [expr {$dy + 0.3}]
+    lna_paint met2 [expr {$dx + 0.725}] [expr {$dy - 0.3}] [expr {$dx + 1.325}] 8.0
+    lna_via1 [expr {$dx + 1.025}] 8.0
+    lna_paint met1 [expr {$dx + 0.725}] 7.7 [expr {$head_x + 0.125}] 8.3
 
     # VSS rail and the small sources
-    lna_follower_rect met2 0 0 $width 2
+    lna_paint met2 0 0 $width 2
     foreach device [list $msd $mps $mpf] {
         lassign [dict get $device source] sx sy
-        lna_follower_rect met2 [expr {$sx - 0.3}] 0 [expr {$sx + 0.3}] $sy
+        lna_paint met2 [expr {$sx - 0.3}] 0 [expr {$sx + 0.3}] $sy
     }
 
     # sink sources and guard, follower guard, RFG guard
     set drop [lindex [dict get $ms strips] 1]
-    lna_follower_rect met2 [expr {$drop - 0.3}] 0 [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
+    lna_paint met2 [expr {$drop - 0.3}] 0 [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
     lassign [dict get $ms bbox] sx1 sy1 sx2 sy2
     set drop [expr {$sx2 - 0.47}]
-    lna_follower_rect met2 [expr {$drop - 0.3}] 0 [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
-    lna_follower_rect met2 $msvss_x2 [expr {$msbottom + 0.2}] [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
-    lna_follower_rect mcon [expr {$drop - 0.085}] [expr {$sy1 + 0.18}] [expr {$drop + 0.085}] [expr {$sy1 + 0.35}]
-    lna_follower_via1 $drop [expr {$sy1 + 0.265}]
+    lna_paint met2 [expr {$drop - 0.3}] 0 [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
+    lna_paint met2 $msvss_x2 [expr {$msbottom + 0.2}] [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
+    lna_paint mcon [expr {$drop - 0.085}] [expr {$sy1 + 0.18}] [expr {$drop + 0.085}] [expr {$sy1 + 0.35}]
+    lna_via1 $drop [expr {$sy1 + 0.265}]
     lassign [dict get $mf bbox] fx1 fy1 fx2 fy2
-    lna_follower_rect mcon 38.215 [expr {$sy2 - 0.35}] 38.385 [expr {$sy2 - 0.18}]
-    lna_follower_rect mcon 38.215 [expr {$fy1 + 0.18}] 38.385 [expr {$fy1 + 0.35}]
-    lna_follower_rect met1 38.0 [expr {$sy2 - 0.45}] 38.6 [expr {$fy1 + 0.45}]
-    lna_follower_rect mcon [expr {$rx2 - 0.35}] [expr {$sy2 - 0.35}] [expr {$rx2 - 0.18}] [expr {$sy2 - 0.18}]
-    lna_follower_rect met1 [expr {$rx2 - 0.45}] [expr {$sy2 - 0.45}] 38.6 [expr {$sy2 - 0.08}]
+    lna_paint mcon 38.215 [expr {$sy2 - 0.35}] 38.385 [expr {$sy2 - 0.18}]
+    lna_paint mcon 38.215 [expr {$fy1 + 0.18}] 38.385 [expr {$fy1 + 0.35}]
+    lna_paint met1 38.0 [expr {$sy2 - 0.45}] 38.6 [expr {$fy1 + 0.45}]
+    lna_paint mcon [expr {$rx2 - 0.35}] [expr {$sy2 - 0.35}] [expr {$rx2 - 0.18}] [expr {$sy2 - 0.18}]
+    lna_paint met1 [expr {$rx2 - 0.45}] [expr {$sy2 - 0.45}] 38.6 [expr {$sy2 - 0.08}]
 
     # OUT: both buses, the strap and the COUT bottom plates
-    lna_follower_rect met2 $out_x2 [expr {$bottom + 0.2}] 61.2 [expr {$bottom + 1.6}]
-    lna_follower_rect met2 $msout_x2 [expr {$mstop - 1.6}] 61.2 [expr {$mstop - 0.2}]
-    lna_follower_rect met2 60.2 [expr {$mstop - 1.6}] 61.2 [expr {$bottom + 1.6}]
+    lna_paint met2 $out_x2 [expr {$bottom + 0.2}] 61.2 [expr {$bottom + 1.6}]
+    lna_paint met2 $msout_x2 [expr {$mstop - 1.6}] 61.2 [expr {$mstop - 0.2}]
+    lna_paint met2 60.2 [expr {$mstop - 1.6}] 61.2 [expr {$bottom + 1.6}]
     foreach x {43 51} {
-        lna_follower_rect met2 $x [expr {$mstop - 1.6}] [expr {$x + 1}] [expr {$bottom + 1.6}]
+        lna_paint met2 $x [expr {$mstop - 1.6}] [expr {$x + 1}] [expr {$bottom + 1.6}]
     }
-    lna_follower_rect met3 60.2 6 62.3 50
-    lna_follower_via2 60.7 [expr {$mstop - 0.9}]
-    lna_follower_via2 60.7 [expr {$bottom + 0.9}]
+    lna_paint met3 60.2 6 62.3 50
+    lna_via2 60.7 [expr {$mstop - 0.9}]
+    lna_via2 60.7 [expr {$bottom + 0.9}]
 
     # VDDF up to the top edge
-    lna_follower_rect met3 56.4 [expr {$top - 1.6}] 59.4 $height
+    lna_paint met3 56.4 [expr {$top - 1.6}] 59.4 $height
     foreach x {56.9 57.8 58.7} {
-        lna_follower_via2 $x [expr {$top - 0.9}]
+        lna_via2 $x [expr {$top - 0.9}]
     }
 
     # RFOUT: both top plates out to the right edge
-    lna_follower_rect met4 67 25.5 77 29.3
-    lna_follower_rect met4 77 26.7 87.45 28.1
-    lna_follower_via3 87.0 27.4
-    lna_follower_rect met3 86.55 26.9 $width 27.9
+    lna_paint met4 67 25.5 77 29.3
+    lna_paint met4 77 26.7 87.45 28.1
+    lna_via3 87.0 27.4
+    lna_paint met3 86.55 26.9 $width 27.9
 
     # CVBS's bottom plate to VSS
-    lna_follower_rect met3 [expr {$vx2 - 0.2}] 46 28.6 48
-    lna_follower_via2 28.0 47
-    lna_follower_rect met2 27.7 0 28.3 47
+    lna_paint met3 [expr {$vx2 - 0.2}] 46 28.6 48
+    lna_via2 28.0 47
+    lna_paint met2 27.7 0 28.3 47
 
     # pins
     foreach {name layer x1 y1 x2 y2} [list \
@@ -1360,29 +1342,16 @@ proc draw_lna_follower {} {
             PD met3 4 66.5 5 $height \
             VDD met3 7 66.5 10 $height \
             VDDF met3 56.4 [expr {$height - 1}] 59.4 $height] {
-        lna_follower_rect $layer $x1 $y1 $x2 $y2
+        lna_paint $layer $x1 $y1 $x2 $y2
         box ${x1}um ${y1}um ${x2}um ${y2}um
         label $name c $layer
     }
 
-    select top cell
-    puts "lna_follower bbox [box values]"
 }
 # lna_core
 
-proc lna_core_rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc lna_core_via2 {x y} {
-    lna_core_rect metal2 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    lna_core_rect metal3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    lna_core_rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 proc lna_core_label {name layer x1 y1 x2 y2} {
-    lna_core_rect $layer $x1 $y1 $x2 $y2
+    lna_paint $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make [expr {[lsearch {VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0} $name] + 1}]
 }
@@ -1451,35 +1420,35 @@ proc draw_lna_core {} {
     }
 
     # rails: VSS below the row, VDD above the channel
-    lna_core_rect metal2 0 0 $width [expr {$base - 1.0}]
-    lna_core_rect metal2 0 $vdd_y1 $width $height
+    lna_paint metal2 0 0 $width [expr {$base - 1.0}]
+    lna_paint metal2 0 $vdd_y1 $width $height
     foreach cell [dict keys $pins] {
         lassign [dict get $pins $cell VSS] px1 py1 px2 py2
-        lna_core_rect metal2 $px1 0 $px2 $base
+        lna_paint metal2 $px1 0 $px2 $base
         lassign [dict get $pins $cell VDD] px1 py1 px2 py2
-        lna_core_rect metal3 $px1 $py1 $px2 $height
+        lna_paint metal3 $px1 $py1 $px2 $height
         for {set vx [expr {$px1 + 0.5}]} {$vx < $px2 - 0.4} {set vx [expr {$vx + 1.0}]} {
-            lna_core_via2 $vx [expr {$vdd_y1 + 1.0}]
-            lna_core_via2 $vx [expr {$vdd_y1 + 3.0}]
+            lna_via2 $vx [expr {$vdd_y1 + 1.0}]
+            lna_via2 $vx [expr {$vdd_y1 + 3.0}]
         }
     }
 
     # channel: IBF from the bias to the follower, PD to every leaf that takes it
     set first [lindex [dict get $pins lna_bias IBF] 0]
     set last [lindex [dict get $pins lna_follower IBF] 2]
-    lna_core_rect metal2 $first [expr {$ibf_y - 0.5}] $last [expr {$ibf_y + 0.5}]
+    lna_paint metal2 $first [expr {$ibf_y - 0.5}] $last [expr {$ibf_y + 0.5}]
     foreach cell {lna_bias lna_follower} {
         lassign [dict get $pins $cell IBF] px1 py1 px2 py2
-        lna_core_rect metal3 $px1 $py1 $px2 [expr {$ibf_y + 0.5}]
-        lna_core_via2 [expr {($px1 + $px2) / 2}] $ibf_y
+        lna_paint metal3 $px1 $py1 $px2 [expr {$ibf_y + 0.5}]
+        lna_via2 [expr {($px1 + $px2) / 2}] $ibf_y
     }
     set first [lindex [dict get $pins lna_bias PD] 0]
     set last [lindex [dict get $pins lna_follower PD] 2]
-    lna_core_rect metal2 $first [expr {$pd_y - 0.5}] $last [expr {$pd_y + 0.5}]
+    lna_paint metal2 $first [expr {$pd_y - 0.5}] $last [expr {$pd_y + 0.5}]
     foreach cell {lna_bias lna_stage lna_follower} {
         lassign [dict get $pins $cell PD] px1 py1 px2 py2
-        lna_core_rect metal3 $px1 $py1 $px2 [expr {$pd_y + 0.5}]
-        lna_core_via2 [expr {($px1 + $px2) / 2}] $pd_y
+        lna_paint metal3 $px1 $py1 $px2 [expr {$pd_y + 0.5}]
+        lna_via2 [expr {($px1 + $px2) / 2}] $pd_y
     }
 
     # the bias outputs run straight into the stage
@@ -1491,41 +1460,41 @@ proc draw_lna_core {} {
         if {abs($py1 - $qy1) > 0.001 || abs($py2 - $qy2) > 0.001} {
             error "$name sits at different heights on lna_bias and lna_stage"
         }
-        lna_core_rect metal3 $right $py1 $left $py2
+        lna_paint metal3 $right $py1 $left $py2
     }
 
     # tank: stage to bank to follower, 4 um of met3 at 30 um in each leaf
     foreach {from to} {lna_stage lna_bank lna_bank lna_follower} {
         set x1 [expr {[dict get $origin $from] + [lindex [dict get $size $from] 0]}]
         set x2 [dict get $origin $to]
-        lna_core_rect metal3 $x1 [expr {$base + 28}] $x2 [expr {$base + 32}]
+        lna_paint metal3 $x1 [expr {$base + 28}] $x2 [expr {$base + 32}]
     }
 
     # core ports
     set ox [dict get $origin lna_bank]
     set bank_top [expr {$base + [lindex [dict get $size lna_bank] 1]}]
-    lna_core_rect metal3 [expr {$ox + 149.7}] [expr {$bank_top - 1.0}] [expr {$ox + 153.7}] $height
+    lna_paint metal3 [expr {$ox + 149.7}] [expr {$bank_top - 1.0}] [expr {$ox + 153.7}] $height
     lna_core_label TANK metal3 [expr {$ox + 149.7}] [expr {$height - 1.0}] [expr {$ox + 153.7}] $height
     foreach {cell name} {lna_bank T2 lna_bank T1 lna_bank T0 lna_follower VDDF} {
         lassign [dict get $pins $cell $name] px1 py1 px2 py2
-        lna_core_rect metal3 $px1 $py1 $px2 $height
+        lna_paint metal3 $px1 $py1 $px2 $height
         lna_core_label $name metal3 $px1 [expr {$height - 1.0}] $px2 $height
     }
     lassign [dict get $pins lna_bias PD] px1 py1 px2 py2
-    lna_core_rect metal3 $px1 $py1 $px2 $height
+    lna_paint metal3 $px1 $py1 $px2 $height
     lna_core_label PD metal3 $px1 [expr {$height - 1.0}] $px2 $height
     foreach name {IREF B3 B2 B1 B0} {
         lassign [dict get $pins lna_bias $name] px1 py1 px2 py2
-        lna_core_rect metal3 0 $py1 $px2 $py2
+        lna_paint metal3 0 $py1 $px2 $py2
         lna_core_label $name metal3 0 $py1 1.0 $py2
     }
     foreach name {G S} {
         lassign [dict get $pins lna_stage $name] px1 py1 px2 py2
-        lna_core_rect metal3 $px1 0 $px2 $py2
+        lna_paint metal3 $px1 0 $px2 $py2
         lna_core_label $name metal3 $px1 0 $px2 1.0
     }
     lassign [dict get $pins lna_follower RFOUT] px1 py1 px2 py2
-    lna_core_rect metal3 $px1 $py1 $width $py2
+    lna_paint metal3 $px1 $py1 $width $py2
     lna_core_label RFOUT metal3 [expr {$width - 1.0}] $py1 $width $py2
     box values 1um 0um 3um [format %.3fum [expr {$base - 1.0}]]
     label VSS c metal2

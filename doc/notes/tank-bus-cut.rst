@@ -16,5 +16,5 @@ smaller CFIX, placed by its lower-left corner, left both.
 
 Fix
 ---
-The bus starts at x = 20 um and the left port's met4 runs down to y = 20 um,
-both over the top plate of any CFIX of 24 um or more. LVS matches again.
+The bus and the left port's met4 now run to CFIX's centre, taken from its
+placement, so they reach its top plate at any size. LVS matches again.

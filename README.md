@@ -21,7 +21,7 @@ RFIN --+--1 ohm--[Pi]-- G --CBLK--+-- M1 -- M2 --+-- TANK --CC-- MF --COUT--+-->
 
 ## Results
 
-Every figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is from `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`), with mid codes unless noted. M1's estimated gate resistance (1.9 ohm) is in series in every figure, and it costs 0.12 dB of noise figure at tt.
+Every figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is from `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`), with mid codes unless noted. M1's estimated gate resistance (1.9 ohm) is in series in every figure; a one-off noise run on the extraction at tt with and without it puts its cost at 0.12 dB (2.42 against 2.29 dB).
 
 | Row | Limit | Worst | Corner | tt | Source |
 |---|---|---|---|---|---|
