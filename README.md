@@ -141,7 +141,7 @@ Two planted faults stand as [[fault]] entries, each a patch in `tests/faults/` t
 
 ## CI
 
-`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents and the bias_bits_reversed fault. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores), the whole run took 309 s of wall time: the spec check of the models configuration 274 s, its fault 13 s, and lna_core's DRC, LVS, extraction, row and fault under 45 s together. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents and the bias_bits_reversed fault. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores), the whole run took 318 s of wall time: the spec check of the models configuration 283 s, its fault 14 s, and lna_core's DRC, LVS, extraction, row and fault under 45 s together. `.ci/run` prints its own wall time.
 
 ## Open items
 
