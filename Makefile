@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml
 BENCHES := sparam noise supply powerdown bias tran inductors trim
 
-.PHONY: all netlists schematics layout test results crossings plots clean
+.PHONY: all netlists schematics layout test results crossings plots datasheet clean
 
 all: results
 
@@ -70,4 +70,18 @@ PYTHON_EXE ?= python3
 plots: netlists layout
 	signoff extract signoff/lna_core.toml lna_core
 	cd doc/plots && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && ngspice -b curves.sp > curves.log && gnuplot curves.gp
+	tclsh doc/plots/compression.tcl
+	gnuplot doc/plots/compression.gp
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/lna_core.gds doc/plots/lna_core.png
+
+# the datasheet's tables from a sign-off run's spec folder; a table that fails
+# leaves the committed one as it was
+SPEC ?= build/signoff/geltrimlna/spec
+TABLES := rows mismatch codes
+
+datasheet:
+	@mkdir -p build/datasheet
+	@for table in $(TABLES); do \
+	    tclsh doc/datasheet/$$table.tcl $(SPEC) > build/datasheet/$$table.rst || exit 1; \
+	done
+	cp $(TABLES:%=build/datasheet/%.rst) doc/datasheet/

@@ -1,0 +1,436 @@
+geltrimlna
+==========
+
+geltrimlna is a 2.4 GHz low-noise amplifier hard macro on SKY130 for the
+radio of a low-power microcontroller. It amplifies 2.40 to 2.48 GHz from a
+50-ohm port into the mixer input (250 fF in parallel with 2 kohm), from 1.62 to
+1.98 V and from -40 to 85 C. A 4-bit trim of the bias current and a 3-bit trim
+of the load tank are set once in production by a Tcl procedure and held in the
+trim register geltrimlna_trim, which shares the amplifier's supply.
+
+The input stage is an inductively degenerated cascode of nfet_01v8 devices
+(M1, 80 fingers of 2 um, under the cascode M2). A pfet mirror fed by a 100 uA
+reference biases M1 through a replica, the cascode gate and the output
+follower, and all three of its outputs are trimmed by the bias code. The load
+is a tank of the load inductor, a damping resistor and a binary bank of MIM
+capacitors switched by the tank code. A source follower drives the mixer
+through a coupling capacitor. The gate, source and load inductors are not part
+of the drawn core. They are simulated as lumped Pi models with the values given
+under `Inductors and pad`_, in this datasheet's figures as in sign-off.
+
+Pins
+----
+
+.. list-table:: geltrimlna
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - Supply of the amplifier and the trim register, 1.62 to 1.98 V.
+   * - VDDF
+     - supply
+     - Drain of the output follower. It must be tied to VDD outside the
+       macro. It is a pin of its own so that the follower's current can be
+       measured.
+   * - VSS
+     - ground
+     - Ground. The source inductor returns to VSS through a ground return of
+       0.4 nH and 0.2 ohm, which the match is designed with.
+   * - RFIN
+     - input
+     - RF input from the 50-ohm port, through the pad. DC is blocked inside
+       the core.
+   * - RFOUT
+     - output
+     - RF output to the mixer input, AC coupled.
+   * - IREF
+     - input
+     - Bias reference. The reference sinks 100 uA from this pin to VSS.
+   * - PD
+     - input
+     - Power-down, active high.
+   * - B3, B2, B1, B0
+     - input
+     - Bias code, B3 the most significant bit.
+   * - T2, T1, T0
+     - input
+     - Tank code, T2 the most significant bit.
+
+The codes and PD are driven by geltrimlna_trim. In every bench they come from
+sources through 1 kohm, because the register is not built yet.
+
+.. list-table:: geltrimlna_trim
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - sclk
+     - input
+     - Shift clock, up to 50 MHz. Data is taken at the rising edge.
+   * - sdi
+     - input
+     - Serial data in.
+   * - sen_n
+     - input
+     - Shift enable, active low. The frame is applied when sen_n rises.
+   * - sdo
+     - output
+     - Serial data out, which shifts out the applied word.
+   * - rst_n
+     - input
+     - Reset, active low.
+   * - pd
+     - output
+     - To PD.
+   * - bias[3:0]
+     - output
+     - To B3 to B0.
+   * - tank[2:0]
+     - output
+     - To T2 to T0.
+
+The register runs from VDD and VSS. Owed: the register's port list, timing
+and power-down leakage, from its RTL and its flow.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply, VDD and VDDF
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Band
+     - 2.40 to 2.48 GHz
+   * - Source
+     - 50 ohm
+   * - Load at RFOUT
+     - 250 fF in parallel with 2 kohm
+   * - Reference current at IREF
+     - 100 uA, and 85 % and 115 % of it in the trimmed rows
+   * - sclk
+     - up to 50 MHz
+
+Every row of the specification is judged at the five corners below. The
+reference is scaled by iref_scale 0.85, 1.0 and 1.15 in the rows that are
+trimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+
+Four crossings of these ranges (ss at -40 C, ss at 85 C and 1.62 V with low
+passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are
+run outside CI by ``make crossings`` on the extracted core, which records each
+row's verdict in ``crossings/results.txt``.
+
+Trim register
+-------------
+
+The register takes an 8-bit frame on sdi at the rising edge of sclk while
+sen_n is low. The frame holds pd, then bias[3:0] and then tank[2:0], each code
+most significant bit first. The frame is applied to the amplifier only when
+sen_n rises after exactly 8 bits. A shorter or longer frame leaves the applied
+word as it was. sdo shifts out the applied word, so a tester can read back the
+codes it wrote.
+
+.. list-table:: Frame, in shift order
+   :header-rows: 1
+
+   * - Bit
+     - Field
+     - Reset value
+   * - 1
+     - pd
+     - 1
+   * - 2 to 5
+     - bias[3:0]
+     - 8 (1000)
+   * - 6 to 8
+     - tank[2:0]
+     - 4 (100)
+
+With rst_n low the register holds pd 1, bias 8 and tank 4, so the amplifier
+starts powered down at mid codes (frame 11000100). The trim procedure writes
+its frame with ``trim::frame``, which gives ``format %d%04b%03b $pd $bias
+$tank``. For example, bias 3 and tank 6 with the amplifier on are written as
+00011110.
+
+Each output of the bias mirror carries Iu (26 + code), 100 uA at the mid code
+8, and M1 carries 20 times its replica's current. A higher tank code adds bank
+capacitance and lowers the tank's resonance.
+
+Trim procedure
+--------------
+
+The procedure (``tcl/trim.tcl``) sees only a tester, at 27 C and 1.8 V.
+
+1. With the mid tank code it reads the supply current at each of the 16 bias
+   codes and picks the code whose current is nearest the trim target. It fails unless that current is within
+   5 % of the target.
+2. At that bias code it reads the output amplitude at 2.40, 2.44 and 2.48 GHz
+   for every tank code, and picks the code with the smallest spread, the lower
+   code on a tie.
+3. It writes both codes as one frame with pd 0.
+
+The trim target, 4.95 mA, is the typical supply current at mid codes. It is
+the datasheet constant ``trim_target`` in ``spice/datasheet.spice``. A tester
+reading must be a plain finite decimal within the tester's stated window, or
+the procedure stops with a named error.
+
+A shipped part keeps one pair of codes over supply and temperature. The trim
+bench therefore runs the procedure at 27 C and 1.8 V with each corner's
+process, passives and reference, and then measures the gain at the corner's
+own supply and temperature with those codes. The table below gives the codes
+it chose in ``signoff run signoff/geltrimlna.toml`` on the extracted core,
+with the supply current's error from the target after trim and the least gain
+and gain difference over the band.
+
+.. include:: datasheet/codes.rst
+
+Electrical characteristics
+--------------------------
+
+The table below gives every row of the specification at its worst corner, from
+``signoff run signoff/geltrimlna.toml``. The worst is taken over the five
+corners and, where a row has them, over iref_scale 0.85, 1.0 and 1.15 and over
+20 mismatch samples. The margin is the distance from the limit, positive when
+the limit is met. The source says what was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Source
+     - Simulated
+   * - extracted
+     - The extraction of the drawn lna_core, rejoined with the Pi models of the
+       inductors, the pad, M1's gate resistance and the ground return.
+   * - schematic
+     - The leaf schematics, where no extraction was available.
+   * - Pi models
+     - The inductor models alone.
+   * - model
+     - The Verilog-A model.
+   * - RTL in Icarus
+     - The trim register's RTL.
+   * - routed netlist
+     - The trim register after its flow.
+
+A row that was not measured is not met. Those rows belong to parts that are
+not built yet.
+
+.. include:: datasheet/rows.rst
+
+.. list-table:: Further figures
+   :header-rows: 1
+   :widths: 36 22 26 16
+
+   * - Figure
+     - Value
+     - Run
+     - Source
+   * - Input 1 dB compression point, 2.44 GHz, tt, mid codes
+     - -15.0 dBm available
+     - ``make plots`` (``doc/plots/compression.tcl``)
+     - extracted
+   * - M1's gate resistance, in series in every figure
+     - 1.9 ohm
+     - ``make layout``, estimated from the drawn fingers
+     - layout
+   * - Noise figure with and without M1's gate resistance, tt
+     - 2.42 dB against 2.29 dB
+     - one-off noise run at tt (design review R17)
+     - extracted
+   * - Wake time, settled supply current and settled gain
+     - owed
+     - wake bench
+     -
+   * - Core size
+     - 480.5 um by 127.0 um
+     - ``make layout``
+     - layout
+
+The kit's nfet_01v8 has no gate resistance model (rgatemod = 0) and the
+extraction holds capacitance only. M1's poly gate resistance is therefore
+estimated from the drawn fingers, each contacted at both ends, as 1.6 ohm over
+the 80 fingers and 0.3 ohm of bars and strap. The 1.9 ohm are placed in series
+with M1's gate in the macro's netlist. They cost 0.12 dB of noise figure at
+tt.
+
+Curves
+~~~~~~
+
+.. figure:: plots/curves_tt.png
+
+   Gain at tank codes 2, 4 and 6, and S11 and noise figure at tank code 4,
+   with bias code 8 at tt. From ``make plots`` (``doc/plots/curves.sp``) on
+   the extracted core.
+
+.. figure:: plots/compression_tt.png
+
+   Gain of the fundamental from RFIN to RFOUT at 2.44 GHz against the
+   available input power, at tt with mid codes. Each point is a transient run
+   on the extracted core with a tone from a 50-ohm source, in 2 ps steps,
+   measured over periods 40 to 48. From ``make plots``
+   (``doc/plots/compression.tcl``), which prints the compression point.
+
+Bias trim under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification judges the largest step and the reach of the bias trim on
+each corner's nominal run, and the smallest step on each of 20 mismatch
+samples. The samples have fixed seeds, so sample N is the same draw at every
+corner. The table gives the nominal figure at each corner and the worst of the
+20 samples, with the sample that gave it. Sample N of a corner is the bias
+bench's run ``CORNER_sample_N`` of ``signoff run signoff/geltrimlna.toml`` on
+the extracted core.
+
+.. include:: datasheet/mismatch.rst
+
+At every corner of this run, sample 2 has a largest step over 3 % and sample 17
+a reach up under 20 %, beyond the limits that the specification sets for the
+nominal runs. The reach down stays over 20 % and the smallest step over 2 % on
+every sample, so the trim stays monotonic. The trim bench runs without
+mismatch.
+
+Power-down and wake-up
+----------------------
+
+PD grounds the gates of M1, M2 and the follower, opens every output of the
+mirror, pulls the mirror's gate to VDD and shunts IREF to VSS. The follower's
+gate bias opens through a pfet, and the bank's pull-ups go to the inverted bit
+through 24 kohm, so no tank code leaves a path from VDD. The power-down current
+in the table is that of the amplifier alone, at the reset codes, all ones and
+all zeros. Owed: the register's leakage in power-down.
+
+After reset the amplifier is powered down. It is woken by a frame with pd 0
+and the trimmed codes, which takes effect when sen_n rises. The wake bench
+writes bias 3 and tank 6 at 50 MHz, reads sdo back, releases PD and reports the
+settling time, the settled supply current against its datasheet value and the
+settled gain. Owed: the wake time, the settled supply current and the settled
+gain, from the wake bench at every corner.
+
+Behavioural model
+-----------------
+
+A Verilog-A model of geltrimlna stands in for the transistors at system level.
+Its band-centre gain must agree with the transistors' within 0.5 dB at each
+corner (model_agreement), and its IIP3 is a stretch row. Owed: the model's
+parameters at each corner and both rows' figures, from the model bench.
+
+Inductors and pad
+-----------------
+
+The drawn core holds no inductor. The core's pin G takes the gate inductor
+from the pad, S the source inductor to the ground return, and TANK the load
+inductor from VDD. Each inductor is a Pi model whose L and R are the series
+branch and whose Q is its y11 value at 2.44 GHz with port 2 shorted. The
+inductors bench checks each model against its stated values (the inductor row
+in the table).
+
+.. list-table:: Stated values at 2.44 GHz
+   :header-rows: 1
+
+   * - Part
+     - L (nH)
+     - R (ohm)
+     - Q
+     - Shunt C at each port (fF)
+   * - Gate inductor Lg
+     - 11.8
+     - 8.04
+     - 20
+     - 40
+   * - Source inductor Ls
+     - 0.4
+     - 0.613
+     - 10
+     - 10
+   * - Load inductor Ld
+     - 1.5
+     - 2.28
+     - 10
+     - 30
+   * - Ground return
+     - 0.4
+     - 0.2
+     - 30.7
+     -
+   * - Pad
+     -
+     - 1
+     -
+     - 200
+
+Layout
+------
+
+lna_core is drawn in Magic by ``layout/lna_core.tcl``. It is one row of
+lna_bias, lna_stage, lna_bank and lna_follower with their bottoms on a VSS
+rail, and a PD and IBF channel and a VDD rail above them. Every port is
+labelled on met2 or met3 at the core's edge. ``signoff run
+signoff/lna_core.toml`` judges the core's DRC in Magic and in the kit's KLayout
+deck, its LVS against the four leaves and its extraction.
+
+.. figure:: plots/lna_core.png
+
+   lna_core as drawn, 480.5 um by 127.0 um. From ``make plots``
+   (``doc/plots/layout.py``) on the GDS of ``make layout``.
+
+Limits of the simulation
+------------------------
+
+- The noise figure comes from a small-signal noise analysis at the operating
+  point. No periodic noise analysis was run, so noise under a large signal is
+  not known.
+- The extraction holds capacitance only. Wire resistance and inductance are
+  not simulated, apart from M1's estimated gate resistance. The met1 joins
+  and vias of the replica's degeneration resistor add about 2 ohm that the
+  extraction does not see (design review R23).
+- The core holds no ESD device. The pad is simulated as 200 fF and 1 ohm, and
+  an ESD device at RFIN will move the match and the noise figure.
+- The inductors and the ground return are the lumped models above, not drawn
+  or field-solved parts.
+- Mismatch is simulated in the bias bench alone.
