@@ -2,9 +2,9 @@ CELLS := lna_stage lna_bank lna_follower lna_bias
 GENERATED := lna_bank lna_bias
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml
-BENCHES := sparam noise supply powerdown bias tran inductors trim
+BENCHES := sparam noise supply powerdown bias tran inductors trim model
 
-.PHONY: all netlists schematics layout test results crossings plots datasheet clean
+.PHONY: all netlists schematics layout model test results crossings plots datasheet clean
 
 all: results
 
@@ -41,12 +41,20 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	@grep '^centroid\|^gate resistance\|^lna_core' build/layout/lna_core.log || true
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-test: netlists layout
+# the Verilog-A model, compiled for ngspice's OSDI
+model: build/model/geltrimlna.osdi
+
+build/model/geltrimlna.osdi: model/geltrimlna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
+
+test: netlists layout model
 	tclsh tests/run.tcl
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
-results: netlists layout
+results: netlists layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 clean:

@@ -14,6 +14,15 @@ proc tester::fail {cause message args} {
 
 # netlist lines shared by the tester and the gain bench
 proc tester::deck {header netlist amplifier iref_scale {vdd {}} {temp {}}} {
+    set lines [circuit $header $netlist $amplifier $iref_scale $vdd $temp]
+
+    # -40 dBm available from 50 ohm
+    lappend lines "vsrc src 0 dc 0 ac [format %.10g [expr {sqrt(8 * 50 * 1e-7)}]]" "rsrc src rfin 50"
+    return $lines
+}
+
+# the amplifier in its harness with static codes, and no source at rfin
+proc tester::circuit {header netlist amplifier iref_scale {vdd {}} {temp {}}} {
     variable root
     foreach path [list $header $netlist $amplifier] {
         if {![file readable $path]} {
@@ -33,9 +42,6 @@ proc tester::deck {header netlist amplifier iref_scale {vdd {}} {temp {}}} {
 
     # the harness sets iref_scale to 1, so the corner's value is set again after it
     lappend lines ".param iref_scale=$iref_scale"
-
-    # -40 dBm available from 50 ohm
-    lappend lines "vsrc src 0 dc 0 ac [format %.10g [expr {sqrt(8 * 50 * 1e-7)}]]" "rsrc src rfin 50"
     return $lines
 }
 

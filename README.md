@@ -21,7 +21,7 @@ RFIN --+--1 ohm--[Pi]-- G --CBLK--+-- M1 -- M2 --+-- TANK --CC-- MF --COUT--+-->
 
 ## Results
 
-Every figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is from `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`), with mid codes unless noted. M1's estimated gate resistance (1.9 ohm) is in series in every figure; a one-off noise run on the extraction at tt with and without it puts its cost at 0.12 dB (2.42 against 2.29 dB).
+Every figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is from `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`), with mid codes unless noted. The two model rows come from `signoff sim signoff/geltrimlna.toml model --corner CORNER` at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. M1's estimated gate resistance (1.9 ohm) is in series in every figure; a one-off noise run on the extraction at tt with and without it puts its cost at 0.12 dB (2.42 against 2.29 dB).
 
 | Row | Limit | Worst | Corner | tt | Source |
 |---|---|---|---|---|---|
@@ -41,11 +41,13 @@ Every figure below comes from the extracted layout: lna_core drawn by `layout/ln
 | Supply current after trim against the target | within 5 % | 1.64 % | tt, iref_scale 1.15 | 0.002 % | extracted |
 | Inductor models, worst L, R or Q error | at most 2 % | 0.0007 % | tt | 0.0007 % | Pi models |
 | Transient gain at 2.44 GHz, -40 dBm | at least 12 dB | 15.45 dB | ss_hot | 18.23 dB | extracted |
+| Band-centre gain, model against transistors | at most 0.5 dB | 0.034 dB | ss_hot | 0.013 dB | model |
+| IIP3 from the model | at least -12 dBm (stretch) | -5.84 dBm | tt | -5.84 dBm | model |
 | Supply current against the trim target (project row) | within 1 % (tt) | -0.002 % | tt | -0.002 % | extracted |
 | Gain at -40 dBm less gain at -30 dBm (project row) | at most 0.2 dB | 0.025 dB | ss_hot | 0.023 dB | extracted |
 | Follower's lowest drain current at -30 dBm (project row) | at least 1.25 mA | 2.08 mA | ss_cold | 2.11 mA | extracted |
 
-The trim picks tank code 2 at ss, 4 at tt and 6 at ff, at every iref_scale, so no corner is pinned at an end of the bank. I(15)/I(8) of M1 is 0.084 % under 41/34 at tt. The rows of the Verilog-A model, the trim register and its flow are not built yet and stand in `signoff/pending`.
+The trim picks tank code 2 at ss, 4 at tt and 6 at ff, at every iref_scale, so no corner is pinned at an end of the bank. I(15)/I(8) of M1 is 0.084 % under 41/34 at tt. The rows of the trim register and its flow are not built yet and stand in `signoff/pending`.
 
 `signoff run signoff/lna_core.toml` judges the core alone at tt, ss_hot and ff_cold: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match against the four leaves, the extraction, and its mid-code supply current within 0.99 % of the trim target at all three corners (limit 5 %).
 
@@ -67,7 +69,7 @@ The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V 
 
 ## Getting started
 
-On a fresh machine with the PDK under `PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout and `signoff`:
+On a fresh machine with the PDK under `PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, netgen, KLayout and `signoff`:
 
 ```
 bash .ci/run
@@ -95,6 +97,7 @@ The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, w
 | lna_core | SPICE, drawn in Magic | VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | the four leaves; drawn whole by `layout/lna_core.tcl` |
 | inductors | SPICE | per model | ind_gate, ind_source, ind_load, gnd_return, rf_pad, each with its stated values |
 | geltrimlna | SPICE | VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | lna_core with pad, Pi models, M1's gate resistance and ground return |
+| geltrimlna (model) | Verilog-A for OpenVAF | RFIN RFOUT VSS | port impedance, cubic voltage gain and input noise voltage at band centre |
 
 lna_bank and lna_bias are regular arrays, so their schematics are written by `xschem/lna_bank.tcl` and `xschem/lna_bias.tcl` with the drawing procs of `xschem/drawing.tcl`. Both schematics are committed beside their generators, `make schematics` renews them, and sign-off's rebuilt check fails if a committed one differs from a fresh copy. lna_stage and lna_follower are hand-written. Each device carries a note with the reason for its size. VDDF, the follower's drain, is a pin of its own so that the follower's current can be read on the extraction, whose devices are renumbered; it is tied to VDD outside the macro, and every bench feeds it from its own source at VDD.
 
@@ -118,6 +121,49 @@ The trim target, the typical supply current at mid codes, is the datasheet const
 
 PD grounds the gates of M1, M2 and the follower, opens every output of the mirror, pulls the mirror gate to VDD and shunts IREF to VSS. The follower's gate bias opens through a pfet. The bank's pull-ups go through 24 kohm to the inverted bit, so no code leaves a path from VDD through a switch.
 
+### Verilog-A model
+
+`model/geltrimlna.va` is a continuous-time two-port of the amplifier at band centre, written for OpenVAF. `make model` compiles it into `build/model/geltrimlna.osdi`, which ngspice loads with `pre_osdi`. Every parameter is an instance parameter, so the model bench passes the fitted values on the instance line and nothing in the model comes from a run.
+
+| Parameter | Unit | Meaning | Taken from |
+|---|---|---|---|
+| a1 | V/V | voltage gain from the port to RFOUT | fit of the tone sweep |
+| a3 | 1/V2 | third-order term of the gain | fit of the tone sweep |
+| rin | ohm | real part of the port impedance at f0 | .ac at 2.44 GHz |
+| xin | ohm | imaginary part of the port impedance at f0 | .ac at 2.44 GHz |
+| f0 | Hz | frequency at which xin holds | 2.44 GHz |
+| nf | dB | noise figure from a source of rs | .noise at 2.44 GHz |
+| rs | ohm | source resistance of the noise figure | 50 ohm |
+
+The port presents rin in series with an inductance of xin/(2 pi f0), or with a capacitance of -1/(2 pi f0 xin) when xin is negative. RFOUT is an ideal source of vout = a1 vin + a3 vin^3, where vin is the voltage across the port impedance, so the model drives the mixer load with the transistors' loaded gain. A white noise voltage of density 4 k T0 rs (10^(nf/10) - 1), with T0 = 290 K, sits in series ahead of the port impedance. It therefore adds to the source EMF, and the model's noise figure from rs is nf at every frequency and temperature. The phase of the gain is not modelled.
+
+The model bench (`benches/model.tcl`) runs ngspice three times at its corner. The first run takes the transistors' gain, port impedance, S11 and noise figure at 2.44 GHz from .ac and .noise, with the noiseless source of the noise bench. The second drives a 2.44 GHz tone of -40, -30, -26, -24 and -22 dBm available power, each from the operating point for 24 periods, and `fourier` gives the fundamentals of v(rfin) and v(rfout) over the last eight. It uses trapezoidal integration with 5 ps steps and reltol 1e-4, because gear's numerical damping lowers the tone at such steps. `tcl/fit.tcl` fits the gain |vout|/|vin| against vin^2 by least squares, whose intercept is a1 and whose slope is 3/4 a3. The bench stops unless a3 is negative, the cubic meets every level within 5 % of its gain change over the sweep, and the top level lies at least 6 dB under the input 1 dB compression point of the fit, where vin^2 = (1 - 10^(-1/20)) a1 / (-3/4 a3). The third run places the model with the fitted parameters in the harness's mixer load, repeats .ac and .noise, and drives two tones of -40 dBm each at 2.43 and 2.45 GHz. Their IIP3 is taken from the weaker fundamental and the stronger third-order product, as available power from 50 ohm.
+
+| Figure | Meaning |
+|---|---|
+| gain_error_db | difference of gain_db and transistor_gain_db, as an absolute value (row model_agreement) |
+| gain_db, transistor_gain_db | 20 log10 of v(rfout)/v(rfin) at 2.44 GHz, model and transistors |
+| iip3_dbm | IIP3 of the model's two-tone run (row iip3) |
+| iip3_closed_dbm | 10 log10(2 a1 / (3 abs(a3) 50 ohm 1 mW)), the cubic's IIP3 at a matched port |
+| p1db_dbm | input 1 dB compression point of the fit, as available power |
+| top_margin_db | distance of the top level under p1db_dbm |
+| fit_residual_pct | largest miss of the cubic, as a share of its gain change over the sweep |
+| s11_db, transistor_s11_db | S11 at 2.44 GHz |
+| nf_db, transistor_nf_db | noise figure at 2.44 GHz |
+| a1, a3_per_v2, rin_ohm, xin_ohm | the fitted parameters |
+
+iip3_dbm lies above iip3_closed_dbm by the port's mismatch, -20 log10 abs(2 Zin / (Zin + 50 ohm)), which is 1.0 dB at tt and 1.4 dB at ff_hot, because an input under 50 ohm takes less than half the EMF.
+
+| Corner | a1 | a3 (1/V2) | rin (ohm) | xin (ohm) | nf (dB) | Gain error (dB) | IIP3 (dBm) | Closed form (dBm) | Top level under P1dB (dB) | Fit residual (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.1527 | -527.1 | 39.84 | -2.86 | 2.375 | 0.013 | -5.84 | -6.86 | 6.59 | 0.14 |
+| ss_hot | 5.9171 | -378.5 | 39.56 | -4.04 | 3.234 | 0.034 | -5.77 | -6.81 | 6.64 | 0.57 |
+| ss_cold | 6.7698 | -369.0 | 42.59 | -4.21 | 1.884 | 0.034 | -5.42 | -6.12 | 7.00 | 0.54 |
+| ff_hot | 6.9876 | -462.3 | 36.89 | -2.66 | 2.903 | 0.016 | -5.56 | -6.96 | 6.88 | 1.12 |
+| ff_cold | 7.9217 | -436.4 | 39.35 | -3.25 | 1.717 | 0.014 | -5.09 | -6.16 | 7.36 | 0.49 |
+
+The figures are from `signoff sim signoff/geltrimlna.toml model --corner CORNER`, the model fitted to the extracted layout. The top level is nearest its limit at tt.
+
 ## Benches
 
 | Bench | Kind | Measures | tt time |
@@ -130,19 +176,20 @@ PD grounds the gates of M1, M2 and the follower, opens every output of the mirro
 | tran | deck | tones of -40 and -30 dBm at 2.44 GHz from the operating point, gain from settled amplitudes, the follower's lowest drain current as I(VDDF) | 108.6 s |
 | inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no cell, since it simulates the Pi models alone | 1.1 s |
 | trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 27.2 s |
+| model | command | .ac and .noise at 2.44 GHz, a five-level tone sweep fitted to a cubic, then the compiled model's .ac, .noise and two-tone run | 65.8 s |
 
 The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. Codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C.
+`tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C. The model's fit is tested with a known cubic in any order of its levels, with unequal levels whose top one comes first or last, a sign slip, a top level too close to compression, a sweep that is no cubic, and missing or garbled sweeps and fourier tables (`tests/cases/fit/`). The bench's own measurement runs on a cubic source behind a noisy 75-ohm port and must return its gain, impedance, S11, noise figure, a1 and a3. The compiled model must reproduce its gain, an inductive and a capacitive port impedance, its noise figure at 85 C, the sign of its compression and the closed-form IIP3 less the port's mismatch, so `make model` comes before the tests.
 
 Two planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt).
 
 ## CI
 
-`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents and the bias_bits_reversed fault. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores), the whole run took 318 s of wall time: the spec check of the models configuration 283 s, its fault 14 s, and lna_core's DRC, LVS, extraction, row and fault under 45 s together. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents and the bias_bits_reversed fault. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores), the whole run took 318 s of wall time: the spec check of the models configuration 283 s, its fault 14 s, and lna_core's DRC, LVS, extraction, row and fault under 45 s together. `.ci/run` prints its own wall time.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the Verilog-A model and its bench, the trim register with its Icarus bench, reset test and flow, the wake bench, the two planted faults that come with the model and the register, and the datasheet. The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
+`signoff/pending` lists what is not met or not built: the trim register with its Icarus bench, reset test and flow, the wake bench, the planted circuit fault that moves a model figure, the logic fault that comes with the register, and the datasheet. The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
