@@ -2,9 +2,9 @@ CELLS := lna_stage lna_bank lna_follower lna_bias
 GENERATED := lna_bank lna_bias
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml
-BENCHES := sparam noise supply powerdown bias tran inductors trim model
+BENCHES := sparam noise supply powerdown bias tran inductors trim model logic flow
 
-.PHONY: all netlists schematics layout model test results crossings plots datasheet clean
+.PHONY: all netlists schematics layout model register frames test results crossings plots datasheet clean
 
 all: results
 
@@ -49,12 +49,28 @@ build/model/geltrimlna.osdi: model/geltrimlna.va
 	openvaf $< -o $@
 	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
 
-test: netlists layout model
+
+# the trim register through the stock flow, and its transistors from the kit's
+# cells; the flow's own folders stay in build/flow
+REGISTER := rtl/geltrimlna_trim.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/run.tcl tcl/reports.tcl
+
+register: build/netlists/geltrimlna_trim.spice
+
+build/netlists/geltrimlna_trim.spice: $(REGISTER) flow/netlist.tcl
+	@mkdir -p $(@D)
+	tclsh flow/run.tcl build/flow
+	tclsh flow/netlist.tcl build/flow $@
+
+# frames written by trim::frame for the logic bench
+frames:
+	tclsh tests/cases/logic/frames.tcl > tests/cases/logic/frames.txt
+
+test: netlists layout model register
 	tclsh tests/run.tcl
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
-results: netlists layout model
+results: netlists layout model register
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 clean:

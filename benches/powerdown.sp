@@ -1,37 +1,72 @@
-powerdown: supply current with PD high at the reset codes, all ones and all zeros
+powerdown: supply current with PD high at the reset codes, all ones and all zeros, set by the trim register
 .include ../spice/lna_core.spice
 .include ../spice/geltrimlna.spice
+.include ../build/netlists/geltrimlna_trim.spice
 .include harness.spice
 
 * quiet 50-ohm source at the port
 vsource source 0 dc 0
 rsource source rfin 50
 
-* reset codes (bias 8, tank 4) until 100 ns, all ones until 200 ns, all zeros to 300 ns
-* each source has 100 ps edges and 1 kohm, as from the trim register
-vpd pd_s 0 {vdd}
-rpd pd_s pd 1k
-vb3 b3_s 0 pwl(0 {vdd} 100n {vdd} 200n {vdd} 200.1n 0)
-rb3 b3_s b3 1k
-vb2 b2_s 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-rb2 b2_s b2 1k
-vb1 b1_s 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-rb1 b1_s b1 1k
-vb0 b0_s 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-rb0 b0_s b0 1k
-vt2 t2_s 0 pwl(0 {vdd} 100n {vdd} 200n {vdd} 200.1n 0)
-rt2 t2_s t2 1k
-vt1 t1_s 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-rt1 t1_s t1 1k
-vt0 t0_s 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-rt0 t0_s t0 1k
+* the routed register, as the kit's standard-cell transistors on the macro's
+* supply, so its leakage is in I(VDD); 20 fF on sdo for the host's pin
+xtrim vdd 0 rst_n sclk sen_n sdi sdo pd b3 b2 b1 b0 t2 t1 t0 geltrimlna_trim
+csdo sdo 0 20f
 
-.tran 0.1n 300n
+* host pins through 1 kohm with 100 ps edges, SPI mode 0 at 50 MHz:
+* reset to 40 ns (pd 1, bias 8, tank 4), frame 1 1111 111 applied when sen_n
+* rises at 280 ns, frame 1 0000 000 applied at 560 ns; each window of 40 ns
+* starts 60 ns after its codes change, with the clocks stopped and sen_n high
+vrst rst_s 0 pwl(0 0 40n 0 40.1n {vdd})
+rrst rst_s rst_n 1k
+vsen sen_s 0 pwl(0 {vdd} 110n {vdd} 110.1n 0 280n 0 280.1n {vdd} 390n {vdd} 390.1n 0 560n 0 560.1n {vdd})
+rsen sen_s sen_n 1k
+vclk_a clk_a 0 pulse(0 {vdd} 120n 100p 100p 9.9n 20n 8)
+vclk_b sclk_s clk_a pulse(0 {vdd} 400n 100p 100p 9.9n 20n 8)
+rsclk sclk_s sclk 1k
+* sdi is high from before the first frame to the falling sclk after the
+* second frame's first bit, then low
+vsdi sdi_s 0 pwl(0 0 105n 0 105.1n {vdd} 410n {vdd} 410.1n 0)
+rsdi sdi_s sdi 1k
+
+.tran 0.1n 660n
 .meas tran idd_reset avg par('i(vdd) + i(vddf)') from=60n to=100n
-.meas tran idd_ones avg par('i(vdd) + i(vddf)') from=160n to=200n
-.meas tran idd_zeros avg par('i(vdd) + i(vddf)') from=260n to=300n
+.meas tran idd_ones avg par('i(vdd) + i(vddf)') from=340n to=380n
+.meas tran idd_zeros avg par('i(vdd) + i(vddf)') from=620n to=660n
 .meas tran idd_reset_ua param='-idd_reset*1e6'
 .meas tran idd_ones_ua param='-idd_ones*1e6'
 .meas tran idd_zeros_ua param='-idd_zeros*1e6'
 .meas tran idd_ua param='max(max(-idd_reset, -idd_ones), -idd_zeros)*1e6'
+
+* the codes that the register drives in each window, as one 8-bit word
+* (pd, bias, tank), and the count of windows whose word is not the one
+* written: 196 (reset), 255 and 128
+.meas tran w_pd_r find v(pd) at=100n
+.meas tran w_b3_r find v(b3) at=100n
+.meas tran w_b2_r find v(b2) at=100n
+.meas tran w_b1_r find v(b1) at=100n
+.meas tran w_b0_r find v(b0) at=100n
+.meas tran w_t2_r find v(t2) at=100n
+.meas tran w_t1_r find v(t1) at=100n
+.meas tran w_t0_r find v(t0) at=100n
+.meas tran w_pd_o find v(pd) at=380n
+.meas tran w_b3_o find v(b3) at=380n
+.meas tran w_b2_o find v(b2) at=380n
+.meas tran w_b1_o find v(b1) at=380n
+.meas tran w_b0_o find v(b0) at=380n
+.meas tran w_t2_o find v(t2) at=380n
+.meas tran w_t1_o find v(t1) at=380n
+.meas tran w_t0_o find v(t0) at=380n
+.meas tran w_pd_z find v(pd) at=660n
+.meas tran w_b3_z find v(b3) at=660n
+.meas tran w_b2_z find v(b2) at=660n
+.meas tran w_b1_z find v(b1) at=660n
+.meas tran w_b0_z find v(b0) at=660n
+.meas tran w_t2_z find v(t2) at=660n
+.meas tran w_t1_z find v(t1) at=660n
+.meas tran w_t0_z find v(t0) at=660n
+.meas tran word_reset param='128*(w_pd_r>vdd/2) + 64*(w_b3_r>vdd/2) + 32*(w_b2_r>vdd/2) + 16*(w_b1_r>vdd/2) + 8*(w_b0_r>vdd/2) + 4*(w_t2_r>vdd/2) + 2*(w_t1_r>vdd/2) + (w_t0_r>vdd/2)'
+.meas tran word_ones param='128*(w_pd_o>vdd/2) + 64*(w_b3_o>vdd/2) + 32*(w_b2_o>vdd/2) + 16*(w_b1_o>vdd/2) + 8*(w_b0_o>vdd/2) + 4*(w_t2_o>vdd/2) + 2*(w_t1_o>vdd/2) + (w_t0_o>vdd/2)'
+.meas tran word_zeros param='128*(w_pd_z>vdd/2) + 64*(w_b3_z>vdd/2) + 32*(w_b2_z>vdd/2) + 16*(w_b1_z>vdd/2) + 8*(w_b0_z>vdd/2) + 4*(w_t2_z>vdd/2) + 2*(w_t1_z>vdd/2) + (w_t0_z>vdd/2)'
+.meas tran code_errors param='(word_reset != 196) + (word_ones != 255) + (word_zeros != 128)'
 .end

@@ -209,8 +209,8 @@ Review of the first cut
 
 The first cut was read again as a design review before the core was drawn.
 Where a built part carries a finding, its case was run first, one bench at
-one corner, and then mended at its cause. R19, R24 and R25 are owed by parts
-not built yet.
+one corner, and then mended at its cause. R19 and R25 are owed by parts not
+built yet, and R24 is met but for its wake bench.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +326,10 @@ not built yet.
        core pins passes every short bench.
      - Wake bench rows at every corner, sdo read back, and the Icarus bench
        fed frames from the trim procedure's own writer.
-     - Owed by the trim register and its wake bench.
+     - The logic bench decodes the frames that trim::frame wrote for all 256
+       code sets against their codes and reads each applied word back on
+       sdo. The register's transistors read back 10011110 in ngspice. The
+       wake bench is still owed.
    * - R25
      - medium
      - A wake bench written like tran takes about 40 minutes a corner.

@@ -21,7 +21,7 @@ RFIN --+--1 ohm--[Pi]-- G --CBLK--+-- M1 -- M2 --+-- TANK --CC-- MF --COUT--+-->
 
 ## Results
 
-Every figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is from `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`), with mid codes unless noted. The two model rows come from `signoff sim signoff/geltrimlna.toml model --corner CORNER` at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. M1's estimated gate resistance (1.9 ohm) is in series in every figure; a one-off noise run on the extraction at tt with and without it puts its cost at 0.12 dB (2.42 against 2.29 dB).
+Every amplifier figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is from `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`), with mid codes unless noted. M1's estimated gate resistance (1.9 ohm) is in series in every figure; a one-off noise run on the extraction at tt with and without it puts its cost at 0.12 dB (2.42 against 2.29 dB). The two model rows come from `signoff sim signoff/geltrimlna.toml model --corner CORNER` at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The trim register's rows are judged once, not at each corner, and their figures come from `signoff sim signoff/geltrimlna.toml logic --corner tt` (the RTL in Icarus) and `signoff sim signoff/geltrimlna.toml flow --corner tt` (the routed layout of the stock flow at its slow and fast Liberty corners).
 
 | Row | Limit | Worst | Corner | tt | Source |
 |---|---|---|---|---|---|
@@ -46,8 +46,13 @@ Every figure below comes from the extracted layout: lna_core drawn by `layout/ln
 | Supply current against the trim target (project row) | within 1 % (tt) | -0.002 % | tt | -0.002 % | extracted |
 | Gain at -40 dBm less gain at -30 dBm (project row) | at most 0.2 dB | 0.025 dB | ss_hot | 0.023 dB | extracted |
 | Follower's lowest drain current at -30 dBm (project row) | at least 1.25 mA | 2.08 mA | ss_cold | 2.11 mA | extracted |
+| Failures of the trim register's logic bench | at most 0 | 0 | | 0 | RTL |
+| Unknown register outputs after reset | at most 0 | 0 | | 0 | RTL |
+| Worst setup slack of the routed register | at least 0 ns | 3.04 ns | slow Liberty | 3.04 ns | routed layout |
+| Worst hold slack of the routed register | at least 0 ns | 0.227 ns | fast Liberty | 0.227 ns | routed layout |
+| Routing DRC, antenna, setup, hold, slew, capacitance and fanout violations | at most 0 | 0 | | 0 | routed layout |
 
-The trim picks tank code 2 at ss, 4 at tt and 6 at ff, at every iref_scale, so no corner is pinned at an end of the bank. I(15)/I(8) of M1 is 0.084 % under 41/34 at tt. The rows of the trim register and its flow are not built yet and stand in `signoff/pending`.
+The trim picks tank code 2 at ss, 4 at tt and 6 at ff, at every iref_scale, so no corner is pinned at an end of the bank. I(15)/I(8) of M1 is 0.084 % under 41/34 at tt.
 
 `signoff run signoff/lna_core.toml` judges the core alone at tt, ss_hot and ff_cold: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match against the four leaves, the extraction, and its mid-code supply current within 0.99 % of the trim target at all three corners (limit 5 %).
 
@@ -67,9 +72,13 @@ In a one-off run on the extracted core at tt (`tests/cases/review/match_extracte
 
 The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings` on the extracted core, which records sparam, noise, supply, bias, tran and trim with every row's verdict in `crossings/results.txt`. Every row of the specification holds there. The least gain after trim is 15.78 dB (ss at 85 C with low passives, tank code 6), the worst S11 -13.5 dB and the worst noise figure 3.27 dB at the same crossing. The project row trim_target, which defines the target at tt, reads -1.60 % to +1.20 % at the crossings, and the trim brings the supply current within 0.62 % there.
 
+### Trim register on transistors
+
+In a one-off ngspice run at tt (`tests/cases/logic/register_tt.sp`, after `make register`), the register's netlist of kit cells, driven through 1 kohm with 100 ps edges and loaded with 20 fF on every output, reads pd 1, bias 8 and tank 4 after reset. The frame 10011110 at 50 MHz sets pd 1, bias 3 and tank 6, and the frame 00011110 then sets pd 0, bias 3 and tank 6 while sdo reads 10011110 at its rising sclk edges. A second run at ff, 1.98 V and 85 C (`tests/cases/logic/register_ff_idle.sp`) puts the idle supply current after a frame with pd 1, clocks stopped and sen_n high, at 0.017 uA (the mean from 1.0 to 1.5 us of a transient), against the register's share of 0.3 uA of the power-down budget. The runs take 136 s and 236 s on one thread.
+
 ## Getting started
 
-On a fresh machine with the PDK under `PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, netgen, KLayout and `signoff`:
+On a fresh machine with the PDK under `PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts under `FLOW_HOME` and `signoff`:
 
 ```
 bash .ci/run
@@ -98,6 +107,7 @@ The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, w
 | inductors | SPICE | per model | ind_gate, ind_source, ind_load, gnd_return, rf_pad, each with its stated values |
 | geltrimlna | SPICE | VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | lna_core with pad, Pi models, M1's gate resistance and ground return |
 | geltrimlna (model) | Verilog-A for OpenVAF | RFIN RFOUT VSS | port impedance, cubic voltage gain and input noise voltage at band centre |
+| geltrimlna_trim | SystemVerilog, sky130hd through the stock OpenROAD flow | rst_n sclk sen_n sdi sdo pd bias[3:0] tank[2:0] | the trim register, 67 cells after synthesis |
 
 lna_bank and lna_bias are regular arrays, so their schematics are written by `xschem/lna_bank.tcl` and `xschem/lna_bias.tcl` with the drawing procs of `xschem/drawing.tcl`. Both schematics are committed beside their generators, `make schematics` renews them, and sign-off's rebuilt check fails if a committed one differs from a fresh copy. lna_stage and lna_follower are hand-written. Each device carries a note with the reason for its size. VDDF, the follower's drain, is a pin of its own so that the follower's current can be read on the extraction, whose devices are renumbered; it is tied to VDD outside the macro, and every bench feeds it from its own source at VDD.
 
@@ -116,6 +126,43 @@ The load inductor (1.5 nH at Q 10) is damped by RQ (400 ohm), which sets the gai
 The trim procedure (`tcl/trim.tcl`) sees only a tester. It picks the bias code whose supply current is nearest the datasheet target and fails unless that is within 5 %, then the tank code with the smallest spread of the output amplitudes at 2.40, 2.44 and 2.48 GHz, the lower code on a tie, and writes both as one 8-bit frame (pd, bias[3:0], tank[2:0]). A reading must be a plain finite decimal inside the tester's stated window, or the procedure stops with a named error. Because a shipped part keeps one pair of codes, the trim bench runs the procedure at 27 C and 1.8 V with the corner's process, passives and reference, and then measures the gain at the corner's own supply and temperature with those codes.
 
 The trim target, the typical supply current at mid codes, is the datasheet constant `trim_target` in `spice/datasheet.spice` (4.95 mA).
+
+### Trim register
+
+geltrimlna_trim (`rtl/geltrimlna_trim.sv`) holds the trim codes and PD, and its outputs drive the amplifier's PD, B3 to B0 and T2 to T0 pins. It shares the amplifier's supply. The host writes it over a serial port in SPI mode 0 at up to 50 MHz.
+
+| Port | Direction | Function |
+|---|---|---|
+| rst_n | input | asynchronous reset, active low |
+| sclk | input | serial clock, low between frames |
+| sen_n | input | frame enable, active low |
+| sdi | input | serial data, sampled at rising sclk |
+| sdo | output | read-back of the applied word, launched at falling sclk |
+| pd | output | power-down, to PD |
+| bias[3:0] | output | bias code, bias[3] to B3 |
+| tank[2:0] | output | tank code, tank[2] to T2 |
+
+A frame is the string that `trim::frame` writes, sent left to right while sen_n is low.
+
+| Bit sent | 1 | 2 to 5 | 6 to 8 |
+|---|---|---|---|
+| Field | pd | bias[3] to bias[0] | tank[2] to tank[0] |
+
+The frame is applied when sen_n rises after exactly 8 rising sclk edges. A frame of any other length, and sclk while sen_n is high, leave the outputs unchanged. Reset gives pd 1, bias 8 and tank 4 (the frame 11000100). During a frame, sdo shifts out the word applied before it, pd first, so the host reads back the last frame by sending the next one. pd is on sdo from the falling sen_n, and each further bit follows a falling sclk.
+
+The host must keep to the following, which `flow/constraint.sdc` models with a strobe clock on sen_n whose edges fall on falling sclk edges. sen_n falls at least half an sclk period (10 ns at 50 MHz) before the first rising sclk and rises at least half a period after the last one, with sclk low. sdi changes at falling sclk. rst_n is released with sen_n high and sclk low. A frame that is open when reset is released is discarded whole, because the register waits for the next falling sen_n.
+
+sen_n only clocks registers. Its falling edge flips two toggles, and its rising edge copies one of them and applies the word. The sclk registers compare the toggles with their own copies to find the start and the end of a frame, so every crossing is a register-to-register path that the flow times. The shift register has no reset, which lets it map onto the kit's enable flop.
+
+`flow/run.tcl FOLDER` runs the stock OpenROAD flow on sky130hd in FOLDER, with `flow/config.mk`, at a 50 MHz sclk with 0.1 ns of clock uncertainty and 5 % early and late derates. It times the slow Liberty (ss, 1.60 V, 100 C, which covers 1.62 V at 85 C) and the fast one (ff, 1.95 V, -40 C) in one session and repairs hold with a 0.2 ns margin. The kit has no fast Liberty at 1.98 V, so the 30 mV between them is left to that margin. The port budgets are re-read against the built tree before timing repair. The delay cell dlygate4sd3_1 is not used, because the kit's ss model of its 0.42/0.5 um pfet_01v8_hvt leaks about 0.5 uA a device when off. The worst setup path is the release of rst_n against rising sclk. The routed register has 97 cells with logic, among them 21 hold delay cells, beside 44 taps and 297 fill cells.
+
+`make register` runs the flow into `build/flow` and writes `build/netlists/geltrimlna_trim.spice` with `flow/netlist.tcl`. The netlist is Yosys's write_spice of the routed database with supply pins (VPWR and VPB on VDD, VGND and VNB on VSS), with the kit's subcircuit of every cell that it uses, so a deck needs this one include beside the kit's models.
+
+```
+.subckt geltrimlna_trim VDD VSS RST_N SCLK SEN_N SDI SDO PD B3 B2 B1 B0 T2 T1 T0
+```
+
+The tap and fill cells (tapvpwrvgnd_1, fill_1 to fill_8) hold no transistors and are left out. The flow places no decap cells.
 
 ### Power-down
 
@@ -177,19 +224,25 @@ The figures are from `signoff sim signoff/geltrimlna.toml model --corner CORNER`
 | inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no cell, since it simulates the Pi models alone | 1.1 s |
 | trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 27.2 s |
 | model | command | .ac and .noise at 2.44 GHz, a five-level tone sweep fitted to a cubic, then the compiled model's .ac, .noise and two-tone run | 65.8 s |
+| logic | command | `benches/logic_tb.sv` and `benches/reset_tb.sv` on the register's RTL in Icarus | 1.0 s |
+| flow | command | the stock OpenROAD flow on the register, then its own reports | 85.8 s |
 
-The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. Codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
+The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. The logic and flow benches run once, with no corner. Codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
+
+The logic bench holds its own model of the register and counts every mismatch. It writes frames of 8, 7, 9, 0, 1, 15 and 16 bits (600 random ones from a fixed seed among them), sclk traffic with sen_n high, frames cut by reset after 0 to 7 bits, with and without the rest sent after the reset, and reset pulses, and it reads sdo back at every rising sclk. It also sends the 256 frames of `tests/cases/logic/frames.txt`, which `tests/cases/logic/frames.tcl` writes with `trim::frame` (`make frames`), and checks the outputs against the codes on each line. A missing or garbled frames file stops it. Run on a copy of the RTL with the bias bits applied least significant first, it counts 1841 failures. The reset test counts every output bit that is X or Z at 10 moments around resets from an unknown state, inside a frame and with sclk high.
+
+The flow bench prints the flow's routing DRC, antenna, setup, hold, slew, capacitance and fanout violation counts and their sum, from the route and finish metrics and the router's DRC report, which must agree, and the worst setup and hold slack over both Liberty corners. A report that is missing or can't be read fails the bench.
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C. The model's fit is tested with a known cubic in any order of its levels, with unequal levels whose top one comes first or last, a sign slip, a top level too close to compression, a sweep that is no cubic, and missing or garbled sweeps and fourier tables (`tests/cases/fit/`). The bench's own measurement runs on a cubic source behind a noisy 75-ohm port and must return its gain, impedance, S11, noise figure, a1 and a3. The compiled model must reproduce its gain, an inductive and a capacitive port impedance, its noise figure at 85 C, the sign of its compression and the closed-form IIP3 less the port's mismatch, so `make model` comes before the tests.
+`tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C. The model's fit is tested with a known cubic in any order of its levels, with unequal levels whose top one comes first or last, a sign slip, a top level too close to compression, a sweep that is no cubic, and missing or garbled sweeps and fourier tables (`tests/cases/fit/`). The bench's own measurement runs on a cubic source behind a noisy 75-ohm port and must return its gain, impedance, S11, noise figure, a1 and a3. The tests also cover the reading of the flow's reports and of bench figure lines (known counts and slacks, missing, truncated, garbled and disagreeing reports), and the committed trim frames against a fresh copy from their generator. The compiled model must reproduce its gain, an inductive and a capacitive port impedance, its noise figure at 85 C, the sign of its compression and the closed-form IIP3 less the port's mismatch, so `make model` comes before the tests.
 
 Two planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt).
 
 ## CI
 
-`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents and the bias_bits_reversed fault. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores), the whole run took 318 s of wall time: the spec check of the models configuration 283 s, its fault 14 s, and lna_core's DRC, LVS, extraction, row and fault under 45 s together. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the register's logic and flow benches once, and the bias_bits_reversed fault. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores), before the trim register was built, the whole run took 318 s of wall time: the spec check of the models configuration 283 s, its fault 14 s, and lna_core's DRC, LVS, extraction, row and fault under 45 s together. `.ci/run` prints its own wall time.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the trim register with its Icarus bench, reset test and flow, the wake bench, the planted circuit fault that moves a model figure, the logic fault that comes with the register, and the datasheet. The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
+`signoff/pending` lists what is not met or not built: the Verilog-A model and its bench, the register in the amplifier benches, the wake bench, the two planted faults that come with the model and the register, and the datasheet. The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
