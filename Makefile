@@ -2,7 +2,7 @@ CELLS := lna_stage lna_bank lna_follower lna_bias
 GENERATED := lna_bank lna_bias
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml
-BENCHES := sparam noise supply powerdown bias tran inductors trim model logic flow
+BENCHES := sparam noise supply powerdown bias tran wake inductors trim model logic flow
 
 .PHONY: all netlists schematics layout model register frames test results crossings plots datasheet clean
 
@@ -41,10 +41,15 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	@grep '^centroid\|^gate resistance\|^lna_core' build/layout/lna_core.log || true
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# the Verilog-A model, compiled for ngspice's OSDI
-model: build/model/geltrimlna.osdi
+# the Verilog-A model and the wake bench's tone source, compiled for ngspice's OSDI
+model: build/model/geltrimlna.osdi build/model/tone.osdi
 
 build/model/geltrimlna.osdi: model/geltrimlna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
+
+build/model/tone.osdi: benches/tone.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }

@@ -15,8 +15,7 @@ csdo sdo 0 20f
 * sdi changes at falling sclk and sclk rises 10 ns later
 vrst rst_s 0 pwl(0 0 40n 0 40.1n {vdd})
 rrst rst_s rst_n 1k
-vsen sen_s 0 pwl(0 {vdd} 59.9n {vdd} 60n 0 230n 0 230.1n {vdd} 259.9n {vdd} 260n 0 430n 0 430.1n {vdd}
-+ 1.43u {vdd})
+vsen sen_s 0 pwl(0 {vdd} 59.9n {vdd} 60n 0 230n 0 230.1n {vdd} 259.9n {vdd} 260n 0 430n 0 430.1n {vdd})
 rsen sen_s sen_n 1k
 vsclk sclk_s 0 pwl(0 0
 + 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0 90n 0 90.1n {vdd} 100n {vdd} 100.1n 0
@@ -32,9 +31,11 @@ vsdi sdi_s 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 120n 0 120.1n {vdd}
 + 200n {vdd} 200.1n 0 320n 0 320.1n {vdd} 400n {vdd} 400.1n 0)
 rsdi sdi_s sdi 1k
 
-* quiet 50-ohm source until the tone of -40 dBm starts at 1.43 us, 1 us after
-* PD is released; sen_n's last PWL point, at the same time, cuts the step there
-vsource source 0 dc 0 sin(0 6.3246m 2.44g 1.43u)
+* quiet 50-ohm source until the tone of -40 dBm (EMF 6.3246 mV peak) starts at
+* 1.43 us, 1 us after PD is released, on a breakpoint; from there the source
+* bounds the step to a 200th of its period, 2.05 ps, as fine as tran's 2 ps
+ntone source 0 tone_source level=6.3246m freq=2.44g start=1.43u points=200
+.model tone_source tone
 rsource source rfin 50
 
 .csparam supply_datasheet={supply_bias3}
@@ -42,7 +43,7 @@ rsource source rfin 50
 .control
 save i(vdd) i(vddf) v(vdd) v(sdo) v(pd) v(rfin) v(rfout)
 
-* 100 ps at most until the tone, which then sets its own steps
+* the largest step is 100 ps until the tone (R25), which then bounds it itself
 tran 10p 1.44967u 0 100p
 let supply = -(i(vdd) + i(vddf))
 

@@ -60,8 +60,10 @@ Pins
      - input
      - Tank code, T2 the most significant bit.
 
-The codes and PD are driven by geltrimlna_trim. In every bench they come from
-sources through 1 kohm, because the register is not built yet.
+The codes and PD are driven by geltrimlna_trim. The powerdown and wake benches
+run the routed register as the kit's standard-cell transistors on the
+amplifier's supply. The other benches drive the codes and PD from sources
+through 1 kohm.
 
 .. list-table:: geltrimlna_trim
    :header-rows: 1
@@ -95,8 +97,8 @@ sources through 1 kohm, because the register is not built yet.
      - output
      - To T2 to T0.
 
-The register runs from VDD and VSS. Owed: the register's port list, timing
-and power-down leakage, from its RTL and its flow.
+The register runs from VDD and VSS, the amplifier's supply. Its frame, reset
+values and timing are in the section on the trim register.
 
 Operating range
 ---------------
@@ -197,6 +199,37 @@ its frame with ``trim::frame``, which gives ``format %d%04b%03b $pd $bias
 $tank``. For example, bias 3 and tank 6 with the amplifier on are written as
 00011110.
 
+The host writes the register in SPI mode 0 at up to 50 MHz. sclk is low
+between frames, sdi is sampled at rising sclk, and rst_n is asynchronous.
+During a frame sdo shifts out the word applied before it, pd first: pd is on
+sdo from the falling sen_n, and each further bit follows a falling sclk, so
+the host reads the last frame back by sending the next one. sclk while sen_n
+is high leaves the outputs as they are.
+
+.. list-table:: Timing that the host keeps, at 50 MHz
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Condition
+     - Value
+   * - sclk period
+     - at least 20 ns
+   * - sen_n falling to the first rising sclk
+     - at least half an sclk period
+   * - last rising sclk to sen_n rising, with sclk low
+     - at least half an sclk period
+   * - sdi and sdo change
+     - at falling sclk
+   * - rst_n released
+     - with sen_n high and sclk low
+
+A frame that is open when reset is released is discarded whole. The register
+is built by the kit's stock OpenROAD flow on sky130hd, timed at the slow
+Liberty (ss, 1.60 V, 100 C) and the fast one (ff, 1.95 V, -40 C) with 5 %
+derates and a 0.2 ns hold margin; its figures are in the table of rows. Its
+die is 3675 um2 (``make register``, the floorplan metrics of the flow), with
+97 cells that hold logic, and it is placed beside the core, not in it.
+
 Each output of the bias mirror carries Iu (26 + code), 100 uA at the mid code
 8, and M1 carries 20 times its replica's current. A higher tank code adds bank
 capacitance and lowers the tank's resonance.
@@ -249,6 +282,10 @@ the limit is met. The source says what was simulated.
        inductors, the pad, M1's gate resistance and the ground return.
    * - schematic
      - The leaf schematics, where no extraction was available.
+   * - extracted core, register from kit SPICE
+     - The extraction of lna_core as above, with the trim register's routed
+       netlist of kit cells beside it, each cell from the kit's SPICE. The
+       register's own wiring is not extracted.
    * - Pi models
      - The inductor models alone.
    * - model
@@ -258,8 +295,7 @@ the limit is met. The source says what was simulated.
    * - routed netlist
      - The trim register after its flow.
 
-A row that was not measured is not met. Those rows belong to parts that are
-not built yet.
+A row that was not measured is not met.
 
 .. include:: datasheet/rows.rst
 

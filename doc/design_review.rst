@@ -265,10 +265,14 @@ built yet, and R24 is met but for its wake bench.
      - The smallest step under mismatch (2.40 % in the first cut) says that
        on some sample the largest step passes 3 % and the reach may fall
        under 20 %.
-     - The datasheet will give the largest and smallest step and the least
-       reach over the 20 samples at every corner.
-     - Owed by the datasheet. The sign-off run on the extraction gives a
-       smallest step under mismatch of 2.06 % (ff_cold, sample 1).
+     - The datasheet gives the largest and smallest step and the least
+       reach over the 20 samples at every corner, generated from the bias
+       bench runs of the sign-off run.
+     - The datasheet's mismatch table from the sign-off run on the
+       extraction: sample 2 has a largest step over 3 % and sample 17 a
+       reach up under 20 % at every corner, beyond the nominal rows' limits;
+       the smallest step stays over 2 % (2.06 % at worst, ff_cold, sample
+       1), so the trim stays monotonic.
    * - R20
      - medium
      - Listing the four leaves keeps the drawn wiring out of every row, and
@@ -302,7 +306,12 @@ built yet, and R24 is met but for its wake bench.
        caught by lvs in signoff/lna_core.toml. bias_bits_reversed (bias bits
        taken most significant first in the generator of lna_bias and in the
        drawn array) passes LVS and is caught by trim_target at -19.96 % at
-       tt.
+       tt. load_inductor_swapped (the load inductor instantiated from the
+       source inductor's model) is caught by model_gain, the project row on
+       the model's own band-centre gain, which the refitted model cannot
+       hide. long_frame_applied (the register's apply condition without
+       its exact-count term) is caught by logic_bench. All four are run by
+       the sign-off run in CI.
    * - R23
      - high
      - A one-off bias run at tt with the poly RDEG's contact heads (29 ohm)

@@ -26,6 +26,11 @@ test::equal rows_margin_no_limit [test::rows_field $entries 4 margin] ""
 # sources by figure and netlist
 test::equal rows_sources [lmap entry $entries {dict get $entry source}] {extracted extracted schematic extracted extracted {Pi models} model {RTL in Icarus} {routed netlist} extracted extracted}
 
+# the benches that run the register's kit cells beside the extracted core
+test::equal rows_source_register [rows::source_of wake.gain_db "met on the schematic"] {extracted core, register from kit SPICE}
+test::equal rows_source_register_extracted [rows::source_of powerdown.idd_ua met] extracted
+test::equal rows_source_schematic [rows::source_of tran.gain_db "met on the schematic"] schematic
+
 # rows not measured stay so
 test::equal rows_not_measured [lmap entry $entries {expr {[dict get $entry value] eq "" ? [dict get $entry status] : "-"}}] {- - - - - - {not measured} {not measured} - - -}
 

@@ -11,6 +11,10 @@ namespace eval rows {
         flow      {routed netlist}
         inductors {Pi models}
     }
+
+    # benches that run the trim register's kit cells from the kit's SPICE
+    # beside the core, which signoff reports as on the schematic
+    variable register_benches {powerdown wake}
 }
 
 proc rows::fail {cause message args} {
@@ -78,11 +82,15 @@ proc rows::config {path {seen {}}} {
 # source of a row's figure: by its bench, or the netlist it ran on
 proc rows::source_of {figure status} {
     variable sources
+    variable register_benches
     set bench [lindex [split $figure .] 0]
     if {[dict exists $sources $bench]} {
         return [dict get $sources $bench]
     }
     if {[string match "*on the schematic*" $status]} {
+        if {$bench in $register_benches} {
+            return {extracted core, register from kit SPICE}
+        }
         return schematic
     }
     return extracted

@@ -17,6 +17,10 @@ RFIN --+--1 ohm--[Pi]-- G --CBLK--+-- M1 -- M2 --+-- TANK --CC-- MF --COUT--+-->
                                      [Pi] Ls 0.4 nH, Q 10
                                        |
                                  0.4 nH + 0.2 ohm ground return --> VSS
+
+rst_n, sclk, sen_n, sdi --> geltrimlna_trim (routed, sky130hd) --pd, bias[3:0], tank[2:0]--> PD, B3..B0, T2..T0
+                                   |
+                                   +--> sdo, the applied word read back
 ```
 
 ## Results
