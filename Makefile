@@ -106,7 +106,7 @@ plots: netlists layout
 # the datasheet's tables from a sign-off run's spec folder; a table that fails
 # leaves the committed one as it was
 SPEC ?= build/signoff/geltrimlna/spec
-TABLES := rows mismatch codes
+TABLES := rows mismatch codes corners
 
 datasheet:
 	@mkdir -p build/datasheet

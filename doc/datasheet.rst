@@ -319,10 +319,15 @@ A row that was not measured is not met.
      - 2.42 dB against 2.29 dB
      - one-off noise run at tt (design review R17)
      - extracted
-   * - Wake time, settled supply current and settled gain
-     - owed
-     - wake bench
-     -
+   * - Wake at tt: settling within 1 % after sen_n rises, settled supply
+       current, gain once settled
+     - 544 ns, 4.2442 mA (-0.018 % of 4.245 mA), 15.080 dB
+     - ``signoff sim signoff/geltrimlna.toml wake --corner tt --samples 0``
+     - extracted core, register from kit SPICE
+   * - Trim register die
+     - 3675 um2
+     - ``make register`` (the flow's floorplan metrics)
+     - routed layout
    * - Core size
      - 480.5 um by 127.0 um
      - ``make layout``
@@ -377,24 +382,64 @@ Power-down and wake-up
 PD grounds the gates of M1, M2 and the follower, opens every output of the
 mirror, pulls the mirror's gate to VDD and shunts IREF to VSS. The follower's
 gate bias opens through a pfet, and the bank's pull-ups go to the inverted bit
-through 24 kohm, so no tank code leaves a path from VDD. The power-down current
-in the table is that of the amplifier alone, at the reset codes, all ones and
-all zeros. Owed: the register's leakage in power-down.
+through 24 kohm, so no tank code leaves a path from VDD.
+
+The powerdown bench runs the routed register as the kit's standard cells on
+the amplifier's supply, so the power-down current holds its leakage. It
+measures I(VDD) + I(VDDF) with PD high at the reset codes, and 600 ns after
+the register has applied all ones and then all zeros, with the clocks stopped
+and sen_n high, and checks that those codes reach the core's pins. The bank's
+pull-ups take hundreds of nanoseconds to settle after a code change: a
+one-off run at tt read 0.114 uA 60 ns after all zeros were applied and
+0.004 uA 800 ns after. The limit of 2 uA holds at 85 C, the fast corner and
+1.98 V.
 
 After reset the amplifier is powered down. It is woken by a frame with pd 0
 and the trimmed codes, which takes effect when sen_n rises. The wake bench
-writes bias 3 and tank 6 at 50 MHz, reads sdo back, releases PD and reports the
-settling time, the settled supply current against its datasheet value and the
-settled gain. Owed: the wake time, the settled supply current and the settled
-gain, from the wake bench at every corner.
+writes the frame 1 0011 110 and then 0 0011 110 (bias 3, tank 6) at 50 MHz
+through 1 kohm with 100 ps edges, reads sdo back during the second frame
+against the first, and releases PD when sen_n rises at 430 ns. It reports the
+time after that edge until the supply current stays within 1 % of its settled
+value (the mean over the last 100 ns before the tone), the settled supply
+current against its datasheet value, 4.245 mA at bias code 3 (the supply
+current at tt with that code), and the gain at 2.44 GHz and -40 dBm from a
+tone that starts 1 us after PD is released. Its largest step is 100 ps until
+the tone, whose source then bounds the step to 2.05 ps. The gain is taken by
+Fourier integrals of the input and output over periods 40 to 48 of the tone.
+At tt it reads 15.080 dB, 0.008 dB above the tran bench's 15.072 dB at the
+same codes (``signoff sim signoff/geltrimlna.toml tran --corner tt --at
+bias=3 --at tank=6``). The figures at every corner are in the tables by
+corner below.
 
 Behavioural model
 -----------------
 
-A Verilog-A model of geltrimlna stands in for the transistors at system level.
-Its band-centre gain must agree with the transistors' within 0.5 dB at each
-corner (model_agreement), and its IIP3 is a stretch row. Owed: the model's
-parameters at each corner and both rows' figures, from the model bench.
+A Verilog-A model of geltrimlna (``model/geltrimlna.va``) stands in for the
+transistors at system level. It is a two-port at band centre: an input
+impedance rin + j xin fitted to S11, vout = a1 vin + a3 vin^3 into the mixer
+load, and a white input noise voltage from the noise figure. Every parameter
+is an instance parameter. The model bench fits them at each corner to the
+extracted core at mid codes: .ac for the gain and S11, .noise for the noise
+figure, and a five-level tone sweep at 2.44 GHz whose top level stays 6 dB
+under the input 1 dB compression point, fitted to a cubic. It then runs the
+compiled model in ngspice. Its band-centre gain must agree with the
+transistors' within 0.5 dB at each corner (model_agreement), and must itself
+be at least 12 dB (model_gain, which the model-moving fault fails). Its IIP3
+from a two-tone run on the model is a stretch row; the closed form
+10 log10(2 a1 / (3 a3 50 ohm 1 mW)) is printed beside it. The model's IIP3
+lies above the closed form by the port's mismatch, because an input under
+50 ohm takes less than half the EMF.
+
+Figures by corner
+-----------------
+
+The tables are generated from the sign-off run on the extraction (``make
+datasheet`` after ``signoff run signoff/geltrimlna.toml``). The model's figures
+are the Verilog-A model's, fitted to the extracted core; the power-down and
+wake figures are from the extracted core with the register's kit cells from
+the kit's SPICE.
+
+.. include:: datasheet/corners.rst
 
 Inductors and pad
 -----------------
@@ -470,3 +515,10 @@ Limits of the simulation
 - The inductors and the ground return are the lumped models above, not drawn
   or field-solved parts.
 - Mismatch is simulated in the bias bench alone.
+- The trim register runs as the kit's SPICE of each standard cell, with no
+  extraction of its cells or its routed wiring. The kit's cell netlists give
+  no drain and source areas or perimeters, so the junction leakage that
+  scales with them is missing from the power-down current.
+- The register's timing is from the flow's static timing at the slow and fast
+  Liberty corners; the wake bench checks one frame at 50 MHz on the
+  transistors at each corner.

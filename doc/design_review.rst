@@ -209,8 +209,7 @@ Review of the first cut
 
 The first cut was read again as a design review before the core was drawn.
 Where a built part carries a finding, its case was run first, one bench at
-one corner, and then mended at its cause. R19 and R25 are owed by parts not
-built yet, and R24 is met but for its wake bench.
+one corner, and then mended at its cause.
 
 .. list-table::
    :header-rows: 1
@@ -337,13 +336,25 @@ built yet, and R24 is met but for its wake bench.
        fed frames from the trim procedure's own writer.
      - The logic bench decodes the frames that trim::frame wrote for all 256
        code sets against their codes and reads each applied word back on
-       sdo. The register's transistors read back 10011110 in ngspice. The
-       wake bench is still owed.
+       sdo. The wake bench runs the routed register as transistors: at tt
+       (``signoff sim signoff/geltrimlna.toml wake --corner tt --samples
+       0``) it reads 0 bits of sdo off the frame written, a settled supply
+       current 0.018 % under its datasheet value and a settled gain of
+       15.080 dB; the sign-off run holds wake_readback, wake_supply and
+       wake_gain at every corner (WAKE_CORNERS). The powerdown bench checks
+       that the written codes reach the core's pins (powerdown_codes).
    * - R25
      - medium
      - A wake bench written like tran takes about 40 minutes a corner.
-     - An explicit largest step of 50 to 100 ps until the tone starts.
-     - Owed by the wake bench; its tt time goes in the README.
+     - An explicit largest step of 100 ps until the tone starts. The tone
+       comes from a Verilog-A source that starts on a breakpoint and then
+       bounds the step to 2.05 ps, since 100 ps steps through the tone damped
+       it to a gain of 3.67 dB in a first run. The gain is taken by Fourier
+       integrals over periods 40 to 48.
+     - At tt the wake bench reads 15.080 dB against the tran bench's
+       15.072 dB at bias 3 and tank 6 (``signoff sim
+       signoff/geltrimlna.toml tran --corner tt --at bias=3 --at tank=6``),
+       0.008 dB apart, and takes 14 min 33 s (README).
    * - R26
      - medium
      - The extraction renumbers devices. A one-off tran run at tt on the

@@ -222,16 +222,17 @@ The figures are from `signoff sim signoff/geltrimlna.toml model --corner CORNER`
 | sparam | deck | .sp at mid codes over the band; K and delta from 0.1 to 10 GHz at every tank code with bias codes 0, 8 and 15; I(VDD) + I(VDDF) of its operating point | 22.2 s |
 | noise | deck | .noise to RFOUT at 9 points, noiseless source, F against 4 k 290 Rs | 7.6 s |
 | supply | deck | mean I(VDD) + I(VDDF) of a settled transient, power, error from the trim target | 11.6 s |
-| powerdown | deck | transient with PD high at the reset codes, all ones and all zeros, 100 ps edges | 24.9 s |
+| powerdown | deck | the register as transistors writes all ones and all zeros at 50 MHz; I(VDD) + I(VDDF) with PD high at the reset codes and 600 ns after each frame, steps of up to 1 ns; the codes that reach the core | 2 min 59 s |
 | bias | deck | M1's DC current at the 16 bias codes, set with alter in one run | 14.5 s |
 | tran | deck | tones of -40 and -30 dBm at 2.44 GHz from the operating point, gain from settled amplitudes, the follower's lowest drain current as I(VDDF) | 108.6 s |
+| wake | deck | the register as transistors writes 1 0011 110 and then 0 0011 110 at 50 MHz, sdo read back, PD released at 430 ns; settling time, settled supply current against its datasheet value; a -40 dBm tone at 2.44 GHz from 1.43 us and the gain by Fourier integrals over periods 40 to 48 | 14 min 33 s |
 | inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no cell, since it simulates the Pi models alone | 1.1 s |
 | trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 27.2 s |
 | model | command | .ac and .noise at 2.44 GHz, a five-level tone sweep fitted to a cubic, then the compiled model's .ac, .noise and two-tone run | 65.8 s |
 | logic | command | `benches/logic_tb.sv` and `benches/reset_tb.sv` on the register's RTL in Icarus | 1.0 s |
 | flow | command | the stock OpenROAD flow on the register, then its own reports | 85.8 s |
 
-The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. The logic and flow benches run once, with no corner. Codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
+The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. The logic and flow benches run once, with no corner. In the powerdown and wake benches the routed register drives the codes and PD as the kit's standard cells; in the other decks codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
 
 The logic bench holds its own model of the register and counts every mismatch. It writes frames of 8, 7, 9, 0, 1, 15 and 16 bits (600 random ones from a fixed seed among them), sclk traffic with sen_n high, frames cut by reset after 0 to 7 bits, with and without the rest sent after the reset, and reset pulses, and it reads sdo back at every rising sclk. It also sends the 256 frames of `tests/cases/logic/frames.txt`, which `tests/cases/logic/frames.tcl` writes with `trim::frame` (`make frames`), and checks the outputs against the codes on each line. A missing or garbled frames file stops it. Run on a copy of the RTL with the bias bits applied least significant first, it counts 1841 failures. The reset test counts every output bit that is X or Z at 10 moments around resets from an unknown state, inside a frame and with sclk high.
 
@@ -241,7 +242,7 @@ The flow bench prints the flow's routing DRC, antenna, setup, hold, slew, capaci
 
 `tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C. The model's fit is tested with a known cubic in any order of its levels, with unequal levels whose top one comes first or last, a sign slip, a top level too close to compression, a sweep that is no cubic, and missing or garbled sweeps and fourier tables (`tests/cases/fit/`). The bench's own measurement runs on a cubic source behind a noisy 75-ohm port and must return its gain, impedance, S11, noise figure, a1 and a3. The tests also cover the reading of the flow's reports and of bench figure lines (known counts and slacks, missing, truncated, garbled and disagreeing reports), and the committed trim frames against a fresh copy from their generator. The compiled model must reproduce its gain, an inductive and a capacitive port impedance, its noise figure at 85 C, the sign of its compression and the closed-form IIP3 less the port's mismatch, so `make model` comes before the tests.
 
-Two planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt).
+Four planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt). load_inductor_swapped instantiates the load inductor from the source inductor's model (0.4 nH for 1.5 nH), which tunes the tank far above the band; the model bench refits the model from the same transistors, so the agreement row cannot see it (design review R22), and the fault is caught by model_gain, the project row on the model's own band-centre gain. long_frame_applied drops the exact-count term from the register's apply condition, so a frame of 9 or more bits is applied with its last 8 bits; it is caught by logic_bench (1265 failures in a run of the logic bench on a patched copy). Each fault aims at a short bench, never at tran or wake.
 
 ## CI
 
