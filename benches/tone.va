@@ -1,7 +1,7 @@
 // A bench source: a sine tone that starts at a set time and, once started,
 // bounds the simulator's step to a set fraction of its period. The wake bench
 // steps at up to 100 ps while the register writes and the amplifier settles,
-// and needs steps as fine as tran's (2 ps) only once the tone is on.
+// and needs steps near tran's (2 ps) only once the tone is on.
 `include "disciplines.vams"
 `include "constants.vams"
 

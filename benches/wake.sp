@@ -33,8 +33,9 @@ rsdi sdi_s sdi 1k
 
 * quiet 50-ohm source until the tone of -40 dBm (EMF 6.3246 mV peak) starts at
 * 1.43 us, 1 us after PD is released, on a breakpoint; from there the source
-* bounds the step to a 200th of its period, 2.05 ps, as fine as tran's 2 ps
-ntone source 0 tone_source level=6.3246m freq=2.44g start=1.43u points=200
+* bounds the step to a 150th of its period, 2.73 ps (at a 100th, 4.1 ps, gear
+* lowered the gain by 0.07 dB)
+ntone source 0 tone_source level=6.3246m freq=2.44g start=1.43u points=150
 .model tone_source tone
 rsource source rfin 50
 
@@ -44,7 +45,7 @@ rsource source rfin 50
 save i(vdd) i(vddf) v(vdd) v(sdo) v(pd) v(rfin) v(rfout)
 
 * the largest step is 100 ps until the tone (R25), which then bounds it itself
-tran 10p 1.44967u 0 100p
+tran 10p 1.439836u 0 100p
 let supply = -(i(vdd) + i(vddf))
 
 * frame B's eight rising sclk edges read back frame A, 1 0011 110
@@ -82,16 +83,17 @@ let settle_ns = (vecmax(time*off) - 430.1n)*1e9
 let supply_ma = settled*1000
 let supply_error_pct = 100*(settled - supply_datasheet)/supply_datasheet
 
-* fundamentals over periods 40 to 48 of the tone
+* fundamentals over periods 16 to 24 of the tone; a one-off run read the same
+* gain within 0.001 dB over periods 24 to 32, 32 to 40 and 40 to 48
 let phase = 2*pi*2.44g*(time - 1.43u)
 let in_c = v(rfin)*cos(phase)
 let in_s = v(rfin)*sin(phase)
 let out_c = v(rfout)*cos(phase)
 let out_s = v(rfout)*sin(phase)
-meas tran in_c_int integ in_c from=1.44639u to=1.44967u
-meas tran in_s_int integ in_s from=1.44639u to=1.44967u
-meas tran out_c_int integ out_c from=1.44639u to=1.44967u
-meas tran out_s_int integ out_s from=1.44639u to=1.44967u
+meas tran in_c_int integ in_c from=1.436557u to=1.439836u
+meas tran in_s_int integ in_s from=1.436557u to=1.439836u
+meas tran out_c_int integ out_c from=1.436557u to=1.439836u
+meas tran out_s_int integ out_s from=1.436557u to=1.439836u
 let gain_db = 20*log10(sqrt(out_c_int^2 + out_s_int^2)/sqrt(in_c_int^2 + in_s_int^2))
 print readback_errors pd_before pd_after settle_ns supply_ma supply_error_pct gain_db
 .endc

@@ -321,7 +321,7 @@ A row that was not measured is not met.
      - extracted
    * - Wake at tt: settling within 1 % after sen_n rises, settled supply
        current, gain once settled
-     - 544 ns, 4.2442 mA (-0.018 % of 4.245 mA), 15.080 dB
+     - 544 ns, 4.2442 mA (-0.018 % of 4.245 mA), 15.062 dB
      - ``signoff sim signoff/geltrimlna.toml wake --corner tt --samples 0``
      - extracted core, register from kit SPICE
    * - Trim register die
@@ -404,10 +404,10 @@ value (the mean over the last 100 ns before the tone), the settled supply
 current against its datasheet value, 4.245 mA at bias code 3 (the supply
 current at tt with that code), and the gain at 2.44 GHz and -40 dBm from a
 tone that starts 1 us after PD is released. Its largest step is 100 ps until
-the tone, whose source then bounds the step to 2.05 ps. The gain is taken by
-Fourier integrals of the input and output over periods 40 to 48 of the tone.
-At tt it reads 15.080 dB, 0.008 dB above the tran bench's 15.072 dB at the
-same codes (``signoff sim signoff/geltrimlna.toml tran --corner tt --at
+the tone, whose source then bounds the step to a 150th of its period,
+2.73 ps. The gain is taken by Fourier integrals of the input and output over
+periods 16 to 24 of the tone. At tt it reads 15.062 dB, 0.010 dB under the
+tran bench's 15.072 dB at the same codes (``signoff sim signoff/geltrimlna.toml tran --corner tt --at
 bias=3 --at tank=6``). The figures at every corner are in the tables by
 corner below.
 

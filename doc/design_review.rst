@@ -340,7 +340,7 @@ one corner, and then mended at its cause.
        (``signoff sim signoff/geltrimlna.toml wake --corner tt --samples
        0``) it reads 0 bits of sdo off the frame written, a settled supply
        current 0.018 % under its datasheet value and a settled gain of
-       15.080 dB; the sign-off run holds wake_readback, wake_supply and
+       15.062 dB; the sign-off run holds wake_readback, wake_supply and
        wake_gain at every corner (WAKE_CORNERS). The powerdown bench checks
        that the written codes reach the core's pins (powerdown_codes).
    * - R25
@@ -348,13 +348,16 @@ one corner, and then mended at its cause.
      - A wake bench written like tran takes about 40 minutes a corner.
      - An explicit largest step of 100 ps until the tone starts. The tone
        comes from a Verilog-A source that starts on a breakpoint and then
-       bounds the step to 2.05 ps, since 100 ps steps through the tone damped
-       it to a gain of 3.67 dB in a first run. The gain is taken by Fourier
-       integrals over periods 40 to 48.
-     - At tt the wake bench reads 15.080 dB against the tran bench's
+       bounds the step to a 150th of its period, 2.73 ps, since 100 ps steps
+       through the tone damped it to a gain of 3.67 dB in a first run. The
+       gain is taken by Fourier integrals over periods 16 to 24.
+     - At tt the wake bench reads 15.062 dB against the tran bench's
        15.072 dB at bias 3 and tank 6 (``signoff sim
        signoff/geltrimlna.toml tran --corner tt --at bias=3 --at tank=6``),
-       0.008 dB apart, and takes 14 min 33 s (README).
+       0.010 dB apart, and takes 11 min 18 s (README). A 100th of the
+       period read 0.061 dB under tran; one-off copies that read the gain
+       over periods 16 to 48 found it settled by period 16 (note 'The wake
+       bench took most of CI's 30 minutes').
    * - R26
      - medium
      - The extraction renumbers devices. A one-off tran run at tt on the

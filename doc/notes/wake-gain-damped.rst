@@ -21,3 +21,5 @@ Fix
 The tone comes from a Verilog-A source (``benches/tone.va``) that starts on a
 breakpoint and from then bounds the step to a 200th of its period, 2.05 ps, as
 fine as tran's 2 ps. Until the tone the largest step stays 100 ps.
+The bench later took a 150th of the period, 2.73 ps, and a shorter window to
+save CI time (note 'The wake bench took most of CI's 30 minutes').

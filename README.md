@@ -225,7 +225,7 @@ The figures are from `signoff sim signoff/geltrimlna.toml model --corner CORNER`
 | powerdown | deck | the register as transistors writes all ones and all zeros at 50 MHz; I(VDD) + I(VDDF) with PD high at the reset codes and 600 ns after each frame, steps of up to 1 ns; the codes that reach the core | 2 min 59 s |
 | bias | deck | M1's DC current at the 16 bias codes, set with alter in one run | 14.5 s |
 | tran | deck | tones of -40 and -30 dBm at 2.44 GHz from the operating point, gain from settled amplitudes, the follower's lowest drain current as I(VDDF) | 108.6 s |
-| wake | deck | the register as transistors writes 1 0011 110 and then 0 0011 110 at 50 MHz, sdo read back, PD released at 430 ns; settling time, settled supply current against its datasheet value; a -40 dBm tone at 2.44 GHz from 1.43 us and the gain by Fourier integrals over periods 40 to 48 | 14 min 33 s |
+| wake | deck | the register as transistors writes 1 0011 110 and then 0 0011 110 at 50 MHz, sdo read back, PD released at 430 ns; settling time, settled supply current against its datasheet value; a -40 dBm tone at 2.44 GHz from 1.43 us, steps of a 150th of its period, and the gain by Fourier integrals over periods 16 to 24 | 11 min 18 s |
 | inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no cell, since it simulates the Pi models alone | 1.1 s |
 | trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 27.2 s |
 | model | command | .ac and .noise at 2.44 GHz, a five-level tone sweep fitted to a cubic, then the compiled model's .ac, .noise and two-tone run | 65.8 s |
