@@ -470,8 +470,8 @@ in the table).
      - 10
      - 10
    * - Load inductor Ld
-     - 1.5
-     - 2.28
+     - 2.0
+     - 3.02
      - 10
      - 30
    * - Ground return

@@ -63,7 +63,7 @@ First reading
      - medium
      - A bank that reaches four steps down and three up pins the fast corners
        at code 7, which alone costs 0.8 to 1.2 dB of flatness.
-     - The bank spans 1.20 pF, 42 % of the tank capacitance, in steps of 6 %,
+     - The bank spans 42 % of the tank capacitance in steps of 6 %,
        with the procedure's optimum at tt between codes 3 and 4. Banks of
        27 % and 32 % still picked code 7 at ff, because the trim now runs at
        27 C (see R11).
@@ -73,8 +73,8 @@ First reading
      - medium
      - At 28 dB of gain a -30 dBm tone at ff_cold cuts the 1.2 mA follower off
        every cycle.
-     - Gain is set near 19 dB at tt by Ld (1.5 nH) and the damping resistor
-       RQ. The follower carries 2.5 mA (25 times IBF). The tran tone is
+     - Gain is set near 19 dB at tt by Ld (1.5 nH in the first cut, 2.0 nH
+       since R27) and the damping resistor RQ. The follower carries 2.5 mA (25 times IBF). The tran tone is
        -40 dBm.
      - tran reads 18.90 dB at tt and 16.80 dB at ss_hot, the least corner.
        It repeats the tone at -30 dBm and prints the follower's lowest drain

@@ -33,8 +33,8 @@ cshunt2 p2 vss {c_shunt}
 .ends ind_source
 
 .subckt ind_load p1 p2 vss
-* stated f 2.44e9 l 1.5e-9 r 2.2751 q 10 c 30e-15
-.param f_q=2.44g l_series=1.5n c_shunt=30f q_y11=10
+* stated f 2.44e9 l 2.0e-9 r 3.0225 q 10 c 30e-15
+.param f_q=2.44g l_series=2.0n c_shunt=30f q_y11=10
 .param omega={6.283185307179586*f_q}
 .param w_l={omega*l_series} x_lc={omega*omega*l_series*c_shunt}
 .param r_series={2*w_l*(1-x_lc)/(q_y11+sqrt(q_y11*q_y11+4*x_lc*(1-x_lc)))}

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] drawing.tcl]
 header {VDD VSS TANK T2 T1 T0} -400 30
 
 # fixed share of the tank
-mim CFIX 0 -300 27.2 TANK VSS
-note "1.72 pF puts the tt optimum between codes 3 and 4" 30 -310
+mim CFIX 0 -300 22.2 TANK VSS
+note "1.00 pF puts the tt optimum between codes 3 and 4" 30 -310
 
 # tank damping
 resistor res_high_po_5p73 RQ 0 -150 "" 5.78 TANK VDD VSS
@@ -22,12 +22,12 @@ note "static inverters, they draw only leakage" 300 -420
 
 # switched units, 2^k of each for bit k
 set unit 0
-note "unit: 204 fF in series with an 80 um switch (9.9 ohm at tt), Q near 32 when on" 0 -40
+note "unit: 153 fF in series with an 80 um switch (9.9 ohm at tt), Q near 43 when on" 0 -40
 note "off, the switch drain is pulled to the inverted bit, so no code leaves a DC path" 0 -20
 foreach bit {0 1 2} {
     for {set copy 0} {$copy < (1 << $bit)} {incr copy} {
         set x [expr {300 * $unit}]
-        mim CU$unit $x 100 9.95 TANK N$unit
+        mim CU$unit $x 100 8.6 TANK N$unit
         fet nfet MS$unit [expr {$x + 80}] 250 80 0.15 20 N$unit T$bit VSS VSS
         resistor res_high_po_0p35 RP$unit [expr {$x + 200}] 250 "" 23 N$unit T${bit}B VSS
         incr unit

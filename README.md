@@ -10,7 +10,7 @@ RFIN --+--1 ohm--[Pi]-- G --CBLK--+-- M1 -- M2 --+-- TANK --CC-- MF --COUT--+-->
        |                          |    |     |    |            |             |    250 fF || 2 kohm
      200 fF                      RB    S    IBC  lna_bank, RQ  VDDF         MS
                                   |    |          |                          |
-      IREF --> lna_bias --IB1--> MR2 on MR1     [Pi] Ld 1.5 nH, Q 10         IBF --> MSD
+      IREF --> lna_bias --IB1--> MR2 on MR1     [Pi] Ld 2.0 nH, Q 10         IBF --> MSD
                         --IBC--> MC on RCAS        |
                         --IBF--> follower sink    VDD
                                        |
@@ -74,7 +74,7 @@ lna_core is 480.5 um by 127.0 um (0.061 mm2), one row of lna_bias, lna_stage, ln
 
 In a one-off run on the extracted core at tt (`tests/cases/review/match_extracted.sp`, after `signoff extract signoff/lna_core.toml lna_core`), S11 is -15.6 dB at worst over the band and the input seen through Lg at 2.44 GHz is 38.9 + j2.0 ohm. With the return's 0.4 nH set to 1 pH (its 0.2 ohm kept), the real part falls to 27.9 ohm, so the return supplies 11 ohm and the 0.8 nH of degeneration about 22 ohm of the input resistance.
 
-The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings` on the extracted core, which records sparam, noise, supply, bias, tran and trim with every row's verdict in `crossings/results.txt`. Every row of the specification holds there. The least gain after trim is 15.78 dB (ss at 85 C with low passives, tank code 6), the worst S11 -13.5 dB and the worst noise figure 3.27 dB at the same crossing. The project row trim_target, which defines the target at tt, reads -1.60 % to +1.20 % at the crossings, and the trim brings the supply current within 0.62 % there.
+The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings` on the extracted core, which records sparam, noise, supply, bias, tran and trim with every row's verdict in `crossings/results.txt`. Every row of the specification holds there. The least gain after trim is 17.69 dB (ss at 85 C with low passives, tank code 6), the worst S11 -13.6 dB and the worst noise figure 3.08 dB at the same crossing. The project row trim_target, which defines the target at tt, reads -1.60 % to +1.20 % at the crossings, and the trim brings the supply current within 0.62 % there.
 
 ### Trim register on transistors
 
@@ -104,7 +104,7 @@ The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, w
 | Block | View | Ports | Contents |
 |---|---|---|---|
 | lna_stage | xschem leaf | VDD VSS G S TANK IB1 IBC PD | CBLK, RB, M1, M2, replica cascode MR2 on MR1 with RDEG, cascode gate generator MC on RCAS, decoupling, power-down switches |
-| lna_bank | xschem leaf (generated) | VDD VSS TANK T2 T1 T0 | CFIX, 7 switched units of 204 fF with 80 um switches, pull-ups to the inverted bit, damping resistor RQ |
+| lna_bank | xschem leaf (generated) | VDD VSS TANK T2 T1 T0 | CFIX, 7 switched units of 153 fF with 80 um switches, pull-ups to the inverted bit, damping resistor RQ |
 | lna_follower | xschem leaf | VDD VDDF VSS TANK RFOUT IBF PD | CC, gate bias from VDD through RFG, follower MF with its drain on VDDF, sink MS with diode MSD, COUT, power-down switches |
 | lna_bias | xschem leaf (generated) | VDD VSS IREF PD B3 B2 B1 B0 IB1 IBC IBF | 34-unit pfet diode, three trimmed outputs of 26 + code units, IREF shunt and gate pull-up for power-down |
 | lna_core | SPICE, drawn in Magic | VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | the four leaves; drawn whole by `layout/lna_core.tcl` |
@@ -125,7 +125,7 @@ Each output of lna_bias gives I(code) = Iu (26 + code), 100 uA at mid code 8. Ev
 
 ### Tank and trim
 
-The load inductor (1.5 nH at Q 10) is damped by RQ (400 ohm), which sets the gain near 18 dB at tt and lowers the loaded Q, so a tank step moves the band's slope less. The bank switches 1.20 pF in 7 steps of 204 fF, about 42 % of the tank capacitance. That is more than the 27 % first planned, because the trim runs at 27 C and the procedure's optimum at the fast corner lies 2.5 steps above the typical one. CFIX (27.2 um, 1.49 pF) was cut on the extraction, which adds about 160 fF of wiring to TANK and an overlap capacitance across every MIM, so that at tt the procedure's optimum again lies between codes 3 and 4, and the slow and fast corners, whose MIM capacitance moves by 11.5 %, pick codes 2 and 6.
+The load inductor (2.0 nH at Q 10) is damped by RQ (400 ohm), which sets the gain near 20 dB at tt and lowers the loaded Q to about 6, so a tank step moves the band's slope less. The bank switches 7 units of 153 fF, about 42 % of the tank capacitance. That is more than the 27 % first planned, because the trim runs at 27 C and the procedure's optimum at the fast corner lies 2.5 steps above the typical one. CFIX (22.2 um, 1.00 pF) is set on the extraction, which adds about 160 fF of wiring to TANK and an overlap capacitance across every MIM, so that at tt the procedure's optimum lies between codes 3 and 4, and the slow and fast corners, whose MIM capacitance moves by 11.5 %, pick codes 2 and 6. The inductor is larger than the 1.5 nH first planned, with the bank scaled to three quarters, because a tank code four steps off a corner's optimum must still leave 12 dB of gain (the wake bench's frame, bias 3 and tank 6, at ss). Far from resonance the tank's impedance is about omega Ld over twice the fractional detuning, so it grows with Ld at an equal loaded Q. With 1.5 nH the wake bench read 11.21 dB at ss_hot (note 'Gain at the slow corners with tank code 6').
 
 The trim procedure (`tcl/trim.tcl`) sees only a tester. It picks the bias code whose supply current is nearest the datasheet target and fails unless that is within 5 %, then the tank code with the smallest spread of the output amplitudes at 2.40, 2.44 and 2.48 GHz, the lower code on a tie, and writes both as one 8-bit frame (pd, bias[3:0], tank[2:0]). A reading must be a plain finite decimal inside the tester's stated window, or the procedure stops with a named error. Because a shipped part keeps one pair of codes, the trim bench runs the procedure at 27 C and 1.8 V with the corner's process, passives and reference, and then measures the gain at the corner's own supply and temperature with those codes.
 
@@ -188,7 +188,7 @@ PD grounds the gates of M1, M2 and the follower, opens every output of the mirro
 
 The port presents rin in series with an inductance of xin/(2 pi f0), or with a capacitance of -1/(2 pi f0 xin) when xin is negative. RFOUT is an ideal source of vout = a1 vin + a3 vin^3, where vin is the voltage across the port impedance, so the model drives the mixer load with the transistors' loaded gain. A white noise voltage of density 4 k T0 rs (10^(nf/10) - 1), with T0 = 290 K, sits in series ahead of the port impedance. It therefore adds to the source EMF, and the model's noise figure from rs is nf at every frequency and temperature. The phase of the gain is not modelled.
 
-The model bench (`benches/model.tcl`) runs ngspice three times at its corner. The first run takes the transistors' gain, port impedance, S11 and noise figure at 2.44 GHz from .ac and .noise, with the noiseless source of the noise bench. The second drives a 2.44 GHz tone of -40, -30, -26, -24 and -22 dBm available power, each from the operating point for 24 periods, and `fourier` gives the fundamentals of v(rfin) and v(rfout) over the last eight. It uses trapezoidal integration with 5 ps steps and reltol 1e-4, because gear's numerical damping lowers the tone at such steps. `tcl/fit.tcl` fits the gain |vout|/|vin| against vin^2 by least squares, whose intercept is a1 and whose slope is 3/4 a3. The bench stops unless a3 is negative, the cubic meets every level within 5 % of its gain change over the sweep, and the top level lies at least 6 dB under the input 1 dB compression point of the fit, where vin^2 = (1 - 10^(-1/20)) a1 / (-3/4 a3). The third run places the model with the fitted parameters in the harness's mixer load, repeats .ac and .noise, and drives two tones of -40 dBm each at 2.43 and 2.45 GHz. Their IIP3 is taken from the weaker fundamental and the stronger third-order product, as available power from 50 ohm.
+The model bench (`benches/model.tcl`) runs ngspice three times at its corner. The first run takes the transistors' gain, port impedance, S11 and noise figure at 2.44 GHz from .ac and .noise, with the noiseless source of the noise bench. The second drives a 2.44 GHz tone of -40, -31, -27, -25 and -23 dBm available power, each from the operating point for 24 periods, and `fourier` gives the fundamentals of v(rfin) and v(rfout) over the last eight. It uses trapezoidal integration with 5 ps steps and reltol 1e-4, because gear's numerical damping lowers the tone at such steps. `tcl/fit.tcl` fits the gain |vout|/|vin| against vin^2 by least squares, whose intercept is a1 and whose slope is 3/4 a3. The bench stops unless a3 is negative, the cubic meets every level within 5 % of its gain change over the sweep, and the top level lies at least 6 dB under the input 1 dB compression point of the fit, where vin^2 = (1 - 10^(-1/20)) a1 / (-3/4 a3). The third run places the model with the fitted parameters in the harness's mixer load, repeats .ac and .noise, and drives two tones of -40 dBm each at 2.43 and 2.45 GHz. Their IIP3 is taken from the weaker fundamental and the stronger third-order product, as available power from 50 ohm.
 
 | Figure | Meaning |
 |---|---|
@@ -242,7 +242,7 @@ The flow bench prints the flow's routing DRC, antenna, setup, hold, slew, capaci
 
 `tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C. The model's fit is tested with a known cubic in any order of its levels, with unequal levels whose top one comes first or last, a sign slip, a top level too close to compression, a sweep that is no cubic, and missing or garbled sweeps and fourier tables (`tests/cases/fit/`). The bench's own measurement runs on a cubic source behind a noisy 75-ohm port and must return its gain, impedance, S11, noise figure, a1 and a3. The tests also cover the reading of the flow's reports and of bench figure lines (known counts and slacks, missing, truncated, garbled and disagreeing reports), and the committed trim frames against a fresh copy from their generator. The compiled model must reproduce its gain, an inductive and a capacitive port impedance, its noise figure at 85 C, the sign of its compression and the closed-form IIP3 less the port's mismatch, so `make model` comes before the tests.
 
-Four planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt). load_inductor_swapped instantiates the load inductor from the source inductor's model (0.4 nH for 1.5 nH), which tunes the tank far above the band; the model bench refits the model from the same transistors, so the agreement row cannot see it (design review R22), and the fault is caught by model_gain, the project row on the model's own band-centre gain. long_frame_applied drops the exact-count term from the register's apply condition, so a frame of 9 or more bits is applied with its last 8 bits; it is caught by logic_bench (1265 failures in a run of the logic bench on a patched copy). Each fault aims at a short bench, never at tran or wake.
+Four planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt). load_inductor_swapped instantiates the load inductor from the source inductor's model (0.4 nH for 2.0 nH), which tunes the tank far above the band; the model bench refits the model from the same transistors, so the agreement row cannot see it (design review R22), and the fault is caught by model_gain, the project row on the model's own band-centre gain. long_frame_applied drops the exact-count term from the register's apply condition, so a frame of 9 or more bits is applied with its last 8 bits; it is caught by logic_bench (1265 failures in a run of the logic bench on a patched copy). Each fault aims at a short bench, never at tran or wake.
 
 ## CI
 
