@@ -5,9 +5,9 @@ source [file join [file dirname [file normalize [info script]]] .. tcl model.tcl
 set centre 2.44e9
 set rs 50
 
-# levels as available power in dBm. The top one is 7.2 dB under the 1 dB
-# compression point that the fit gives at tt, and the fit stops the bench
-# below 6 dB.
+# levels as available power in dBm. The top one is 7.0 dB under the 1 dB
+# compression point that the fit gives at ss_hot, the nearest of the five
+# corners, and the fit stops the bench below 6 dB.
 set levels {-40 -31 -27 -25 -23}
 set periods 24
 set step 5p

@@ -14,33 +14,37 @@ xtrim vdd 0 rst_n sclk sen_n sdi sdo pd b3 b2 b1 b0 t2 t1 t0 geltrimlna_trim
 csdo sdo 0 20f
 
 * host pins through 1 kohm with 100 ps edges, SPI mode 0 at 50 MHz:
-* reset to 40 ns (pd 1, bias 8, tank 4), frame 1 1111 111 applied when sen_n
-* rises at 280 ns, frame 1 0000 000 applied at 1160 ns. The reset window
-* starts 20 ns after reset, from an operating point at the reset codes; the
-* other two end 640 ns after their codes change, with the clocks stopped and
-* sen_n high, because the bank's pull-ups settle for hundreds of ns (a
-* one-off run at tt read 0.114 uA from 60 to 100 ns after all zeros were
-* applied and 0.004 uA from 800 to 840 ns after)
-vrst rst_s 0 pwl(0 0 40n 0 40.1n {vdd})
+* reset to 440 ns, frame 1 1111 111 applied when sen_n rises at 680 ns, frame
+* 1 0000 000 applied at 1560 ns. The shift register has no reset, and in the
+* operating point its storage nodes sit between the rails (0.13 V at ss_cold,
+* with 1.28 uA of supply current), so eight zeros are shifted in during reset
+* first; that frame closes inside reset and is discarded. The reset window
+* starts 20 ns after reset (pd 1, bias 8, tank 4); the other two end 640 ns
+* after their codes change, with the clocks stopped and sen_n high, because the
+* bank's pull-ups settle for hundreds of ns (a one-off run at tt read 0.114 uA
+* from 60 to 100 ns after all zeros were applied and 0.004 uA from 800 to
+* 840 ns after)
+vrst rst_s 0 pwl(0 0 440n 0 440.1n {vdd})
 rrst rst_s rst_n 1k
-vsen sen_s 0 pwl(0 {vdd} 110n {vdd} 110.1n 0 280n 0 280.1n {vdd} 990n {vdd} 990.1n 0 1160n 0 1160.1n {vdd})
+vsen sen_s 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 190n 0 190.1n {vdd} 510n {vdd} 510.1n 0 680n 0 680.1n {vdd} 1390n {vdd} 1390.1n 0 1560n 0 1560.1n {vdd})
 rsen sen_s sen_n 1k
-vclk_a clk_a 0 pulse(0 {vdd} 120n 100p 100p 9.9n 20n 8)
-vclk_b sclk_s clk_a pulse(0 {vdd} 1000n 100p 100p 9.9n 20n 8)
+vclk_i clk_i 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n 8)
+vclk_a clk_a clk_i pulse(0 {vdd} 520n 100p 100p 9.9n 20n 8)
+vclk_b sclk_s clk_a pulse(0 {vdd} 1400n 100p 100p 9.9n 20n 8)
 rsclk sclk_s sclk 1k
-* sdi is high from before the first frame to the falling sclk after the
-* second frame's first bit, then low
-vsdi sdi_s 0 pwl(0 0 105n 0 105.1n {vdd} 1010n {vdd} 1010.1n 0)
+* sdi is low through the reset frame, high from before the first frame to the
+* falling sclk after the second frame's first bit, then low
+vsdi sdi_s 0 pwl(0 0 505n 0 505.1n {vdd} 1410n {vdd} 1410.1n 0)
 rsdi sdi_s sdi 1k
 
 * steps of up to 1 ns: the edges are breakpoints, and between them the register
-* and the powered-down amplifier are quiet; a one-off run of this deck at tt
-* with 0.1 ns steps read the same three windows within 0.3 %, in 8.0 min
-* against 3.0 min
-.tran 0.1n 1800n 0 1n
-.meas tran idd_reset avg par('i(vdd) + i(vddf)') from=60n to=100n
-.meas tran idd_ones avg par('i(vdd) + i(vddf)') from=880n to=920n
-.meas tran idd_zeros avg par('i(vdd) + i(vddf)') from=1760n to=1800n
+* and the powered-down amplifier are quiet; a one-off run of the first version
+* of this deck (without the reset frame) at tt with 0.1 ns steps read the same
+* three windows within 0.3 %, in 8.0 min against 3.0 min
+.tran 0.1n 2200n 0 1n
+.meas tran idd_reset avg par('i(vdd) + i(vddf)') from=460n to=500n
+.meas tran idd_ones avg par('i(vdd) + i(vddf)') from=1280n to=1320n
+.meas tran idd_zeros avg par('i(vdd) + i(vddf)') from=2160n to=2200n
 .meas tran idd_reset_ua param='-idd_reset*1e6'
 .meas tran idd_ones_ua param='-idd_ones*1e6'
 .meas tran idd_zeros_ua param='-idd_zeros*1e6'
@@ -49,30 +53,30 @@ rsdi sdi_s sdi 1k
 * the codes that the register drives in each window, as one 8-bit word
 * (pd, bias, tank), and the count of windows whose word is not the one
 * written: 196 (reset), 255 and 128
-.meas tran w_pd_r find v(pd) at=100n
-.meas tran w_b3_r find v(b3) at=100n
-.meas tran w_b2_r find v(b2) at=100n
-.meas tran w_b1_r find v(b1) at=100n
-.meas tran w_b0_r find v(b0) at=100n
-.meas tran w_t2_r find v(t2) at=100n
-.meas tran w_t1_r find v(t1) at=100n
-.meas tran w_t0_r find v(t0) at=100n
-.meas tran w_pd_o find v(pd) at=920n
-.meas tran w_b3_o find v(b3) at=920n
-.meas tran w_b2_o find v(b2) at=920n
-.meas tran w_b1_o find v(b1) at=920n
-.meas tran w_b0_o find v(b0) at=920n
-.meas tran w_t2_o find v(t2) at=920n
-.meas tran w_t1_o find v(t1) at=920n
-.meas tran w_t0_o find v(t0) at=920n
-.meas tran w_pd_z find v(pd) at=1800n
-.meas tran w_b3_z find v(b3) at=1800n
-.meas tran w_b2_z find v(b2) at=1800n
-.meas tran w_b1_z find v(b1) at=1800n
-.meas tran w_b0_z find v(b0) at=1800n
-.meas tran w_t2_z find v(t2) at=1800n
-.meas tran w_t1_z find v(t1) at=1800n
-.meas tran w_t0_z find v(t0) at=1800n
+.meas tran w_pd_r find v(pd) at=500n
+.meas tran w_b3_r find v(b3) at=500n
+.meas tran w_b2_r find v(b2) at=500n
+.meas tran w_b1_r find v(b1) at=500n
+.meas tran w_b0_r find v(b0) at=500n
+.meas tran w_t2_r find v(t2) at=500n
+.meas tran w_t1_r find v(t1) at=500n
+.meas tran w_t0_r find v(t0) at=500n
+.meas tran w_pd_o find v(pd) at=1320n
+.meas tran w_b3_o find v(b3) at=1320n
+.meas tran w_b2_o find v(b2) at=1320n
+.meas tran w_b1_o find v(b1) at=1320n
+.meas tran w_b0_o find v(b0) at=1320n
+.meas tran w_t2_o find v(t2) at=1320n
+.meas tran w_t1_o find v(t1) at=1320n
+.meas tran w_t0_o find v(t0) at=1320n
+.meas tran w_pd_z find v(pd) at=2200n
+.meas tran w_b3_z find v(b3) at=2200n
+.meas tran w_b2_z find v(b2) at=2200n
+.meas tran w_b1_z find v(b1) at=2200n
+.meas tran w_b0_z find v(b0) at=2200n
+.meas tran w_t2_z find v(t2) at=2200n
+.meas tran w_t1_z find v(t1) at=2200n
+.meas tran w_t0_z find v(t0) at=2200n
 .meas tran word_reset param='128*(w_pd_r>vdd/2) + 64*(w_b3_r>vdd/2) + 32*(w_b2_r>vdd/2) + 16*(w_b1_r>vdd/2) + 8*(w_b0_r>vdd/2) + 4*(w_t2_r>vdd/2) + 2*(w_t1_r>vdd/2) + (w_t0_r>vdd/2)'
 .meas tran word_ones param='128*(w_pd_o>vdd/2) + 64*(w_b3_o>vdd/2) + 32*(w_b2_o>vdd/2) + 16*(w_b1_o>vdd/2) + 8*(w_b0_o>vdd/2) + 4*(w_t2_o>vdd/2) + 2*(w_t1_o>vdd/2) + (w_t0_o>vdd/2)'
 .meas tran word_zeros param='128*(w_pd_z>vdd/2) + 64*(w_b3_z>vdd/2) + 32*(w_b2_z>vdd/2) + 16*(w_b1_z>vdd/2) + 8*(w_b0_z>vdd/2) + 4*(w_t2_z>vdd/2) + 2*(w_t1_z>vdd/2) + (w_t0_z>vdd/2)'

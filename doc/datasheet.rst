@@ -308,7 +308,7 @@ A row that was not measured is not met.
      - Run
      - Source
    * - Input 1 dB compression point, 2.44 GHz, tt, mid codes
-     - -15.0 dBm available
+     - -15.9 dBm available
      - ``make plots`` (``doc/plots/compression.tcl``)
      - extracted
    * - M1's gate resistance, in series in every figure
@@ -316,12 +316,12 @@ A row that was not measured is not met.
      - ``make layout``, estimated from the drawn fingers
      - layout
    * - Noise figure with and without M1's gate resistance, tt
-     - 2.42 dB against 2.29 dB
+     - 2.29 dB against 2.17 dB
      - one-off noise run at tt (design review R17)
      - extracted
    * - Wake at tt: settling within 1 % after sen_n rises, settled supply
        current, gain once settled
-     - 544 ns, 4.2442 mA (-0.018 % of 4.245 mA), 15.062 dB
+     - 544 ns, 4.2442 mA (-0.018 % of 4.245 mA), 17.472 dB
      - ``signoff sim signoff/geltrimlna.toml wake --corner tt --samples 0``
      - extracted core, register from kit SPICE
    * - Trim register die
@@ -370,7 +370,7 @@ the extracted core.
 
 .. include:: datasheet/mismatch.rst
 
-At every corner of this run, sample 2 has a largest step over 3 % and sample 17
+At every corner of this run, sample 1 has a largest step over 3 % and sample 5
 a reach up under 20 %, beyond the limits that the specification sets for the
 nominal runs. The reach down stays over 20 % and the smallest step over 2 % on
 every sample, so the trim stays monotonic. The trim bench runs without
@@ -385,8 +385,11 @@ gate bias opens through a pfet, and the bank's pull-ups go to the inverted bit
 through 24 kohm, so no tank code leaves a path from VDD.
 
 The powerdown bench runs the routed register as the kit's standard cells on
-the amplifier's supply, so the power-down current holds its leakage. It
-measures I(VDD) + I(VDDF) with PD high at the reset codes, and 600 ns after
+the amplifier's supply, so the power-down current holds its leakage. The
+register's shift stages have no reset, so the bench first shifts eight zeros
+in while reset is held, because from the operating point their storage nodes
+sit between the rails and draw crowbar current. It then measures
+I(VDD) + I(VDDF) with PD high at the reset codes, and 600 ns after
 the register has applied all ones and then all zeros, with the clocks stopped
 and sen_n high, and checks that those codes reach the core's pins. The bank's
 pull-ups take hundreds of nanoseconds to settle after a code change: a
@@ -406,8 +409,8 @@ current at tt with that code), and the gain at 2.44 GHz and -40 dBm from a
 tone that starts 1 us after PD is released. Its largest step is 100 ps until
 the tone, whose source then bounds the step to a 150th of its period,
 2.73 ps. The gain is taken by Fourier integrals of the input and output over
-periods 16 to 24 of the tone. At tt it reads 15.062 dB, 0.010 dB under the
-tran bench's 15.072 dB at the same codes (``signoff sim signoff/geltrimlna.toml tran --corner tt --at
+periods 16 to 24 of the tone. At tt it reads 17.472 dB, 0.008 dB under the
+tran bench's 17.480 dB at the same codes (``signoff sim signoff/geltrimlna.toml tran --corner tt --at
 bias=3 --at tank=6``). The figures at every corner are in the tables by
 corner below.
 

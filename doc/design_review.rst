@@ -4,7 +4,8 @@ Design review
 The plan of geltrimlna was read before design work by readers who had only
 the requirements and the plan, and who reported faults they could show with a
 failing case. A second reading of the plan added three cases. The first cut
-then found two more in simulation. Each fault is listed below with its
+then found two more in simulation, and the first sign-off run with the wake
+bench one more (R27), which changed the tank. Each fault is listed below with its
 severity, the fix and the test or run that covers it. No limit was eased for
 any of them.
 
@@ -229,8 +230,8 @@ one corner, and then mended at its cause.
        21.88 um (1.94 pF), each unit its own instance, sized so that
        (W + dw)(L + dw) keeps the capacitance.
      - LVS of lna_core matches (``signoff run signoff/lna_core.toml``). On
-       the extraction the sign-off run gives S11 of -14.1 dB at worst
-       (ff_hot) and a transient gain of 15.45 dB at worst (ss_hot).
+       the extraction the sign-off run gives S11 of -14.2 dB at worst
+       (ff_hot) and a transient gain of 17.86 dB at worst (ss_hot).
    * - R17
      - high
      - rgatemod = 0 in the kit's nfet_01v8 and a capacitance-only extraction
@@ -241,8 +242,8 @@ one corner, and then mended at its cause.
        parallel, over 80 fingers) plus 0.3 ohm of bars and strap. The
        1.9 ohm stand in the rejoined netlist as rgate_m1, although the rule
        asks for it only above 2 ohm.
-     - The noise bench holds it: 2.42 dB at tt against 2.29 dB without it in
-       a one-off run, a cost of 0.12 dB. The sign-off run reads 3.36 dB at
+     - The noise bench holds it: 2.29 dB at tt against 2.17 dB without it in
+       a one-off run, a cost of 0.12 dB. The sign-off run reads 3.05 dB at
        worst (ss_hot).
    * - R18
      - medium
@@ -268,10 +269,10 @@ one corner, and then mended at its cause.
        reach over the 20 samples at every corner, generated from the bias
        bench runs of the sign-off run.
      - The datasheet's mismatch table from the sign-off run on the
-       extraction: sample 2 has a largest step over 3 % and sample 17 a
+       extraction: sample 1 has a largest step over 3 % and sample 5 a
        reach up under 20 % at every corner, beyond the nominal rows' limits;
-       the smallest step stays over 2 % (2.06 % at worst, ff_cold, sample
-       1), so the trim stays monotonic.
+       the smallest step stays over 2 % (2.43 % at worst, ff_cold, sample
+       5), so the trim stays monotonic.
    * - R20
      - medium
      - Listing the four leaves keeps the drawn wiring out of every row, and
@@ -340,9 +341,12 @@ one corner, and then mended at its cause.
        (``signoff sim signoff/geltrimlna.toml wake --corner tt --samples
        0``) it reads 0 bits of sdo off the frame written, a settled supply
        current 0.018 % under its datasheet value and a settled gain of
-       15.062 dB; the sign-off run holds wake_readback, wake_supply and
-       wake_gain at every corner (WAKE_CORNERS). The powerdown bench checks
-       that the written codes reach the core's pins (powerdown_codes).
+       17.472 dB. The sign-off run holds wake_readback, wake_supply and
+       wake_gain at every corner, with 0 bits off everywhere, the supply
+       current from -1.70 % (ss_cold) to +1.49 % (ff_hot) of its datasheet
+       value and the gain from 13.98 dB (ss_hot, see R27) to 19.54 dB
+       (ff_cold). The powerdown bench checks that the written codes reach
+       the core's pins (powerdown_codes).
    * - R25
      - medium
      - A wake bench written like tran takes about 40 minutes a corner.
@@ -351,13 +355,15 @@ one corner, and then mended at its cause.
        bounds the step to a 150th of its period, 2.73 ps, since 100 ps steps
        through the tone damped it to a gain of 3.67 dB in a first run. The
        gain is taken by Fourier integrals over periods 16 to 24.
-     - At tt the wake bench reads 15.062 dB against the tran bench's
-       15.072 dB at bias 3 and tank 6 (``signoff sim
+     - At tt the wake bench reads 17.472 dB against the tran bench's
+       17.480 dB at bias 3 and tank 6 (``signoff sim
        signoff/geltrimlna.toml tran --corner tt --at bias=3 --at tank=6``),
-       0.010 dB apart, and takes 11 min 18 s (README). A 100th of the
-       period read 0.061 dB under tran; one-off copies that read the gain
-       over periods 16 to 48 found it settled by period 16 (note 'The wake
-       bench took most of CI's 30 minutes').
+       0.008 dB apart, and takes 13 min 56 s beside up to three other
+       single-thread runs (README). Before the tank change of R27 it read
+       15.062 dB against 15.072 dB in 11 min 18 s. A 100th of the period
+       read 0.061 dB under tran; one-off copies that read the gain over
+       periods 16 to 48 found it settled by period 16 (note 'The wake bench
+       took most of CI's 30 minutes').
    * - R26
      - medium
      - The extraction renumbers devices. A one-off tran run at tt on the
@@ -368,8 +374,37 @@ one corner, and then mended at its cause.
        geltrimlna, fed at VDD by every bench through its own source. tran
        reads the follower's current as -i(vddf), and the supply, powerdown,
        sparam and trim benches add it to I(VDD).
-     - follower_current on the extraction: 2.08 mA at worst (ss_cold) in the
+     - follower_current on the extraction: 1.97 mA at worst (ss_cold) in the
        sign-off run.
+
+Found in sign-off
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R27
+     - high
+     - The first sign-off run with the wake bench read wake_gain of
+       11.21 dB at ss_hot and 12.51 dB at ss_cold. Tank code 6 is the fast
+       corners' optimum and four steps above the slow corners', and with
+       Ld at 1.5 nH the detuned tank left 6.4 dB less gain than code 2
+       (note 'Gain at the slow corners with tank code 6').
+     - Ld is 2.0 nH at the same Q, RQ stays 400 ohm, and the bank is scaled
+       to three quarters (units of 153 fF, CFIX 1.00 pF), so the step stays
+       6 % of the tank capacitance and the detuned impedance rises with
+       omega Ld. The trim still picks codes 2, 4 and 6 at ss, tt and ff, and
+       the crossings were run again on the new extraction.
+     - wake_gain in the sign-off run: 13.98 dB at worst (ss_hot). The
+       least gain after trim rose from 16.66 to 18.50 dB (ff_hot), K fell
+       from 109.5 to 80.8 at worst (ff_cold) and the model's IIP3 from
+       -5.84 to -6.46 dBm at worst (ss_hot).
 
 Not applicable
 --------------

@@ -25,31 +25,36 @@ rst_n, sclk, sen_n, sdi --> geltrimlna_trim (routed, sky130hd) --pd, bias[3:0], 
 
 ## Results
 
-Every amplifier figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is from `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`), with mid codes unless noted. M1's estimated gate resistance (1.9 ohm) is in series in every figure; a one-off noise run on the extraction at tt with and without it puts its cost at 0.12 dB (2.42 against 2.29 dB). The two model rows come from `signoff sim signoff/geltrimlna.toml model --corner CORNER` at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The trim register's rows are judged once, not at each corner, and their figures come from `signoff sim signoff/geltrimlna.toml logic --corner tt` (the RTL in Icarus) and `signoff sim signoff/geltrimlna.toml flow --corner tt` (the routed layout of the stock flow at its slow and fast Liberty corners).
+Every amplifier figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (1.9 ohm) is in series in every figure; a one-off noise run on the extraction at tt with and without it puts its cost at 0.12 dB (2.29 against 2.17 dB). The three model rows come from `signoff sim signoff/geltrimlna.toml model --corner CORNER` at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from `signoff sim signoff/geltrimlna.toml logic --corner tt` (the RTL in Icarus) and `signoff sim signoff/geltrimlna.toml flow --corner tt` (the routed layout of the stock flow at its slow and fast Liberty corners).
 
 | Row | Limit | Worst | Corner | tt | Source |
 |---|---|---|---|---|---|
-| Gain after trim, least of 9 points | at least 12 dB | 16.66 dB | ff_hot, iref_scale 1.15 | 17.62 dB | extracted |
-| Noise figure, worst of 2.40 to 2.48 GHz | at most 4.5 dB | 3.36 dB | ss_hot | 2.41 dB | extracted |
-| S11, worst over the band | at most -8 dB (stretch -10 dB) | -14.1 dB | ff_hot | -15.7 dB | extracted |
-| Gain difference 2.40 to 2.48 GHz after trim | at most 1.5 dB | 0.76 dB | tt | 0.76 dB | extracted |
-| Gain difference before trim (reported) | none | 2.08 dB | | 0.76 dB | extracted |
-| Rollett K, least of 0.1 to 10 GHz, 24 code pairs | above 1 | 109.5 | ff_cold | 116.4 | extracted |
+| Gain after trim, least of 9 points | at least 12 dB | 18.50 dB | ff_hot, iref_scale 1.15 | 19.48 dB | extracted |
+| Noise figure, worst of 2.40 to 2.48 GHz | at most 4.5 dB | 3.05 dB | ss_hot | 2.29 dB | extracted |
+| S11, worst over the band | at most -8 dB (stretch -10 dB) | -14.2 dB | ff_hot | -15.9 dB | extracted |
+| Gain difference 2.40 to 2.48 GHz after trim | at most 1.5 dB | 0.60 dB | tt | 0.60 dB | extracted |
+| Gain difference before trim (reported) | none | 1.89 dB | ss_cold, iref_scale 0.85 | 0.60 dB | extracted |
+| Rollett K, least of 0.1 to 10 GHz, 24 code pairs | above 1 | 80.8 | ff_cold | 87.4 | extracted |
 | Magnitude of delta, largest | below 1 | 0.945 | ff_cold | 0.944 | extracted |
 | Supply power, mid codes | at most 12 mW (tt) | 8.91 mW | tt | 8.91 mW (4.950 mA) | extracted |
-| Power-down supply current, worst of three code sets | at most 2 uA (ff_hot) | 0.217 uA | ff_hot | 0.072 uA | extracted |
+| Power-down supply current, worst of three code sets | at most 2 uA (ff_hot) | 0.228 uA | ff_hot | 0.0047 uA | extracted core, register from kit SPICE |
 | Bias trim reach down | at least 20 % | 23.15 % | ff_cold | 23.38 % | extracted |
 | Bias trim reach up | at least 20 % | 20.23 % | ff_cold | 20.49 % | extracted |
 | Largest bias trim step | at most 3 % | 2.958 % | ss_hot | 2.928 % | extracted |
-| Smallest step under 20 mismatch samples | above 0 | 2.06 % | ff_cold, sample 1 | | extracted |
-| Supply current after trim against the target | within 5 % | 1.64 % | tt, iref_scale 1.15 | 0.002 % | extracted |
-| Inductor models, worst L, R or Q error | at most 2 % | 0.0007 % | tt | 0.0007 % | Pi models |
-| Transient gain at 2.44 GHz, -40 dBm | at least 12 dB | 15.45 dB | ss_hot | 18.23 dB | extracted |
-| Band-centre gain, model against transistors | at most 0.5 dB | 0.034 dB | ss_hot | 0.013 dB | model |
-| IIP3 from the model | at least -12 dBm (stretch) | -5.84 dBm | tt | -5.84 dBm | model |
+| Smallest step under 20 mismatch samples | above 0 | 2.43 % | ff_cold, sample 5 | | extracted |
+| Supply current after trim against the target | within 5 % | 1.63 % | tt, iref_scale 1.15 | 0.002 % | extracted |
+| Inductor models, worst L, R or Q error | at most 2 % | 0.0011 % | tt | 0.0011 % | Pi models |
+| Transient gain at 2.44 GHz, -40 dBm | at least 12 dB | 17.86 dB | ss_hot | 19.99 dB | extracted |
+| Band-centre gain, model against transistors | at most 0.5 dB | 0.030 dB | ss_hot | 0.009 dB | model |
+| IIP3 from the model | at least -12 dBm (stretch) | -6.46 dBm | ss_hot | -6.24 dBm | model |
 | Supply current against the trim target (project row) | within 1 % (tt) | -0.002 % | tt | -0.002 % | extracted |
-| Gain at -40 dBm less gain at -30 dBm (project row) | at most 0.2 dB | 0.025 dB | ss_hot | 0.023 dB | extracted |
-| Follower's lowest drain current at -30 dBm (project row) | at least 1.25 mA | 2.08 mA | ss_cold | 2.11 mA | extracted |
+| Band-centre gain of the model (project row) | at least 12 dB | 17.85 dB | ss_hot | 19.99 dB | model |
+| Power-down windows with other codes than written (project row) | at most 0 | 0 | | 0 | extracted core, register from kit SPICE |
+| Bits of sdo off the frame written, wake bench (project row) | at most 0 | 0 | | 0 | extracted core, register from kit SPICE |
+| Settled supply current after wake against its datasheet value (project row) | within 2 % | -1.70 % | ss_cold | -0.018 % | extracted core, register from kit SPICE |
+| Gain once settled after wake, bias 3 and tank 6 (project row) | at least 12 dB | 13.98 dB | ss_hot | 17.47 dB | extracted core, register from kit SPICE |
+| Gain at -40 dBm less gain at -30 dBm (project row) | at most 0.2 dB | 0.029 dB | ss_hot | 0.023 dB | extracted |
+| Follower's lowest drain current at -30 dBm (project row) | at least 1.25 mA | 1.97 mA | ss_cold | 2.03 mA | extracted |
 | Failures of the trim register's logic bench | at most 0 | 0 | | 0 | RTL |
 | Unknown register outputs after reset | at most 0 | 0 | | 0 | RTL |
 | Worst setup slack of the routed register | at least 0 ns | 3.04 ns | slow Liberty | 3.04 ns | routed layout |
@@ -72,13 +77,13 @@ lna_core is 480.5 um by 127.0 um (0.061 mm2), one row of lna_bias, lna_stage, ln
 
 ### Input match on the extraction
 
-In a one-off run on the extracted core at tt (`tests/cases/review/match_extracted.sp`, after `signoff extract signoff/lna_core.toml lna_core`), S11 is -15.6 dB at worst over the band and the input seen through Lg at 2.44 GHz is 38.9 + j2.0 ohm. With the return's 0.4 nH set to 1 pH (its 0.2 ohm kept), the real part falls to 27.9 ohm, so the return supplies 11 ohm and the 0.8 nH of degeneration about 22 ohm of the input resistance.
+In a one-off run on the extracted core at tt (`tests/cases/review/match_extracted.sp`, after `signoff extract signoff/lna_core.toml lna_core`), S11 is -15.7 dB at worst over the band and the input seen through Lg at 2.44 GHz is 38.8 + j2.6 ohm. With the return's 0.4 nH set to 1 pH (its 0.2 ohm kept), the real part falls to 27.8 ohm, so the return supplies 11 ohm and the 0.8 nH of degeneration about 22 ohm of the input resistance.
 
 The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings` on the extracted core, which records sparam, noise, supply, bias, tran and trim with every row's verdict in `crossings/results.txt`. Every row of the specification holds there. The least gain after trim is 17.69 dB (ss at 85 C with low passives, tank code 6), the worst S11 -13.6 dB and the worst noise figure 3.08 dB at the same crossing. The project row trim_target, which defines the target at tt, reads -1.60 % to +1.20 % at the crossings, and the trim brings the supply current within 0.62 % there.
 
 ### Trim register on transistors
 
-In a one-off ngspice run at tt (`tests/cases/logic/register_tt.sp`, after `make register`), the register's netlist of kit cells, driven through 1 kohm with 100 ps edges and loaded with 20 fF on every output, reads pd 1, bias 8 and tank 4 after reset. The frame 10011110 at 50 MHz sets pd 1, bias 3 and tank 6, and the frame 00011110 then sets pd 0, bias 3 and tank 6 while sdo reads 10011110 at its rising sclk edges. A second run at ff, 1.98 V and 85 C (`tests/cases/logic/register_ff_idle.sp`) puts the idle supply current after a frame with pd 1, clocks stopped and sen_n high, at 0.017 uA (the mean from 1.0 to 1.5 us of a transient), against the register's share of 0.3 uA of the power-down budget. The runs take 136 s and 236 s on one thread.
+In a one-off ngspice run at tt (`tests/cases/logic/register_tt.sp`, after `make register`), the register's netlist of kit cells, driven through 1 kohm with 100 ps edges and loaded with 20 fF on every output, reads pd 1, bias 8 and tank 4 after reset. The frame 10011110 at 50 MHz sets pd 1, bias 3 and tank 6, and the frame 00011110 then sets pd 0, bias 3 and tank 6 while sdo reads 10011110 at its rising sclk edges. A second run at ff, 1.98 V and 85 C (`tests/cases/logic/register_ff_idle.sp`) puts the idle supply current after a frame with pd 1, clocks stopped and sen_n high, at 0.017 uA (the mean from 1.0 to 1.5 us of a transient), against the register's share of 0.3 uA of the power-down budget. The runs take 136 s and 236 s on one thread. In sign-off the powerdown and wake benches run the same netlist beside the extracted core at all five corners (the rows above and the datasheet's tables by corner).
 
 ## Getting started
 
@@ -97,7 +102,7 @@ The project needs `signoff`, the sign-off tool of this workplace. `make test` (w
 
 ### Input match with the ground return
 
-The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, which is kept at circuit level (Kraemer, Dragomirescu and Plana, Accurate Electromagnetic Simulation and Measurement of Millimeter-wave Inductors in Bulk CMOS Technology, section III-B). The match is designed with it in place. The real part of the input impedance is the degeneration's wT (Ls + Lret) plus the series losses. M1 runs at 2 mA and 12.5 uA/um (gm 26 mS). On the extracted core the drawn gate adds about 80 fF of wiring capacitance, which lowers wT, so the return's 0.4 nH and an Ls of only 0.4 nH supply about 22 ohm, and Lg's own loss, M1's gate resistance and the source path most of the rest, 38.9 ohm in all at 2.44 GHz. Lg (11.8 nH at Q 20, 8.0 ohm) resonates with the gate capacitance in series with CBLK, slightly above the band, which keeps the port voltage within 0.3 dB from 2.40 to 2.48 GHz so that the trim's flattest output amplitude is also a flat voltage gain. S11 stays under -14 dB over the band at every corner.
+The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, which is kept at circuit level (Kraemer, Dragomirescu and Plana, Accurate Electromagnetic Simulation and Measurement of Millimeter-wave Inductors in Bulk CMOS Technology, section III-B). The match is designed with it in place. The real part of the input impedance is the degeneration's wT (Ls + Lret) plus the series losses. M1 runs at 2 mA and 12.5 uA/um (gm 26 mS). On the extracted core the drawn gate adds about 80 fF of wiring capacitance, which lowers wT, so the return's 0.4 nH and an Ls of only 0.4 nH supply about 22 ohm, and Lg's own loss, M1's gate resistance and the source path most of the rest, 38.8 ohm in all at 2.44 GHz. Lg (11.8 nH at Q 20, 8.0 ohm) resonates with the gate capacitance in series with CBLK, slightly above the band, which keeps the port voltage within 0.3 dB from 2.40 to 2.48 GHz so that the trim's flattest output amplitude is also a flat voltage gain. S11 stays under -14 dB over the band at every corner.
 
 ### Blocks
 
@@ -207,13 +212,13 @@ iip3_dbm lies above iip3_closed_dbm by the port's mismatch, -20 log10 abs(2 Zin 
 
 | Corner | a1 | a3 (1/V2) | rin (ohm) | xin (ohm) | nf (dB) | Gain error (dB) | IIP3 (dBm) | Closed form (dBm) | Top level under P1dB (dB) | Fit residual (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8.1527 | -527.1 | 39.84 | -2.86 | 2.375 | 0.013 | -5.84 | -6.86 | 6.59 | 0.14 |
-| ss_hot | 5.9171 | -378.5 | 39.56 | -4.04 | 3.234 | 0.034 | -5.77 | -6.81 | 6.64 | 0.57 |
-| ss_cold | 6.7698 | -369.0 | 42.59 | -4.21 | 1.884 | 0.034 | -5.42 | -6.12 | 7.00 | 0.54 |
-| ff_hot | 6.9876 | -462.3 | 36.89 | -2.66 | 2.903 | 0.016 | -5.56 | -6.96 | 6.88 | 1.12 |
-| ff_cold | 7.9217 | -436.4 | 39.35 | -3.25 | 1.717 | 0.014 | -5.09 | -6.16 | 7.36 | 0.49 |
+| tt | 9.9929 | -708.9 | 39.87 | -2.26 | 2.265 | 0.009 | -6.24 | -7.26 | 7.17 | 0.55 |
+| ss_hot | 7.8064 | -579.6 | 39.92 | -3.58 | 2.979 | 0.030 | -6.46 | -7.46 | 6.95 | 0.17 |
+| ss_cold | 8.8501 | -568.1 | 42.99 | -3.65 | 1.752 | 0.029 | -6.17 | -6.83 | 7.24 | 0.19 |
+| ff_hot | 8.4460 | -583.0 | 36.82 | -2.21 | 2.769 | 0.013 | -5.73 | -7.14 | 7.69 | 1.14 |
+| ff_cold | 9.4764 | -546.1 | 39.31 | -2.73 | 1.650 | 0.011 | -5.27 | -6.36 | 8.16 | 0.50 |
 
-The figures are from `signoff sim signoff/geltrimlna.toml model --corner CORNER`, the model fitted to the extracted layout. The top level is nearest its limit at tt.
+The figures are from the model bench's runs in `signoff run signoff/geltrimlna.toml` (the same as `signoff sim signoff/geltrimlna.toml model --corner CORNER`), the model fitted to the extracted layout. The top level is nearest its limit at ss_hot.
 
 ## Benches
 
@@ -222,17 +227,17 @@ The figures are from `signoff sim signoff/geltrimlna.toml model --corner CORNER`
 | sparam | deck | .sp at mid codes over the band; K and delta from 0.1 to 10 GHz at every tank code with bias codes 0, 8 and 15; I(VDD) + I(VDDF) of its operating point | 22.2 s |
 | noise | deck | .noise to RFOUT at 9 points, noiseless source, F against 4 k 290 Rs | 7.6 s |
 | supply | deck | mean I(VDD) + I(VDDF) of a settled transient, power, error from the trim target | 11.6 s |
-| powerdown | deck | the register as transistors writes all ones and all zeros at 50 MHz; I(VDD) + I(VDDF) with PD high at the reset codes and 600 ns after each frame, steps of up to 1 ns; the codes that reach the core | 2 min 59 s |
+| powerdown | deck | the register as transistors shifts eight zeros in during reset, then writes all ones and all zeros at 50 MHz; I(VDD) + I(VDDF) with PD high at the reset codes and 600 ns after each frame, steps of up to 1 ns; the codes that reach the core | 3 min 50 s |
 | bias | deck | M1's DC current at the 16 bias codes, set with alter in one run | 14.5 s |
 | tran | deck | tones of -40 and -30 dBm at 2.44 GHz from the operating point, gain from settled amplitudes, the follower's lowest drain current as I(VDDF) | 108.6 s |
-| wake | deck | the register as transistors writes 1 0011 110 and then 0 0011 110 at 50 MHz, sdo read back, PD released at 430 ns; settling time, settled supply current against its datasheet value; a -40 dBm tone at 2.44 GHz from 1.43 us, steps of a 150th of its period, and the gain by Fourier integrals over periods 16 to 24 | 11 min 18 s |
+| wake | deck | the register as transistors writes 1 0011 110 and then 0 0011 110 at 50 MHz, sdo read back, PD released at 430 ns; settling time, settled supply current against its datasheet value; a -40 dBm tone at 2.44 GHz from 1.43 us, steps of a 150th of its period, and the gain by Fourier integrals over periods 16 to 24 | 13 min 56 s |
 | inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no cell, since it simulates the Pi models alone | 1.1 s |
 | trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 27.2 s |
 | model | command | .ac and .noise at 2.44 GHz, a five-level tone sweep fitted to a cubic, then the compiled model's .ac, .noise and two-tone run | 65.8 s |
 | logic | command | `benches/logic_tb.sv` and `benches/reset_tb.sv` on the register's RTL in Icarus | 1.0 s |
 | flow | command | the stock OpenROAD flow on the register, then its own reports | 85.8 s |
 
-The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. The logic and flow benches run once, with no corner. In the powerdown and wake benches the routed register drives the codes and PD as the kit's standard cells; in the other decks codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
+The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. The wake bench's time was taken beside up to three other single-thread runs. The logic and flow benches run once, with no corner. In the powerdown and wake benches the routed register drives the codes and PD as the kit's standard cells; in the other decks codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
 
 The logic bench holds its own model of the register and counts every mismatch. It writes frames of 8, 7, 9, 0, 1, 15 and 16 bits (600 random ones from a fixed seed among them), sclk traffic with sen_n high, frames cut by reset after 0 to 7 bits, with and without the rest sent after the reset, and reset pulses, and it reads sdo back at every rising sclk. It also sends the 256 frames of `tests/cases/logic/frames.txt`, which `tests/cases/logic/frames.tcl` writes with `trim::frame` (`make frames`), and checks the outputs against the codes on each line. A missing or garbled frames file stops it. Run on a copy of the RTL with the bias bits applied least significant first, it counts 1841 failures. The reset test counts every output bit that is X or Z at 10 moments around resets from an unknown state, inside a frame and with sclk high.
 
@@ -246,8 +251,8 @@ Four planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## CI
 
-`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the register's logic and flow benches once, and the bias_bits_reversed fault. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores), before the trim register was built, the whole run took 318 s of wall time: the spec check of the models configuration 283 s, its fault 14 s, and lna_core's DRC, LVS, extraction, row and fault under 45 s together. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped and long_frame_applied faults. CI_TIMES `.ci/run` prints its own wall time.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the Verilog-A model and its bench, the register in the amplifier benches, the wake bench, the two planted faults that come with the model and the register, and the datasheet. The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
+`signoff/pending` is empty: every row of the specification and every project row is met on the extracted core at all five corners, the two stretch rows are met, and all four planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
