@@ -358,8 +358,9 @@ one corner, and then mended at its cause.
      - At tt the wake bench reads 17.472 dB against the tran bench's
        17.480 dB at bias 3 and tank 6 (``signoff sim
        signoff/geltrimlna.toml tran --corner tt --at bias=3 --at tank=6``),
-       0.008 dB apart, and takes 13 min 56 s beside up to three other
-       single-thread runs (README). Before the tank change of R27 it read
+       0.008 dB apart, and takes 8 min 27 s with the KLU solver (13 min
+       56 s with ngspice's default one, with the same figures), beside one
+       to three other single-thread runs (README). Before the tank change of R27 it read
        15.062 dB against 15.072 dB in 11 min 18 s. A 100th of the period
        read 0.061 dB under tran; one-off copies that read the gain over
        periods 16 to 48 found it settled by period 16 (note 'The wake bench

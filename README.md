@@ -230,14 +230,14 @@ The figures are from the model bench's runs in `signoff run signoff/geltrimlna.t
 | powerdown | deck | the register as transistors shifts eight zeros in during reset, then writes all ones and all zeros at 50 MHz; I(VDD) + I(VDDF) with PD high at the reset codes and 600 ns after each frame, steps of up to 1 ns; the codes that reach the core | 3 min 50 s |
 | bias | deck | M1's DC current at the 16 bias codes, set with alter in one run | 14.5 s |
 | tran | deck | tones of -40 and -30 dBm at 2.44 GHz from the operating point, gain from settled amplitudes, the follower's lowest drain current as I(VDDF) | 108.6 s |
-| wake | deck | the register as transistors writes 1 0011 110 and then 0 0011 110 at 50 MHz, sdo read back, PD released at 430 ns; settling time, settled supply current against its datasheet value; a -40 dBm tone at 2.44 GHz from 1.43 us, steps of a 150th of its period, and the gain by Fourier integrals over periods 16 to 24 | 13 min 56 s |
+| wake | deck | the register as transistors writes 1 0011 110 and then 0 0011 110 at 50 MHz, sdo read back, PD released at 430 ns; settling time, settled supply current against its datasheet value; a -40 dBm tone at 2.44 GHz from 1.43 us, steps of a 150th of its period, and the gain by Fourier integrals over periods 16 to 24; KLU as the solver | 8 min 27 s |
 | inductors | command | Y-parameters of each Pi model, L, R and Q by `tcl/yparams.tcl`; it lists no cell, since it simulates the Pi models alone | 1.1 s |
 | trim | command | trim procedure with a simulated tester in one ngspice pipe, then 9-point gains | 27.2 s |
 | model | command | .ac and .noise at 2.44 GHz, a five-level tone sweep fitted to a cubic, then the compiled model's .ac, .noise and two-tone run | 65.8 s |
 | logic | command | `benches/logic_tb.sv` and `benches/reset_tb.sv` on the register's RTL in Icarus | 1.0 s |
 | flow | command | the stock OpenROAD flow on the register, then its own reports | 85.8 s |
 
-The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. The wake bench's time was taken beside up to three other single-thread runs. The logic and flow benches run once, with no corner. In the powerdown and wake benches the routed register drives the codes and PD as the kit's standard cells; in the other decks codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
+The times are wall times of one `signoff sim ... --corner tt --samples 0` each on the extraction, which includes the core's extraction. The wake bench's time was taken beside one to three other single-thread runs; with ngspice's default solver it took 13 min 56 s. The logic and flow benches run once, with no corner. In the powerdown and wake benches the routed register drives the codes and PD as the kit's standard cells; in the other decks codes and PD come from sources through 1 kohm. The sparam bench's ports are 50 ohm at DC too, which CBLK and COUT keep out of the operating point, and it prints the same supply current as the supply bench (4.9499 mA at tt).
 
 The logic bench holds its own model of the register and counts every mismatch. It writes frames of 8, 7, 9, 0, 1, 15 and 16 bits (600 random ones from a fixed seed among them), sclk traffic with sen_n high, frames cut by reset after 0 to 7 bits, with and without the rest sent after the reset, and reset pulses, and it reads sdo back at every rising sclk. It also sends the 256 frames of `tests/cases/logic/frames.txt`, which `tests/cases/logic/frames.tcl` writes with `trim::frame` (`make frames`), and checks the outputs against the codes on each line. A missing or garbled frames file stops it. Run on a copy of the RTL with the bias bits applied least significant first, it counts 1841 failures. The reset test counts every output bit that is X or Z at 10 moments around resets from an unknown state, inside a frame and with sclk high.
 
