@@ -46,3 +46,16 @@ Fix
 The tone bounds the step to a 150th of its period, 2.73 ps, and the gain is
 taken over periods 16 to 24, so the run stops 9.84 ns after the tone starts
 instead of 19.67 ns. The tone adds 3,600 steps instead of 9,600.
+
+Later
+-----
+After the tank change (design review R27) and the powerdown bench's reset
+frame, a fresh-clone ``.ci/run`` took 2074 s. The five wake runs were queued
+about 12 minutes into the sign-off run and the last of them ran for 14.5
+minutes beside the others. The wake bench now solves with KLU
+(``.option klu``): at tt it took 8 min 27 s against 13 min 56 s with the
+default solver, with the same figures to the last printed digit. The
+powerdown bench, whose steps are ten times as long, ran slower with KLU and
+keeps the default. The wake rows also stand ahead of the other project rows
+in the configuration. The next fresh-clone ``.ci/run`` took 1492 s, with the
+spec check at 1090 s.
