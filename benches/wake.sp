@@ -41,9 +41,8 @@ rsource source rfin 50
 
 .csparam supply_datasheet={supply_bias3}
 
-* KLU for the register's 1,480 devices beside the core: the bench takes
-* 8.5 min at tt against 14 min with the default solver, with the same figures;
-* the powerdown bench, with its 1 ns steps, ran slower with it
+* KLU for the register's 1,480 devices beside the core: 8.5 min at tt
+* against 14 min with the default solver, with the same figures
 .option klu
 
 .control

@@ -916,6 +916,9 @@ proc lna_bank_port {name index layer x1 y1 x2 y2} {
 proc draw_lna_bank {} {
     set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
         w 4 l 0.15 nf 20 viagb 100]
+    # a unit's origin moves with half its side, so its placement below keeps
+    # the capacitor's lower edge 5.355 um above the switch's origin, where the
+    # drain strap reaches its bottom plate, whatever the side
     set unitside 8.6
     set unitcap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w $unitside l $unitside]
@@ -965,7 +968,7 @@ proc draw_lna_bank {} {
         set y $switch_y
         set bit [lindex $bits $unit]
         lna_bank_place $switch MS$unit $x $y
-        lna_bank_place $unitcap CU$unit $x [expr {$y + 9.6 - (9.95 - $unitside) / 2.0}] 90
+        lna_bank_place $unitcap CU$unit $x [expr {$y + 4.625 + $unitside / 2.0}] 90
         lna_bank_place $pullup RP$unit [expr {$x + 7.4}] [expr {$y + 13.1}]
 
         # source and guard to vss

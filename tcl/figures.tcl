@@ -49,3 +49,19 @@ proc figures::read {path names} {
     }
     return $found
 }
+
+# reST list-table with a column for each corner; rows is a list of a heading
+# and its cells, one per corner
+proc figures::corner_table {title corners rows} {
+    set lines [list ".. list-table:: $title" "   :header-rows: 1" "   :stub-columns: 1" "" "   * - Figure"]
+    foreach corner $corners {
+        lappend lines "     - $corner"
+    }
+    foreach {heading cells} $rows {
+        lappend lines "   * - $heading"
+        foreach cell $cells {
+            lappend lines "     - $cell"
+        }
+    }
+    return $lines
+}
