@@ -251,7 +251,7 @@ Four planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## CI
 
-`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped and long_frame_applied faults. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores, nothing else running), the whole run took 1492 s of wall time: the spec check of the models configuration 1090 s, its three faults 268 s, lna_core's five checks 52 s together, and the build and the product tests the rest. The five wake runs are queued after the specification's rows, about 10 minutes into the spec check, and run side by side for about 9 minutes. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped and long_frame_applied faults. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores, nothing else running), the whole run took 1245 s of wall time: the spec check of the models configuration 907 s, its three faults 216 s, lna_core's five checks 50 s together, and the build and the product tests the rest. The five wake runs are queued after the specification's rows, about 10 minutes into the spec check, and run side by side for about 9 minutes. `.ci/run` prints its own wall time.
 
 ## Open items
 
