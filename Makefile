@@ -35,7 +35,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/lna_core.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
 	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || { tail -20 build/layout/lna_core.log; exit 1; }
 	@grep '^centroid\|^gate resistance\|^lna_core' build/layout/lna_core.log || true

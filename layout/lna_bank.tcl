@@ -1,0 +1,222 @@
+# paint a rectangle given relative to a device origin
+proc lna_bank_paint_at {layer origin_x origin_y x1 y1 x2 y2} {
+    lna_paint $layer [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
+        [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]
+}
+
+# via1 with both metals carried 0.03 um past the cut area along y, which
+# the directional enclosure rule wants even where a strip is narrower
+proc lna_bank_via1 {x1 y1 x2 y2} {
+    lna_paint metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    lna_paint metal2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    lna_paint via1 $x1 $y1 $x2 $y2
+}
+
+proc lna_bank_via1_at {origin_x origin_y x1 y1 x2 y2} {
+    lna_bank_via1 [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
+        [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]
+}
+
+# place a generated cell with its origin at x, y
+proc lna_bank_place {cell name x y {orient ""}} {
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [lna_um $x] [lna_um $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [lna_um $x] [lna_um $y]
+    }
+    identify $name
+    select clear
+}
+
+proc lna_bank_port {name index layer x1 y1 x2 y2} {
+    lna_paint $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+proc draw_lna_bank {} {
+    set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w 4 l 0.15 nf 20 viagb 100]
+    # a unit's origin moves with half its side, so its placement below keeps
+    # the capacitor's lower edge 5.355 um above the switch's origin, where the
+    # drain strap reaches its bottom plate, whatever the side
+    set unitside 8.6
+    set unitcap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $unitside l $unitside]
+    set fixside 22.2
+    set fixcap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $fixside l $fixside]
+    set pullup [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        l 23]
+    set damping [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
+        l 5.78]
+    set nmos [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w 0.5 l 0.15 nf 1 topc 1 botc 0]
+    set pmos [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+        w 1 l 0.15 nf 1 topc 0 botc 1]
+
+    cellname create lna_bank
+    load lna_bank
+
+    set width 154.0
+    set height 37.0
+    set pitch 14.4
+    set first 38.4
+    set switch_y 3.4
+    set bits {0 1 1 2 2 2 2}
+    set bus_y [dict create T0B 31.4 T1B 32.15 T2B 32.9 T0 33.65 T1 34.4 T2 35.15]
+
+    # fixed capacitor
+    # every mim is turned so that its bottom-plate strip on met4 faces down,
+    # away from the tank bus that crosses the top plates
+    # placed by its lower-left corner, which stays where the rail and the left port reach it
+    set shift [expr {(28.9 - $fixside) / 2.0}]
+    set fix_x [expr {17.2 - $shift}]
+    set fix_y [expr {17.5 - $shift}]
+    lna_bank_place $fixcap CFIX $fix_x $fix_y 90
+    lna_paint metal3 2.55 0.45 31.85 2.2
+    lna_paint via2 3.0 0.5 31.4 1.2
+
+    # vss rail
+    lna_paint metal2 1.0 0.0 134.6 1.5
+
+    # switched units
+    # offsets are taken from the generated switch: 21 diffusion strips on a
+    # 0.48 um pitch from -4.8 um, sources on the even ones, gate pad rows
+    # 2.16 to 2.39 um off centre and the guard ring's met1 at -2.9 um
+    for {set unit 0} {$unit < 7} {incr unit} {
+        set x [expr {$first + $pitch * $unit}]
+        set y $switch_y
+        set bit [lindex $bits $unit]
+        lna_bank_place $switch MS$unit $x $y
+        lna_bank_place $unitcap CU$unit $x [expr {$y + 4.625 + $unitside / 2.0}] 90
+        lna_bank_place $pullup RP$unit [expr {$x + 7.4}] [expr {$y + 13.1}]
+
+        # source and guard to vss
+        lna_bank_paint_at metal2 $x $y -4.95 -3.4 4.95 -0.15
+        lna_bank_via1_at $x $y -5.2 -2.915 5.2 -2.655
+        for {set strip 0} {$strip <= 20} {incr strip 2} {
+            set offset [expr {-4.8 + 0.48 * $strip}]
+            lna_bank_via1_at $x $y [expr {$offset - 0.13}] -1.85 [expr {$offset + 0.13}] -0.25
+        }
+
+        # drain to the bottom plate
+        lna_bank_paint_at metal2 $x $y -4.95 0.15 4.95 3.6
+        for {set strip 1} {$strip <= 19} {incr strip 2} {
+            set offset [expr {-4.8 + 0.48 * $strip}]
+            lna_bank_via1_at $x $y [expr {$offset - 0.13}] 0.25 [expr {$offset + 0.13}] 1.85
+        }
+        lna_bank_paint_at metal3 $x $y -5.175 2.1 5.175 3.8
+        lna_bank_paint_at via2 $x $y -4.8 2.3 4.8 3.4
+
+        # pull-up to the drain
+        lna_bank_paint_at metal2 $x $y 4.9 0.15 7.65 1.2
+        lna_bank_via1_at $x $y 7.27 0.3 7.53 1.1
+
+        # pull-up guard ring tied to the switch guard ring
+        lna_bank_paint_at locali $x $y 5.3 -1.0 6.7 -0.6
+
+        # gate
+        set gate_bus [dict get $bus_y T$bit]
+        lna_bank_paint_at metal1 $x $y -4.705 -2.39 6.3 -2.16
+        lna_bank_paint_at metal1 $x $y -4.225 2.16 6.3 2.39
+        lna_paint metal1 [expr {$x + 5.9}] [expr {$y - 2.39}] \
+            [expr {$x + 6.3}] [expr {$gate_bus + 0.2}]
+        lna_bank_via1 [expr {$x + 5.97}] [expr {$gate_bus - 0.13}] \
+            [expr {$x + 6.23}] [expr {$gate_bus + 0.13}]
+
+        # pull-up to the inverted bit
+        set pullup_bus [dict get $bus_y T${bit}B]
+        lna_paint metal1 [expr {$x + 7.25}] [expr {$y + 26.5}] \
+            [expr {$x + 7.55}] [expr {$pullup_bus + 0.2}]
+        lna_bank_via1 [expr {$x + 7.27}] [expr {$pullup_bus - 0.13}] \
+            [expr {$x + 7.53}] [expr {$pullup_bus + 0.13}]
+    }
+
+    # control buses
+    dict for {net y} $bus_y {
+        lna_paint metal2 44.1 [expr {$y - 0.2}] 144.4 [expr {$y + 0.2}]
+    }
+
+    # inverter supplies
+    lna_paint metal1 134.0 0.5 134.5 21.0
+    lna_bank_via1 134.12 0.6 134.38 1.2
+    lna_paint metal1 134.0 20.6 144.6 21.0
+    lna_paint metal2 136.0 29.3 145.5 29.7
+
+    # bit inverters, nfet at the origin and pfet 4.5 um above it
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set x [expr {136.5 + 3.6 * $bit}]
+        set y 23.0
+        set input [expr {$x - 1.6}]
+        lna_bank_place $nmos MIN$bit $x $y
+        lna_bank_place $pmos MIP$bit $x [expr {$y + 4.5}]
+
+        # guard rings tied to the sources in li
+        lna_bank_paint_at locali $x $y -0.8 -0.3 -0.2 -0.05
+        lna_bank_paint_at locali $x $y -0.8 4.6 -0.2 4.85
+
+        # sources
+        lna_bank_paint_at metal1 $x $y -0.335 -2.4 -0.105 -0.4
+        lna_bank_paint_at metal1 $x $y -0.335 5.1 -0.105 6.7
+        lna_bank_via1_at $x $y -0.35 6.37 -0.09 6.63
+
+        # gate
+        set gate_bus [dict get $bus_y T$bit]
+        lna_bank_paint_at metal1 $x $y -0.145 0.255 0.145 3.975
+        lna_bank_paint_at metal1 $x $y -1.75 1.8 0.145 2.2
+        lna_paint metal1 [expr {$input - 0.15}] [expr {$y + 1.8}] \
+            [expr {$input + 0.15}] 36.0
+        lna_bank_via1 [expr {$input - 0.13}] [expr {$gate_bus - 0.13}] \
+            [expr {$input + 0.13}] [expr {$gate_bus + 0.13}]
+
+        # output
+        set output_bus [dict get $bus_y T${bit}B]
+        lna_bank_via1_at $x $y 0.09 -0.285 0.35 -0.025
+        lna_bank_paint_at metal2 $x $y 0.07 -0.32 0.37 4.9
+        lna_bank_via1_at $x $y 0.09 4.55 0.35 4.81
+        lna_paint metal1 [expr {$x + 0.09}] [expr {$y + 5.1}] \
+            [expr {$x + 0.35}] [expr {$output_bus + 0.2}]
+        lna_bank_via1 [expr {$x + 0.09}] [expr {$output_bus - 0.13}] \
+            [expr {$x + 0.35}] [expr {$output_bus + 0.13}]
+
+        # port
+        lna_paint metal2 [expr {$input - 0.3}] 35.5 [expr {$input + 0.3}] 36.6
+        lna_bank_via1 [expr {$input - 0.13}] 35.6 [expr {$input + 0.13}] 35.86
+        lna_paint via2 [expr {$input - 0.14}] 36.2 [expr {$input + 0.14}] 36.48
+        lna_bank_port T$bit [expr {6 - $bit}] metal3 [expr {$input - 0.5}] 35.6 \
+            [expr {$input + 0.5}] $height
+    }
+
+    # damping resistor, tank end stacked up to the tank bus
+    lna_bank_place $damping RQ 149.0 17.0
+    lna_paint locali 144.4 22.15 145.6 22.45
+    lna_paint metal2 146.155 12.09 151.845 14.135
+    lna_paint metal3 146.155 12.09 151.845 14.135
+    lna_bank_via1 146.3 12.2 148.0 14.0
+    lna_paint via2 148.4 12.2 150.0 14.0
+    lna_paint via3 150.4 12.2 151.7 14.0
+
+    # vdd
+    lna_paint metal2 144.7 19.865 147.7 36.6
+    lna_bank_via1 146.3 20.0 147.5 21.7
+    lna_paint via2 144.9 35.9 147.5 36.4
+    lna_bank_port VDD 1 metal3 144.7 35.6 147.7 $height
+
+    # tank bus, riser and ports
+    # met4 stays 0.45 um inside the cell edges, so only the met3 port
+    # shapes meet a neighbour; the bus and the left port reach over CFIX's
+    # top plate to its centre, whatever its size
+    lna_paint metal4 $fix_x 10.0 153.55 17.5
+    lna_paint metal4 149.6 10.0 153.55 36.6
+    lna_paint metal4 0.45 $fix_y 3.5 32.0
+    lna_paint via3 0.6 28.2 1.0 31.8
+    lna_bank_port TANK 3 metal3 0.0 28.0 1.2 32.0
+    lna_paint via3 152.95 28.2 153.4 31.8
+    lna_bank_port TANK 3 metal3 152.8 28.0 $width 32.0
+    lna_paint via3 149.9 35.8 153.35 36.4
+    lna_bank_port TANK 3 metal3 149.7 35.6 153.7 $height
+
+    lna_bank_port VSS 2 metal2 2.0 0.0 134.0 1.5
+}

@@ -1,0 +1,373 @@
+proc lna_stage_port {name index layer x1 y1 x2 y2} {
+    lna_paint $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $index
+}
+
+# via tile with both metals grown around it
+proc lna_stage_via {via x1 y1 x2 y2} {
+    set metals [dict get {viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
+    foreach metal $metals {
+        set grow [expr {$metal eq "locali" ? 0.0 : 0.06}]
+        lna_paint $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    lna_paint $via $x1 $y1 $x2 $y2
+}
+
+# vias from metal (from) up to metal (to) on one footprint
+proc lna_stage_stack {from to x1 y1 x2 y2} {
+    for {set metal $from} {$metal < $to} {incr metal} {
+        lna_stage_via via$metal $x1 $y1 $x2 $y2
+    }
+}
+
+# generated device with its own origin at (x, y)
+proc lna_stage_place {instance device x y orient args} {
+    set cell [magic::gencell_makecell sky130::$device {*}$args]
+    load lna_stage
+    box 0um 0um 0um 0um
+    set where [list child 0 0 parent [lna_um $x] [lna_um $y]]
+    if {$orient eq "0"} {
+        getcell $cell {*}$where
+    } else {
+        getcell $cell $orient {*}$where
+    }
+    identify $instance
+}
+
+# finger pitch of the kit's nfet generator
+proc lna_stage_pitch {length} {
+    return [expr {$length < 0.2 ? 0.48 : 0.54}]
+}
+
+proc lna_stage_finger {x nf pitch k} {
+    return [expr {$x + ($k - ($nf + 1) / 2.0) * $pitch}]
+}
+
+proc lna_stage_stripe {x nf pitch j} {
+    return [expr {$x + ($j - $nf / 2.0) * $pitch}]
+}
+
+# rectangle between offsets from a device's edge, below it (side -1) or above it (side 1)
+proc lna_stage_band {layer x1 x2 y w side from to} {
+    set a [expr {$y + $side * ($w / 2.0 + $from)}]
+    set b [expr {$y + $side * ($w / 2.0 + $to)}]
+    lna_paint $layer $x1 [expr {min($a, $b)}] $x2 [expr {max($a, $b)}]
+}
+
+# source or drain strap to y_end
+# only the half of the stripe toward y_end gets vias, which keeps source
+# and drain straps from running side by side (a third less S to CASN)
+proc lna_stage_strap {x y w y_end} {
+    set side [expr {$y_end < $y ? -1 : 1}]
+    set far [expr {$y + $side * ($w / 2.0 - 0.03)}]
+    set near [expr {$y + $side * 0.1}]
+    lna_paint metal1 [expr {$x - 0.13}] [expr {min($near, $far) - 0.03}] [expr {$x + 0.13}] [expr {max($near, $far) + 0.03}]
+    lna_paint via1 [expr {$x - 0.13}] [expr {min($near, $far)}] [expr {$x + 0.13}] [expr {max($near, $far)}]
+    lna_paint metal2 [expr {$x - 0.13}] [expr {min($y_end, $near - 0.03)}] [expr {$x + 0.13}] [expr {max($y_end, $near + 0.03)}]
+}
+
+# gate bars at both ends of the inner fingers, met1 out to x_left and x_right
+# below l = 0.26 um the generator contacts each finger at one end only,
+# alternating; a contact is added at the other end of every inner finger
+# and the poly heads are merged into one bar, while the dummies at either
+# end keep their own heads 0.21 um clear of it
+proc lna_stage_gate_bars {x y w length nf x_left x_right reach} {
+    set pitch [lna_stage_pitch $length]
+    set first [lna_stage_finger $x $nf $pitch 2]
+    set last [lna_stage_finger $x $nf $pitch [expr {$nf - 1}]]
+    set clear [expr {$pitch - 0.375}]
+    set shift [expr {max(0.0, 0.135 - $clear)}]
+
+    # bottom bar
+    lna_stage_band poly [expr {$first - $clear}] [expr {$last + 0.165}] $y $w -1 0.11 0.44
+    for {set k 2} {$k < $nf - 1} {incr k 2} {
+        set xc [lna_stage_finger $x $nf $pitch $k]
+        if {$k == 2} {set xc [expr {$xc + $shift}]}
+        foreach layer {pc viali} {
+            lna_stage_band $layer [expr {$xc - 0.085}] [expr {$xc + 0.085}] $y $w -1 0.19 0.36
+        }
+    }
+    lna_stage_band locali [expr {$first + $shift - 0.165}] [expr {$last + 0.165}] $y $w -1 0.19 0.36
+    lna_stage_band metal1 [expr {min($first - $clear, $first + $shift - 0.145)}] [expr {$last + 0.165}] $y $w -1 0.16 $reach
+    lna_stage_band metal1 $x_left $x_right $y $w -1 0.53 $reach
+
+    # top bar
+    lna_stage_band poly [expr {$first - 0.165}] [expr {$last + $clear}] $y $w 1 0.11 0.44
+    for {set k 3} {$k <= $nf - 1} {incr k 2} {
+        set xc [lna_stage_finger $x $nf $pitch $k]
+        if {$k == $nf - 1} {set xc [expr {$xc - $shift}]}
+        foreach layer {pc viali} {
+            lna_stage_band $layer [expr {$xc - 0.085}] [expr {$xc + 0.085}] $y $w 1 0.19 0.36
+        }
+    }
+    lna_stage_band locali [expr {$first - 0.165}] [expr {$last - $shift + 0.165}] $y $w 1 0.19 0.36
+    lna_stage_band metal1 [expr {$first - 0.165}] [expr {max($last + $clear, $last - $shift + 0.145)}] $y $w 1 0.16 $reach
+    lna_stage_band metal1 $x_left $x_right $y $w 1 0.53 $reach
+}
+
+# dummy heads to their outer stripes
+proc lna_stage_dummy_ties {x y w length nf} {
+    set pitch [lna_stage_pitch $length]
+    set head [lna_stage_finger $x $nf $pitch 1]
+    set stripe [lna_stage_stripe $x $nf $pitch 0]
+    lna_stage_band metal1 [expr {$stripe - 0.115}] [expr {$stripe + 0.115}] $y $w -1 0 0.39
+    lna_stage_band metal1 [expr {$stripe - 0.115}] [expr {$head + 0.145}] $y $w -1 0.16 0.39
+    set head [lna_stage_finger $x $nf $pitch $nf]
+    set stripe [lna_stage_stripe $x $nf $pitch $nf]
+    lna_stage_band metal1 [expr {$stripe - 0.115}] [expr {$stripe + 0.115}] $y $w 1 0 0.39
+    lna_stage_band metal1 [expr {$head - 0.145}] [expr {$stripe + 0.115}] $y $w 1 0.16 0.39
+}
+
+# single-finger switch: gate pads grown (a via1 on the top one for PD),
+# drain out on met1 to x_drain, source over the ring tie to a leg at x_leg
+# that drops to the VSS rail
+proc lna_stage_switch {x y drain_side x_drain x_leg} {
+    lna_paint metal1 [expr {$x - 0.145}] [expr {$y + 0.66}] [expr {$x + 0.145}] [expr {$y + 1.02}]
+    lna_paint via1 [expr {$x - 0.13}] [expr {$y + 0.72}] [expr {$x + 0.13}] [expr {$y + 0.98}]
+    lna_paint metal1 [expr {$x - 0.145}] [expr {$y - 1.02}] [expr {$x + 0.145}] [expr {$y - 0.66}]
+    set drain [expr {$x + $drain_side * 0.22}]
+    set source [expr {$x - $drain_side * 0.22}]
+    lna_paint metal1 [expr {min($x_drain, $drain)}] [expr {$y - 0.3}] [expr {max($x_drain, $drain)}] [expr {$y + 0.3}]
+    lna_paint metal1 [expr {min($x_leg, $source)}] [expr {$y - 0.3}] [expr {max($x_leg, $source)}] [expr {$y + 0.3}]
+    set ring [expr {$x - $drain_side * 0.79}]
+    lna_paint viali [expr {$ring - 0.085}] [expr {$y - 0.085}] [expr {$ring + 0.085}] [expr {$y + 0.085}]
+    set leg [expr {$x_leg + ($x_leg > $x ? -0.5 : 0.5)}]
+    lna_paint metal1 [expr {min($x_leg, $leg)}] 1.19 [expr {max($x_leg, $leg)}] [expr {$y + 0.3}]
+    lna_stage_via via1 [expr {min($x_leg, $leg) + 0.02}] 1.25 [expr {max($x_leg, $leg) - 0.02}] 1.9
+}
+
+proc draw_lna_stage {} {
+    cellname create lna_stage
+    load lna_stage
+    box 0um 0um 0um 0um
+    set width 131.8
+    set height 44.4
+    set pair 109.3
+    set m1_y 5.6
+    set m2_y 12.7
+
+    # input pair, 80 and 40 fingers with a dummy at each end
+    # M1 gate resistance from the drawn fingers (2 um wide, contacted at
+    # both ends): 48.2 * 2 / 0.15 = 643 ohm end to end, 643 / 12 = 54 ohm,
+    # plus two 145 ohm contacts in parallel (73 ohm) gives 126 ohm a finger
+    # and 126 / 80 = 1.6 ohm; the met1 bars and the met4 strap to the far
+    # link add 0.3 ohm, about 1.9 ohm in all
+    set finger [expr {48.2 * 2 / 0.15 / 12 + 145 / 2.0}]
+    puts [format "gate resistance M1 %.1f ohm over 80 fingers, %.1f ohm with bars and strap" \
+        [expr {$finger / 80}] [expr {$finger / 80 + 0.3}]]
+    lna_stage_place M1 sky130_fd_pr__nfet_01v8 $pair $m1_y 0 w 2 l 0.15 nf 82
+    lna_stage_place M2 sky130_fd_pr__nfet_01v8 $pair $m2_y 0 w 4 l 0.25 nf 42
+    lna_stage_gate_bars $pair $m1_y 2 0.15 82 [expr {$pair - 21.7}] [expr {$pair + 21.7}] 1.4
+    lna_stage_dummy_ties $pair $m1_y 2 0.15 82
+    lna_stage_gate_bars $pair $m2_y 4 0.25 42 [expr {$pair - 13.7}] [expr {$pair + 13.7}] 1.2
+    lna_stage_dummy_ties $pair $m2_y 4 0.25 42
+
+    # source and drain straps, dummies with the sources
+    for {set j 0} {$j <= 82} {incr j} {
+        set x [lna_stage_stripe $pair 82 0.48 $j]
+        if {$j % 2 == 1 || $j == 0 || $j == 82} {
+            lna_stage_strap $x $m1_y 2 1.0
+        } else {
+            lna_stage_strap $x $m1_y 2 9.3
+        }
+    }
+    for {set j 0} {$j <= 42} {incr j} {
+        set x [lna_stage_stripe $pair 42 0.54 $j]
+        if {$j % 2 == 1 || $j == 0 || $j == 42} {
+            lna_stage_strap $x $m2_y 4 8.3
+        } else {
+            lna_stage_strap $x $m2_y 4 17.2
+        }
+    }
+
+    # S, CASN and TANK buses
+    lna_paint metal2 [expr {$pair - 19.95}] 1.0 [expr {$pair + 19.95}] 3.0
+    lna_stage_via via2 [expr {$pair - 19.85}] 1.1 [expr {$pair + 19.85}] 2.9
+    lna_stage_port S 4 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.1
+    lna_paint metal2 [expr {$pair - 19.4}] 8.3 [expr {$pair + 19.4}] 9.3
+    lna_paint metal2 [expr {$pair - 11.5}] 16.2 [expr {$pair + 11.5}] 17.2
+    lna_stage_via via2 [expr {$pair - 11.4}] 16.3 [expr {$pair + 11.4}] 17.1
+    lna_paint metal3 [expr {$pair - 11.5}] 16.2 130.2 18.2
+    lna_paint metal3 127.3 16.2 130.2 32.0
+    lna_stage_port TANK 5 metal3 130.2 28.0 $width 32.0
+
+    # gate links, met2 for GATE and met3 for IBC
+    foreach link [list [expr {$pair - 21.7}] [expr {$pair + 20.9}]] {
+        lna_paint metal2 $link 3.2 [expr {$link + 0.8}] 8.0
+        lna_stage_via via1 [expr {$link + 0.1}] 3.26 [expr {$link + 0.7}] 4.01
+        lna_stage_via via1 [expr {$link + 0.1}] 7.19 [expr {$link + 0.7}] 7.94
+        lna_stage_stack 2 4 [expr {$link + 0.1}] 4.4 [expr {$link + 0.7}] 6.8
+    }
+    lna_paint metal4 [expr {$pair - 21.7}] 4.34 [expr {$pair + 21.7}] 6.86
+    foreach link [list [expr {$pair - 13.7}] [expr {$pair + 12.9}]] {
+        lna_paint metal3 $link 9.5 [expr {$link + 0.8}] 15.9
+        lna_stage_stack 1 3 [expr {$link + 0.1}] 9.56 [expr {$link + 0.7}] 10.11
+        lna_stage_stack 1 3 [expr {$link + 0.1}] 15.29 [expr {$link + 0.7}] 15.84
+    }
+
+    # ring ties to the VSS track
+    lna_paint metal1 77.6 4.6 84.285 6.6
+    lna_paint metal1 87.115 4.6 89.165 6.6
+    foreach ring {84.085 87.145 88.965} {
+        lna_paint viali $ring 4.8 [expr {$ring + 0.17}] 6.4
+    }
+    lna_paint metal1 77.6 11.7 84.705 13.7
+    lna_paint metal1 86.695 11.7 87.705 13.7
+    lna_paint metal1 89.695 11.7 97.505 13.7
+    foreach ring {84.505 86.725 87.505 89.725 97.305} {
+        lna_paint viali $ring 11.8 [expr {$ring + 0.17}] 13.6
+    }
+    lna_stage_via via1 77.7 4.8 78.5 6.4
+    lna_stage_via via1 77.7 11.8 78.5 13.6
+
+    # replicas beside the pair
+    lna_stage_place MR1 sky130_fd_pr__nfet_01v8 85.7 $m1_y 0 w 2 l 0.15 nf 4
+    lna_stage_place MR2 sky130_fd_pr__nfet_01v8 85.7 $m2_y 0 w 4 l 0.25 nf 2
+    lna_stage_place MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
+
+    # MR1 gate to the IB1 track
+    lna_paint metal1 79.0 3.2 86.085 4.44
+    lna_paint metal1 79.0 6.76 86.565 8.0
+    lna_stage_via via1 79.1 3.3 79.7 4.34
+    lna_stage_via via1 79.1 6.86 79.7 7.9
+    foreach j {0 1 2 3 4} {
+        set x [expr {85.7 + ($j - 2) * 0.48}]
+        if {$j % 2 == 0} {
+            lna_stage_strap $x $m1_y 2 2.3
+        } else {
+            lna_stage_strap $x $m1_y 2 9.1
+        }
+    }
+    lna_paint metal2 80.2 1.2 86.79 3.0
+    lna_paint metal2 80.2 1.2 83.5 9.7
+    lna_paint metal2 85.03 8.4 86.37 9.1
+
+    # MR2 and MC gate bars, MC drain onto the top one
+    lna_paint metal1 85.285 9.5 92.0 10.54
+    lna_paint metal1 85.825 14.86 92.0 15.9
+    lna_paint metal1 88.585 14.5 88.815 14.86
+    lna_paint metal2 91.2 9.5 92.0 15.9
+    lna_stage_via via1 91.3 9.6 91.9 10.44
+    lna_stage_via via1 91.3 14.96 91.9 15.8
+    lna_stage_strap 85.16 $m2_y 4 8.4
+    lna_stage_strap 86.24 $m2_y 4 8.4
+    lna_stage_strap 85.7 $m2_y 4 16.7
+    lna_stage_via via1 85.57 16.1 85.83 16.7
+    lna_paint metal1 79.0 16.1 85.9 16.7
+    lna_stage_via via1 79.1 16.1 79.7 16.7
+    lna_stage_strap 88.16 $m2_y 4 16.2
+    lna_stage_strap 89.24 $m2_y 4 16.2
+    lna_paint metal2 88.03 16.0 89.37 35.3
+
+    # VSS and IB1 tracks
+    lna_paint metal2 77.6 0.0 78.6 21.5
+    lna_paint metal2 79.0 0.35 79.8 38.6
+    lna_stage_via via1 79.1 0.4 79.7 1.0
+
+    # IBC down to the cascode gates
+    lna_paint metal4 91.2 10.6 92.7 44.0
+    lna_stage_via via3 91.3 10.7 92.6 11.7
+    lna_paint metal3 91.2 10.6 96.4 11.8
+    lna_stage_via via2 91.3 10.7 91.9 11.7
+
+    # RCAS
+    lna_stage_place RCAS sky130_fd_pr__res_high_po_1p41 83.7 27.375 0 l 11.73
+    lna_paint metal1 83.2 18.75 84.2 19.6
+    lna_paint viali 83.3 18.78 84.1 18.95
+    lna_stage_stack 1 3 83.3 20.5 84.1 21.3
+    lna_paint metal1 83.2 34.4 89.37 35.2
+    lna_stage_via via1 88.1 34.5 89.3 35.1
+
+    # CVB1, plates fed on met3 from the lane
+    lna_stage_place CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 30.5 0 w 20 l 20
+    lna_stage_via via2 77.7 20.4 78.5 21.4
+    lna_paint metal3 77.6 20.3 105.1 21.5
+    lna_stage_via via2 79.1 37.7 79.7 38.5
+    lna_paint metal3 79.0 37.6 103.3 38.6
+    lna_stage_via via3 102.5 37.7 103.3 38.5
+    lna_paint metal4 102.4 37.6 105.8 38.6
+
+    # CBLK units, bottom-plate contacts turned to the middle
+    set cblk_left 45.195
+    set cblk_right [expr {$cblk_left + 20.79}]
+    set cblk_bottom 12.065
+    set cblk_top [expr {$cblk_bottom + 20.9}]
+    lna_stage_place CBLK1 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_bottom 0 w 18.93 l 18.93
+    lna_stage_place CBLK2 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_bottom h w 18.93 l 18.93
+    lna_stage_place CBLK3 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_top 0 w 18.93 l 18.93
+    lna_stage_place CBLK4 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_top h w 18.93 l 18.93
+    foreach y [list $cblk_bottom $cblk_top] {
+        lna_paint metal4 [expr {$cblk_left + 10.3}] [expr {$y - 9.605}] [expr {$cblk_right - 10.3}] [expr {$y + 9.605}]
+    }
+    lna_paint metal3 [expr {$cblk_left - 10.395}] [expr {$cblk_bottom + 9.6}] [expr {$cblk_right + 10.395}] [expr {$cblk_top - 9.6}]
+    lna_paint metal4 [expr {$cblk_left - 10.0}] [expr {$cblk_bottom + 9.2}] [expr {$cblk_left + 8.54}] [expr {$cblk_top - 9.2}]
+    lna_paint metal4 [expr {$cblk_right - 8.54}] [expr {$cblk_bottom + 9.2}] [expr {$cblk_right + 10.0}] [expr {$cblk_top - 9.2}]
+    lna_paint metal4 [expr {$cblk_left + 8.3}] [expr {$cblk_bottom + 9.935}] [expr {$cblk_right - 8.3}] [expr {$cblk_top - 9.935}]
+    set middle [expr {($cblk_left + $cblk_right) / 2.0}]
+    lna_stage_port G 3 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] [expr {$cblk_bottom - 9.6}]
+    lna_paint metal4 [expr {$cblk_right + 9.5}] 3.4 [expr {$pair - 20.9}] 7.8
+
+    # RDEG in four pieces of 25.2 um under CBLK, REPS in at the top
+    # the plain met1 heads, joins and vias add about 2 ohm that the
+    # extraction does not see, and the pieces sit next to MR1 and end on
+    # the VSS rail to keep it at that
+    foreach piece {1 2 3 4} {
+        lna_stage_place RDEG$piece sky130_fd_pr__res_generic_m1 62.885 [expr {1.2 + 2.0 * $piece}] 90 w 0.8 l 25.2
+    }
+    lna_paint metal1 48.0 2.7 50.2 5.7
+    lna_paint metal1 75.5 4.7 77.3 7.7
+    lna_paint metal1 48.0 6.7 50.2 9.7
+    lna_paint metal1 75.5 1.19 77.3 3.7
+    lna_paint metal1 72.0 1.19 77.3 2.5
+    lna_stage_via via1 72.1 1.25 77.2 1.9
+    lna_paint metal1 75.5 8.2 83.4 9.7
+    lna_stage_via via1 80.3 8.3 83.3 9.6
+
+    # CVCAS and the IBC stub
+    # the stub drops to met2 at once and met4 is reached below the
+    # capacitor, because met3 must keep 1.34 um from the MIM (capm.11)
+    lna_stage_place CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 26.9 0 w 30 l 30
+    lna_stage_port IBC 7 metal3 0 15.5 0.6 16.5
+    lna_stage_via via2 0.16 15.6 0.44 16.4
+    lna_paint metal2 0.1 15.54 1.7 16.46
+    lna_paint metal2 1.2 4.1 1.7 16.46
+    lna_stage_via via1 1.25 4.15 1.65 4.65
+    lna_stage_stack 2 4 1.25 7.6 1.65 8.2
+    lna_paint metal4 1.19 7.54 2.5 12.6
+    lna_paint metal4 20.0 41.5 24.0 44.0
+    lna_paint metal4 20.0 42.95 92.7 44.0
+    lna_paint metal3 16.5 1.2 18.5 11.8
+    lna_stage_via via2 16.6 1.3 18.4 1.9
+
+    # RB, IB1 end left, GATE end up to CBLK1
+    lna_stage_port IB1 6 metal3 0 9.5 7.3 10.5
+    lna_stage_stack 1 3 6.6 9.6 7.2 10.4
+    lna_paint metal1 6.5 0.35 7.3 10.46
+    lna_paint metal1 6.5 0.35 79.8 1.05
+    lna_stage_place RB sky130_fd_pr__res_high_po_0p35 16.5 8.0 90 l 23
+    lna_paint metal1 4.9 7.8 6.6 8.2
+    lna_paint metal1 28.0 7.8 31.7 8.2
+    lna_stage_stack 1 4 31.0 7.7 31.6 8.3
+    lna_paint metal4 30.9 7.5 35.5 8.5
+    lna_paint viali 15.1 7.175 15.5 7.345
+    lna_paint metal1 15.0 1.19 15.6 7.4
+    lna_stage_via via1 15.06 1.25 15.54 1.9
+
+    # power-down switches
+    lna_stage_place MPD3 sky130_fd_pr__nfet_01v8 3.0 4.4 0 w 1 l 0.15 nf 1
+    lna_stage_place MPD2 sky130_fd_pr__nfet_01v8 9.5 4.4 0 w 1 l 0.15 nf 1
+    lna_stage_place MPD1 sky130_fd_pr__nfet_01v8 29.0 4.4 0 w 1 l 0.15 nf 1
+    lna_stage_switch 3.0 4.4 -1 1.2 4.7
+    lna_stage_switch 9.5 4.4 -1 7.0 11.2
+    lna_stage_switch 29.0 4.4 1 30.1 27.3
+    lna_paint metal1 29.6 4.1 30.1 8.2
+    lna_paint metal2 2.7 4.95 33.65 5.55
+    lna_paint metal2 33.15 4.95 33.65 44.06
+    lna_stage_port PD 8 metal3 32.9 43.4 33.9 $height
+    lna_stage_via via2 33.2 43.5 33.6 44.0
+
+    # rails
+    lna_stage_port VSS 2 metal2 0.2 0 78.6 2.0
+    lna_stage_port VDD 1 metal3 111.2 43.4 115.2 $height
+}
