@@ -35,6 +35,26 @@ proc lna_bank_port {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# stacked vss: met1 and met2 joined by via1, and met3 by via2 where asked
+proc lna_bank_plane {x1 y1 x2 y2 {top metal2}} {
+    lna_paint metal1 $x1 $y1 $x2 $y2
+    lna_paint metal2 $x1 $y1 $x2 $y2
+    lna_paint via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    if {$top eq "metal3"} {
+        lna_paint metal3 $x1 $y1 $x2 $y2
+        lna_paint via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# cuts of one contact layer as written to GDS, inside a box
+proc lna_bank_cuts {layer x1 y1 x2 y2} {
+    box values [lna_um $x1] [lna_um $y1] [lna_um $x2] [lna_um $y2]
+    cif see $layer
+    set count [feedback count]
+    feedback clear
+    return $count
+}
+
 proc draw_lna_bank {} {
     set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
         w 4 l 0.15 nf 20 viagb 100]
@@ -59,27 +79,35 @@ proc draw_lna_bank {} {
     cellname create lna_bank
     load lna_bank
 
-    set width 154.0
-    set height 37.0
+    set width 158.5
+    set height 39.0
     set pitch 14.4
     set first 38.4
-    set switch_y 3.4
+    set switch_y 5.4
     set bits {0 1 1 2 2 2 2}
-    set bus_y [dict create T0B 31.4 T1B 32.15 T2B 32.9 T0 33.65 T1 34.4 T2 35.15]
+    set bus_y [dict create T0B 33.4 T1B 34.15 T2B 34.9 T0 35.65 T1 36.4 T2 37.15]
+
+    # vss plane along the bottom edge, where the core's plane overlaps it
+    lna_bank_plane 0 0 $width 2.0 metal3
 
     # fixed capacitor
     # every mim is turned so that its bottom-plate strip on met4 faces down,
     # away from the tank bus that crosses the top plates
-    # placed by its lower-left corner, which stays where the rail and the left port reach it
+    # placed by its centre, which stays where the tank bus and the left riser reach it
     set shift [expr {(28.9 - $fixside) / 2.0}]
     set fix_x [expr {17.2 - $shift}]
-    set fix_y [expr {17.5 - $shift}]
+    set fix_y [expr {19.5 - $shift}]
     lna_bank_place $fixcap CFIX $fix_x $fix_y 90
-    lna_paint metal3 2.55 0.45 31.85 2.2
-    lna_paint via2 3.0 0.5 31.4 1.2
 
-    # vss rail
-    lna_paint metal2 1.0 0.0 134.6 1.5
+    # bottom plate down to the plane on met3, and met1 and met2 under the
+    # whole capacitor; the plate's lower edge is 12.03 um below the origin
+    # and via2 stays under it, clear of the plate's met4 strip
+    set plate_x1 [expr {$fix_x - $fixside / 2.0 - 0.2}]
+    set plate_x2 [expr {$fix_x + $fixside / 2.0 + 6.7}]
+    set plate_y [expr {$fix_y - 12.03}]
+    lna_paint metal3 $plate_x1 0 $plate_x2 [expr {$plate_y + 0.3}]
+    lna_paint via2 [expr {$plate_x1 + 0.2}] 2.0 [expr {$plate_x2 - 0.2}] [expr {$plate_y - 0.1}]
+    lna_bank_plane 1.0 2.0 32.2 [expr {$fix_y + $fixside / 2.0}]
 
     # switched units
     # offsets are taken from the generated switch: 21 diffusion strips on a
@@ -93,8 +121,9 @@ proc draw_lna_bank {} {
         lna_bank_place $unitcap CU$unit $x [expr {$y + 4.625 + $unitside / 2.0}] 90
         lna_bank_place $pullup RP$unit [expr {$x + 7.4}] [expr {$y + 13.1}]
 
-        # source and guard to vss
+        # source and guard straight down to the plane
         lna_bank_paint_at metal2 $x $y -4.95 -3.4 4.95 -0.15
+        lna_bank_paint_at metal1 $x $y -5.345 -3.4 5.345 -2.625
         lna_bank_via1_at $x $y -5.2 -2.915 5.2 -2.655
         for {set strip 0} {$strip <= 20} {incr strip 2} {
             set offset [expr {-4.8 + 0.48 * $strip}]
@@ -140,15 +169,14 @@ proc draw_lna_bank {} {
     }
 
     # inverter supplies
-    lna_paint metal1 134.0 0.5 134.5 21.0
-    lna_bank_via1 134.12 0.6 134.38 1.2
-    lna_paint metal1 134.0 20.6 144.6 21.0
-    lna_paint metal2 136.0 29.3 145.5 29.7
+    lna_paint metal1 134.0 0.0 134.5 23.0
+    lna_paint metal1 134.0 22.6 144.6 23.0
+    lna_paint metal2 136.0 31.3 145.5 31.7
 
     # bit inverters, nfet at the origin and pfet 4.5 um above it
     for {set bit 0} {$bit < 3} {incr bit} {
         set x [expr {136.5 + 3.6 * $bit}]
-        set y 23.0
+        set y 25.0
         set input [expr {$x - 1.6}]
         lna_bank_place $nmos MIN$bit $x $y
         lna_bank_place $pmos MIP$bit $x [expr {$y + 4.5}]
@@ -167,7 +195,7 @@ proc draw_lna_bank {} {
         lna_bank_paint_at metal1 $x $y -0.145 0.255 0.145 3.975
         lna_bank_paint_at metal1 $x $y -1.75 1.8 0.145 2.2
         lna_paint metal1 [expr {$input - 0.15}] [expr {$y + 1.8}] \
-            [expr {$input + 0.15}] 36.0
+            [expr {$input + 0.15}] 38.0
         lna_bank_via1 [expr {$input - 0.13}] [expr {$gate_bus - 0.13}] \
             [expr {$input + 0.13}] [expr {$gate_bus + 0.13}]
 
@@ -182,41 +210,75 @@ proc draw_lna_bank {} {
             [expr {$x + 0.35}] [expr {$output_bus + 0.13}]
 
         # port
-        lna_paint metal2 [expr {$input - 0.3}] 35.5 [expr {$input + 0.3}] 36.6
-        lna_bank_via1 [expr {$input - 0.13}] 35.6 [expr {$input + 0.13}] 35.86
-        lna_paint via2 [expr {$input - 0.14}] 36.2 [expr {$input + 0.14}] 36.48
-        lna_bank_port T$bit [expr {6 - $bit}] metal3 [expr {$input - 0.5}] 35.6 \
+        lna_paint metal2 [expr {$input - 0.3}] 37.5 [expr {$input + 0.3}] 38.6
+        lna_bank_via1 [expr {$input - 0.13}] 37.6 [expr {$input + 0.13}] 37.86
+        lna_paint via2 [expr {$input - 0.14}] 38.2 [expr {$input + 0.14}] 38.48
+        lna_bank_port T$bit [expr {6 - $bit}] metal3 [expr {$input - 0.5}] 37.6 \
             [expr {$input + 0.5}] $height
     }
 
     # damping resistor, tank end stacked up to the tank bus
-    lna_bank_place $damping RQ 149.0 17.0
-    lna_paint locali 144.4 22.15 145.6 22.45
-    lna_paint metal2 146.155 12.09 151.845 14.135
-    lna_paint metal3 146.155 12.09 151.845 14.135
-    lna_bank_via1 146.3 12.2 148.0 14.0
-    lna_paint via2 148.4 12.2 150.0 14.0
-    lna_paint via3 150.4 12.2 151.7 14.0
+    lna_bank_place $damping RQ 149.0 19.0
+    lna_paint locali 144.4 24.15 145.6 24.45
+    lna_paint metal2 146.155 14.09 151.845 16.135
+    lna_paint metal3 146.155 14.09 151.845 16.135
+    lna_bank_via1 146.3 14.2 148.0 16.0
+    lna_paint via2 148.4 14.2 150.0 16.0
+    lna_paint via3 150.4 14.2 151.7 16.0
 
     # vdd
-    lna_paint metal2 144.7 19.865 147.7 36.6
-    lna_bank_via1 146.3 20.0 147.5 21.7
-    lna_paint via2 144.9 35.9 147.5 36.4
-    lna_bank_port VDD 1 metal3 144.7 35.6 147.7 $height
+    lna_paint metal2 144.7 21.865 147.7 38.6
+    lna_bank_via1 146.3 22.0 147.5 23.7
+    lna_paint via2 144.9 37.9 147.5 38.4
+    lna_bank_port VDD 1 metal3 144.7 37.6 147.7 $height
 
     # tank bus, riser and ports
     # met4 stays 0.45 um inside the cell edges, so only the met3 port
-    # shapes meet a neighbour; the bus and the left port reach over CFIX's
+    # shapes meet a neighbour; the bus and the left riser reach over CFIX's
     # top plate to its centre, whatever its size
-    lna_paint metal4 $fix_x 10.0 153.55 17.5
-    lna_paint metal4 149.6 10.0 153.55 36.6
+    # the side ports stay at 28 to 32 um, the core's tank height
+    lna_paint metal4 $fix_x 12.0 153.55 19.5
+    lna_paint metal4 149.6 12.0 153.55 38.6
     lna_paint metal4 0.45 $fix_y 3.5 32.0
     lna_paint via3 0.6 28.2 1.0 31.8
     lna_bank_port TANK 3 metal3 0.0 28.0 1.2 32.0
     lna_paint via3 152.95 28.2 153.4 31.8
     lna_bank_port TANK 3 metal3 152.8 28.0 $width 32.0
-    lna_paint via3 149.9 35.8 153.35 36.4
-    lna_bank_port TANK 3 metal3 149.7 35.6 153.7 $height
+    lna_paint via3 149.9 37.8 153.35 38.4
+    lna_bank_port TANK 3 metal3 149.7 37.6 153.7 $height
 
-    lna_bank_port VSS 2 metal2 2.0 0.0 134.0 1.5
+    # vss up the right edge beside the tank, met3 broken where the tank port
+    # crosses it
+    lna_bank_plane 154.5 2.0 $width $height
+    lna_paint metal3 154.5 0 $width 27.5
+    lna_paint via2 154.6 2.0 [expr {$width - 0.1}] 27.4
+    lna_paint metal3 154.5 32.5 $width $height
+    lna_paint via2 154.6 32.6 [expr {$width - 0.1}] [expr {$height - 0.1}]
+    lna_bank_port VSS 2 metal3 154.5 [expr {$height - 1.0}] $width $height
+    lna_bank_port VSS 2 metal2 0 0 $width 2.0
+
+    # return paths: cuts at each layer change and their current at the
+    # tank's largest swing, 0.1 V at 2.4 GHz (the bank carries no dc)
+    set radians [expr {2 * 3.14159265 * 2.4e9}]
+    set fix_ma [expr {$radians * 0.99e-12 * 0.1 * 1e3}]
+    set unit_ma [expr {$radians * 153e-15 * 0.1 * 1e3}]
+    set cuts [lna_bank_cuts VIA2 $plate_x1 0 $plate_x2 $plate_y]
+    puts [format "bank path cfix plate met3 to met2 via2 %d cuts %.4f mA a cut (%.1f mA rf)" $cuts [expr {$fix_ma / $cuts}] $fix_ma]
+    set cuts [lna_bank_cuts VIA1 1.0 0 32.2 [expr {$fix_y + $fixside / 2.0}]]
+    puts [format "bank path cfix plane met2 to met1 via1 %d cuts %.4f mA a cut" $cuts [expr {$fix_ma / $cuts}]]
+    set x $first
+    set y $switch_y
+    set cuts 0
+    for {set strip 0} {$strip <= 20} {incr strip 2} {
+        set offset [expr {$x - 4.8 + 0.48 * $strip}]
+        incr cuts [lna_bank_cuts MCON [expr {$offset - 0.1}] [expr {$y - 2.0}] [expr {$offset + 0.1}] [expr {$y + 2.0}]]
+    }
+    puts [format "bank path switch source li to met1 mcon %d cuts %.4f mA a cut (%.2f mA rf)" $cuts [expr {$unit_ma / $cuts}] $unit_ma]
+    set cuts [lna_bank_cuts VIA1 [expr {$x - 4.95}] [expr {$y - 2.0}] [expr {$x + 4.95}] $y]
+    puts [format "bank path switch source met1 to met2 via1 %d cuts %.4f mA a cut" $cuts [expr {$unit_ma / $cuts}]]
+    set cuts [lna_bank_cuts VIA1 0 0 $width 2.0]
+    puts [format "bank path bottom edge met2 to met1 via1 %d cuts" $cuts]
+    set cuts [lna_bank_cuts VIA2 0 0 $width 2.0]
+    puts [format "bank path bottom edge met2 to met3 via2 %d cuts" $cuts]
+    puts [format "lna_bank %.1f um by %.1f um" $width $height]
 }
