@@ -65,7 +65,7 @@ proc draw_lna_core {} {
         }
         lna_follower {
             VDD {7 66.5 10 68} PD {4 66.5 5 68} IBF {1 66.5 2 68} VDDF {56.4 67 59.4 68}
-            RFOUT {87 26.9 88 27.9} VSS {0 0 88 1}
+            RFOUT {87 26.9 88 27.9} VSS {0 0 88 2}
         }
     }
     foreach cell [dict keys $drawn] {

@@ -78,6 +78,44 @@ proc lna_follower_small {kind name x y w l} {
         drain [list [expr {$dx + 0.2}] [expr {$y1 - 0.3}]] gate [list $gx [expr {$y2 + 0.6}]] bbox [list $x1 $y1 $x2 $y2]]
 }
 
+# stacked vss: met1 and met2 joined by via1, and met3 by via2 where asked
+proc lna_follower_plane {x1 y1 x2 y2 {top met2}} {
+    lna_paint met1 $x1 $y1 $x2 $y2
+    lna_paint met2 $x1 $y1 $x2 $y2
+    lna_paint via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    if {$top eq "met3"} {
+        lna_paint met3 $x1 $y1 $x2 $y2
+        lna_paint via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# cuts of one contact layer as written to GDS, inside a box
+proc lna_follower_cuts {layer x1 y1 x2 y2} {
+    box values [lna_um $x1] [lna_um $y1] [lna_um $x2] [lna_um $y2]
+    cif see $layer
+    set count [feedback count]
+    feedback clear
+    return $count
+}
+
+# mcon cuts on every other strip of a fet, starting at strip first
+proc lna_follower_strip_cuts {fet first} {
+    set strips [dict get $fet strips]
+    set cuts 0
+    for {set k $first} {$k < [llength $strips]} {incr k 2} {
+        set x [lindex $strips $k]
+        incr cuts [lna_follower_cuts MCON [expr {$x - 0.1}] [dict get $fet bottom] [expr {$x + 0.1}] [dict get $fet top]]
+    }
+    return $cuts
+}
+
+# one row of the supply path table, at the design current in mA
+proc lna_follower_row {path change layer cuts current} {
+    set limit [dict get {MCON 0.36 VIA1 0.29 VIA2 0.48 VIA3 0.48} $layer]
+    puts [format "follower path %-6s %-22s %-5s %4d cuts %.3f mA a cut (half limit %.3f)" \
+        $path $change [string tolower $layer] $cuts [expr {$current / $cuts}] [expr {$limit / 2}]]
+}
+
 proc draw_lna_follower {} {
     load lna_follower
     units microns
@@ -183,20 +221,23 @@ proc draw_lna_follower {} {
     lna_via1 [expr {$dx + 1.025}] 8.0
     lna_paint met1 [expr {$dx + 0.725}] 7.7 [expr {$head_x + 0.125}] 8.3
 
-    # VSS rail and the small sources
-    lna_paint met2 0 0 $width 2
+    # vss plane along the bottom edge, where the core's plane overlaps it, and the small sources
+    lna_follower_plane 0 0 $width 2 met3
     foreach device [list $msd $mps $mpf] {
         lassign [dict get $device source] sx sy
         lna_paint met2 [expr {$sx - 0.3}] 0 [expr {$sx + 0.3}] $sy
     }
 
-    # sink sources and guard, follower guard, RFG guard
-    set drop [lindex [dict get $ms strips] 1]
-    lna_paint met2 [expr {$drop - 0.3}] 0 [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
+    # sink sources straight down to the bottom edge on their own sheet; the
+    # stacked part keeps 0.3 um from the gate bar and the guard's via, which
+    # wide met1 needs
     lassign [dict get $ms bbox] sx1 sy1 sx2 sy2
     set drop [expr {$sx2 - 0.47}]
-    lna_paint met2 [expr {$drop - 0.3}] 0 [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
-    lna_paint met2 $msvss_x2 [expr {$msbottom + 0.2}] [expr {$drop + 0.3}] [expr {$msbottom + 1.6}]
+    set sink_x1 [expr {$sx1 + 0.15}]
+    set sink_x2 [expr {$drop + 0.3}]
+    set sink_y [expr {$msbottom - 0.7}]
+    lna_follower_plane $sink_x1 2 [expr {$drop - 0.65}] $sink_y met3
+    lna_paint met2 $sink_x1 0 $sink_x2 [expr {$msbottom + 1.6}]
     lna_paint mcon [expr {$drop - 0.085}] [expr {$sy1 + 0.18}] [expr {$drop + 0.085}] [expr {$sy1 + 0.35}]
     lna_via1 $drop [expr {$sy1 + 0.265}]
     lassign [dict get $mf bbox] fx1 fy1 fx2 fy2
@@ -206,22 +247,16 @@ proc draw_lna_follower {} {
     lna_paint mcon [expr {$rx2 - 0.35}] [expr {$sy2 - 0.35}] [expr {$rx2 - 0.18}] [expr {$sy2 - 0.18}]
     lna_paint met1 [expr {$rx2 - 0.45}] [expr {$sy2 - 0.45}] 38.6 [expr {$sy2 - 0.08}]
 
-    # OUT: both buses, the strap and the COUT bottom plates
-    lna_paint met2 $out_x2 [expr {$bottom + 0.2}] 61.2 [expr {$bottom + 1.6}]
-    lna_paint met2 $msout_x2 [expr {$mstop - 1.6}] 61.2 [expr {$mstop - 0.2}]
-    lna_paint met2 60.2 [expr {$mstop - 1.6}] 61.2 [expr {$bottom + 1.6}]
-    foreach x {43 51} {
-        lna_paint met2 $x [expr {$mstop - 1.6}] [expr {$x + 1}] [expr {$bottom + 1.6}]
-    }
+    # OUT: one sheet from the sink's bus to the follower's, and the COUT bottom plates
+    lna_paint met2 $msout_x1 [expr {$mstop - 1.6}] 61.2 [expr {$bottom + 1.6}]
     lna_paint met3 60.2 6 62.3 50
     lna_via2 60.7 [expr {$mstop - 0.9}]
     lna_via2 60.7 [expr {$bottom + 0.9}]
 
-    # VDDF up to the top edge
-    lna_paint met3 56.4 [expr {$top - 1.6}] 59.4 $height
-    foreach x {56.9 57.8 58.7} {
-        lna_via2 $x [expr {$top - 0.9}]
-    }
+    # VDDF: via2 along the whole drain bus into a met3 sheet over MF, and up to the top edge
+    lna_paint met3 $vddf_x1 [expr {$top - 1.6}] 59.4 [expr {$top + 2.0}]
+    lna_paint via2 [expr {$vddf_x1 + 0.1}] [expr {$top - 1.5}] [expr {$vddf_x2 - 0.1}] [expr {$top - 0.3}]
+    lna_paint met3 53.4 [expr {$top - 1.6}] 59.4 $height
 
     # RFOUT: both top plates out to the right edge
     lna_paint met4 67 25.5 77 29.3
@@ -248,4 +283,29 @@ proc draw_lna_follower {} {
         label $name c $layer
     }
 
+    # supply path table at 3.5 mA, the follower at bias code 15 and the
+    # trim's highest reference
+    set current 3.5
+    lna_follower_row vddf "met3 to drain bus" VIA2 \
+        [lna_follower_cuts VIA2 $vddf_x1 [expr {$top - 1.6}] $vddf_x2 [expr {$top - 0.2}]] $current
+    lna_follower_row vddf "drain bus to strips" VIA1 \
+        [lna_follower_cuts VIA1 $vddf_x1 [expr {$top - 1.6}] $vddf_x2 [expr {$top - 0.2}]] $current
+    lna_follower_row vddf "strips to drains" MCON [lna_follower_strip_cuts $mf 0] $current
+    lna_follower_row out "sources to strips" MCON [lna_follower_strip_cuts $mf 1] $current
+    lna_follower_row out "strips to out sheet" VIA1 \
+        [lna_follower_cuts VIA1 $out_x1 [expr {$bottom + 0.2}] $out_x2 [expr {$bottom + 1.6}]] $current
+    lna_follower_row out "out sheet to strips" VIA1 \
+        [lna_follower_cuts VIA1 $msout_x1 [expr {$mstop - 1.6}] $msout_x2 [expr {$mstop - 0.2}]] $current
+    lna_follower_row out "strips to sink drains" MCON [lna_follower_strip_cuts $ms 0] $current
+    lna_follower_row sink "sources to strips" MCON [lna_follower_strip_cuts $ms 1] $current
+    lna_follower_row sink "strips to sink sheet" VIA1 \
+        [lna_follower_cuts VIA1 $msvss_x1 [expr {$msbottom + 0.2}] $msvss_x2 [expr {$msbottom + 1.6}]] $current
+    lna_follower_row sink "sink sheet met2 to met1" VIA1 \
+        [lna_follower_cuts VIA1 $sink_x1 2 $sink_x2 $sink_y] $current
+    lna_follower_row sink "sink sheet met2 to met3" VIA2 \
+        [lna_follower_cuts VIA2 $sink_x1 2 $sink_x2 $sink_y] $current
+    puts [format "follower path vddf   met3 riser %.1f um, sheet over MF %.1f um" 6.0 [expr {59.4 - $vddf_x1}]]
+    puts [format "follower path out    met2 sheet %.1f um" [expr {$msout_x2 - $msout_x1}]]
+    puts [format "follower path sink   met1, met2 and met3 sheet %.1f um" [expr {$sink_x2 - $sink_x1}]]
+    puts [format "lna_follower %.1f um by %.1f um" $width $height]
 }
