@@ -1,4 +1,4 @@
-CELLS := lna_stage lna_bank lna_follower lna_bias
+CELLS := lna_stage lna_bank lna_follower lna_bias lna_decap
 GENERATED := lna_bank lna_bias
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/geltrimlna.toml

@@ -1,0 +1,119 @@
+proc lna_decap_port {name index layer x1 y1 x2 y2} {
+    lna_paint $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $index
+}
+
+# generated device with its own origin at (x, y)
+proc lna_decap_place {instance device x y orient args} {
+    set cell [magic::gencell_makecell sky130::$device {*}$args]
+    load lna_decap
+    box 0um 0um 0um 0um
+    set where [list child 0 0 parent [lna_um $x] [lna_um $y]]
+    if {$orient eq "0"} {
+        getcell $cell {*}$where
+    } else {
+        getcell $cell $orient {*}$where
+    }
+    identify $instance
+    select clear
+}
+
+# via1 and via2 stacked on a met2 island, from a VSS met1 sheet to the met3 plane
+proc lna_decap_stack {x y} {
+    box values [lna_um [expr {$x - 0.9}]] [lna_um [expr {$y - 0.9}]] [lna_um [expr {$x + 0.9}]] [lna_um [expr {$y + 0.9}]]
+    erase metal2
+    lna_paint metal2 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    lna_paint via1 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    lna_paint via2 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+}
+
+proc draw_lna_decap {} {
+    cellname create lna_decap
+    load lna_decap
+    box 0um 0um 0um 0um
+    set width 132.5
+    set height 55.0
+    set w 23.0
+    set nf 30
+    set pitch 4.29
+    set center 66.8
+    set rows {14.8 40.0}
+    set mim_y 33.0
+    set mims {17.35 49.95 82.55 115.15}
+
+    # MOS rows, gates contacted at both ends
+    foreach row $rows name {M1 M2} {
+        lna_decap_place $name sky130_fd_pr__nfet_01v8 $center $row 0 \
+            w $w l 4 nf $nf viagl 100 viagr 100
+    }
+
+    # MIM units over the rows, bottom plates on the VSS plane
+    foreach x $mims name {CMIM1 CMIM2 CMIM3 CMIM4} {
+        lna_decap_place $name sky130_fd_pr__cap_mim_m3_1 $x $mim_y 0 w 30 l 30
+    }
+
+    # damping resistor in the left column, DAMP at the bottom and VDD at the top
+    lna_decap_place RDAMP sky130_fd_pr__res_generic_m1 0.8 29.9 0 w 0.8 l 44.8
+    lna_paint metal1 0.3 5.0 1.3 7.3
+    lna_paint via1 0.4 5.2 1.2 7.1
+    lna_paint metal1 0.3 52.5 1.3 54.8
+    lna_paint via1 0.4 52.6 1.2 54.6
+
+    # source, drain and ring to one met1 sheet a row
+    set span [expr {$nf / 2.0 * $pitch}]
+    foreach row $rows {
+        lna_paint metal1 [expr {$center - $span - 0.465}] [expr {$row - $w / 2 + 0.12}] \
+            [expr {$center + $span + 0.465}] [expr {$row + $w / 2 - 0.12}]
+    }
+
+    # DAMP: gate bars at both ends of every row, met2 sheet over both rows
+    set bar [expr {$span - 0.165}]
+    lna_paint metal2 0.3 [expr {[lindex $rows 0] - $w / 2 - 0.48}] \
+        [expr {$center + $bar}] [expr {[lindex $rows 1] + $w / 2 + 0.48}]
+    foreach row $rows {
+        foreach side {-1 1} {
+            set inner [expr {$row + $side * ($w / 2 + 0.16)}]
+            set outer [expr {$row + $side * ($w / 2 + 0.48)}]
+            lna_paint metal1 [expr {$center - $bar}] [expr {min($inner, $outer)}] \
+                [expr {$center + $bar}] [expr {max($inner, $outer)}]
+            set inner [expr {$row + $side * ($w / 2 + 0.19)}]
+            set outer [expr {$row + $side * ($w / 2 + 0.45)}]
+            lna_paint via1 [expr {$center - $bar + 0.1}] [expr {min($inner, $outer)}] \
+                [expr {$center + $bar - 0.1}] [expr {max($inner, $outer)}]
+        }
+    }
+
+    # VSS stacks through the DAMP sheet
+    # via2 must keep 0.1 um off the MIM, so the stacks sit below and above
+    # the units and in the gaps between them
+    for {set k 0} {$k < 15} {incr k} {
+        set x [expr {6.0 + 8.5 * $k}]
+        foreach y {6.0 11.0 16.0 49.8} {
+            lna_decap_stack $x $y
+        }
+    }
+    foreach x [lrange $mims 0 end-1] {
+        foreach y {21.0 24.5 31.0 36.5 42.0} {
+            lna_decap_stack [expr {$x + 15.57}] $y
+        }
+    }
+
+    # VSS plane on met3, down to the rail
+    lna_paint metal3 0 0 $width 51.9
+
+    # MIM top plates up to the VDD rail on met4
+    foreach x $mims {
+        lna_paint metal4 [expr {$x - 15.535}] [expr {$mim_y + 14.0}] [expr {$x + 14.075}] $height
+        lna_paint via3 [expr {$x - 15.3}] 52.6 [expr {$x + 13.8}] 54.7
+    }
+
+    # rails
+    lna_paint metal1 0 0 $width 2.2
+    lna_paint via1 0.3 0.3 [expr {$width - 0.3}] 1.9
+    lna_paint via2 0.3 0.3 [expr {$width - 0.3}] 1.9
+    lna_decap_port VSS 2 metal2 0 0 $width 2.2
+    lna_paint metal2 0 52.3 $width $height
+    lna_paint via2 0.3 52.5 [expr {$width - 0.3}] 54.8
+    lna_decap_port VDD 1 metal3 0 52.3 $width $height
+}
