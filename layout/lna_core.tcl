@@ -2,7 +2,7 @@
 # from the project root; writes build/layout/lna_core.gds
 
 set layout_dir [file dirname [file normalize [info script]]]
-foreach part {drawing lna_bias lna_stage lna_bank lna_follower} {
+foreach part {drawing lna_bias lna_stage lna_bank lna_follower lna_decap} {
     source [file join $layout_dir $part.tcl]
 }
 
@@ -166,6 +166,7 @@ draw_lna_bias
 draw_lna_stage
 draw_lna_bank
 draw_lna_follower
+draw_lna_decap
 draw_lna_core
 load lna_core
 file mkdir build/layout
