@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 520 -180 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 480 -150 0 0 {name=l8 lab=DAMP}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=l10 lab=VSS}
-T {two rows of 30 fingers 23 um by 4 um, about 43 pF in inversion; L = 4 um keeps the channel's own series resistance near 1 ohm, which the model does not hold} 0 -80 0 0 0.2 0.2 {}
+T {two rows of 30 fingers 23 um by 4 um, about 42 pF in inversion; L = 4 um keeps the channel's own series resistance near 1 ohm, which the model does not hold} 0 -80 0 0 0.2 0.2 {}
 T {the kit's nfet_01v8 has igcmod = igbmod = 0, so gate leakage through the 5520 um2 of oxide is not simulated} 0 -60 0 0 0.2 0.2 {}
 T {undamped MIM} 800 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CMIM1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
