@@ -43,6 +43,8 @@ proc draw_lna_decap {} {
     set mims {17.35 49.95 82.55 115.15}
 
     # MOS rows, gates contacted at both ends
+    # the rings carry met1 on their left and right sides only, because with
+    # all four sides contacted the generator's ring corners fail mcon.1 and mcon.2
     foreach row $rows name {M1 M2} {
         lna_decap_place $name sky130_fd_pr__nfet_01v8 $center $row 0 \
             w $w l 4 nf $nf viagl 100 viagr 100
