@@ -35,19 +35,26 @@ proc draw_lna_decap {} {
     set width 132.5
     set height 55.0
     set w 23.0
-    set nf 30
-    set pitch 4.29
-    set center 66.8
     set rows {14.8 40.0}
     set mim_y 33.0
     set mims {17.35 49.95 82.55 115.15}
 
+    # name, centre, row, length, fingers
+    # M2 and M3 share the upper row with 3.8 um between their rings, and M3
+    # sits under the right end of the VDD rail
+    set devices {
+        {M1 66.8 14.8 4 30}
+        {M2 53.93 40.0 4 24}
+        {M3 120.845 40.0 2 9}
+    }
+
     # MOS rows, gates contacted at both ends
     # the rings carry met1 on their left and right sides only, because with
     # all four sides contacted the generator's ring corners fail mcon.1 and mcon.2
-    foreach row $rows name {M1 M2} {
-        lna_decap_place $name sky130_fd_pr__nfet_01v8 $center $row 0 \
-            w $w l 4 nf $nf viagl 100 viagr 100
+    foreach device $devices {
+        lassign $device name x y length nf
+        lna_decap_place $name sky130_fd_pr__nfet_01v8 $x $y 0 \
+            w $w l $length nf $nf viagl 100 viagr 100
     }
 
     # MIM units over the rows, bottom plates on the VSS plane
@@ -56,35 +63,46 @@ proc draw_lna_decap {} {
     }
 
     # damping resistor in the left column, DAMP at the bottom and VDD at the top
-    lna_decap_place RDAMP sky130_fd_pr__res_generic_m1 0.8 29.9 0 w 0.8 l 44.8
+    lna_decap_place RDAMP sky130_fd_pr__res_generic_m1 0.8 29.9 0 w 0.73 l 44.8
     lna_paint metal1 0.3 5.0 1.3 7.3
     lna_paint via1 0.4 5.2 1.2 7.1
     lna_paint metal1 0.3 52.5 1.3 54.8
     lna_paint via1 0.4 52.6 1.2 54.6
 
-    # source, drain and ring to one met1 sheet a row
-    set span [expr {$nf / 2.0 * $pitch}]
-    foreach row $rows {
-        lna_paint metal1 [expr {$center - $span - 0.465}] [expr {$row - $w / 2 + 0.12}] \
-            [expr {$center + $span + 0.465}] [expr {$row + $w / 2 - 0.12}]
-    }
-
-    # DAMP: gate bars at both ends of every row, met2 sheet over both rows
-    set bar [expr {$span - 0.165}]
-    lna_paint metal2 0.3 [expr {[lindex $rows 0] - $w / 2 - 0.48}] \
-        [expr {$center + $bar}] [expr {[lindex $rows 1] + $w / 2 + 0.48}]
-    foreach row $rows {
+    # finger extents and gate bars
+    foreach device $devices {
+        lassign $device name x y length nf
+        set span [expr {$nf / 2.0 * ($length + 0.29)}]
+        set left($name) [expr {$x - $span - 0.465}]
+        set right($name) [expr {$x + $span + 0.465}]
+        set bar_left($name) [expr {$x - $span + 0.165}]
+        set bar_right($name) [expr {$x + $span - 0.165}]
         foreach side {-1 1} {
-            set inner [expr {$row + $side * ($w / 2 + 0.16)}]
-            set outer [expr {$row + $side * ($w / 2 + 0.48)}]
-            lna_paint metal1 [expr {$center - $bar}] [expr {min($inner, $outer)}] \
-                [expr {$center + $bar}] [expr {max($inner, $outer)}]
-            set inner [expr {$row + $side * ($w / 2 + 0.19)}]
-            set outer [expr {$row + $side * ($w / 2 + 0.45)}]
-            lna_paint via1 [expr {$center - $bar + 0.1}] [expr {min($inner, $outer)}] \
-                [expr {$center + $bar - 0.1}] [expr {max($inner, $outer)}]
+            set inner [expr {$y + $side * ($w / 2 + 0.16)}]
+            set outer [expr {$y + $side * ($w / 2 + 0.48)}]
+            lna_paint metal1 $bar_left($name) [expr {min($inner, $outer)}] \
+                $bar_right($name) [expr {max($inner, $outer)}]
+            set inner [expr {$y + $side * ($w / 2 + 0.19)}]
+            set outer [expr {$y + $side * ($w / 2 + 0.45)}]
+            lna_paint via1 [expr {$bar_left($name) + 0.1}] [expr {min($inner, $outer)}] \
+                [expr {$bar_right($name) - 0.1}] [expr {max($inner, $outer)}]
         }
     }
+
+    # source, drain and ring to one met1 sheet a row
+    set bottom [lindex $rows 0]
+    set top [lindex $rows 1]
+    lna_paint metal1 $left(M1) [expr {$bottom - $w / 2 + 0.12}] \
+        $right(M1) [expr {$bottom + $w / 2 - 0.12}]
+    lna_paint metal1 $left(M2) [expr {$top - $w / 2 + 0.12}] \
+        $right(M3) [expr {$top + $w / 2 - 0.12}]
+
+    # DAMP on met2 over the lower row and M2, VDD on met2 over M3 up to the rail
+    lna_paint metal2 0.3 [expr {$bottom - $w / 2 - 0.48}] \
+        $bar_right(M1) [expr {$bottom + $w / 2 + 0.48}]
+    lna_paint metal2 0.3 [expr {$bottom - $w / 2 - 0.48}] \
+        $bar_right(M2) [expr {$top + $w / 2 + 0.48}]
+    lna_paint metal2 $bar_left(M3) [expr {$top - $w / 2 - 0.48}] $bar_right(M3) 52.3
 
     # VSS stacks through the DAMP sheet
     # via2 must keep 0.1 um off the MIM, so the stacks sit below and above

@@ -1,9 +1,8 @@
 * supply resonance of lna_decap tiles on a bond-wire supply: two tiles on 1 nH (VDD), one tile on 1 nH (VDDF), two tiles on 0.5 and 2 nH
-* run once by hand after `make netlists`, from this folder, by ngspice -b supply_resonance.sp; ss_hot and ff_cold take ss, 85, 1.62 and ff, -40, 1.98 in the .lib, .temp and vsupply lines
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* run by hand after `make netlists`, from this folder, by ngspice -b supply_resonance.sp, once for each section of supply_corners.lib (tt, ss_hot, ff_cold)
+* the pair on 1 nH must keep q_peak at most 2 at every corner; the other cases are reported only
+.lib supply_corners.lib tt
 .include ../../../build/netlists/lna_decap.spice
-.temp 27
-.param vsupply=1.8
 
 * supplies, each through 0.3 ohm and its bond wire, tested by 1 A of AC into the node
 vpair pair_source 0 {vsupply}
@@ -44,7 +43,7 @@ let tile_c = imag(-i(vtile)) / (2 * pi * frequency)
 meas ac c_tile find tile_c at=100meg
 meas ac c_tile_244 find tile_c at=2.44g
 
-* peak, Q against sqrt(L/C), -3 dB width and Z at 2.44 GHz
+* peak, Q against sqrt(L/C) at the 100 MHz capacitance, -3 dB width, and Z at 2.44 GHz as magnitude, real and imaginary part
 foreach case pair single short long
   if $case eq 'single'
     let tiles = 1
