@@ -133,8 +133,8 @@ proc lna_stage_switch {x y drain_side x_drain x_leg} {
     set ring [expr {$x - $drain_side * 0.79}]
     lna_paint viali [expr {$ring - 0.085}] [expr {$y - 0.085}] [expr {$ring + 0.085}] [expr {$y + 0.085}]
     set leg [expr {$x_leg + ($x_leg > $x ? -0.5 : 0.5)}]
-    lna_paint metal1 [expr {min($x_leg, $leg)}] 1.19 [expr {max($x_leg, $leg)}] [expr {$y + 0.3}]
-    lna_stage_via via1 [expr {min($x_leg, $leg) + 0.02}] 1.25 [expr {max($x_leg, $leg) - 0.02}] 1.9
+    lna_paint metal1 [expr {min($x_leg, $leg)}] 9.19 [expr {max($x_leg, $leg)}] [expr {$y + 0.3}]
+    lna_stage_via via1 [expr {min($x_leg, $leg) + 0.02}] 9.25 [expr {max($x_leg, $leg) - 0.02}] 9.9
 }
 
 proc draw_lna_stage {} {
@@ -142,10 +142,10 @@ proc draw_lna_stage {} {
     load lna_stage
     box 0um 0um 0um 0um
     set width 131.8
-    set height 44.4
+    set height 52.4
     set pair 109.3
-    set m1_y 5.6
-    set m2_y 12.7
+    set m1_y 13.6
+    set m2_y 20.7
 
     # input pair, 80 and 40 fingers with a dummy at each end
     # M1 gate resistance from the drawn fingers (2 um wide, contacted at
@@ -167,59 +167,60 @@ proc draw_lna_stage {} {
     for {set j 0} {$j <= 82} {incr j} {
         set x [lna_stage_stripe $pair 82 0.48 $j]
         if {$j % 2 == 1 || $j == 0 || $j == 82} {
-            lna_stage_strap $x $m1_y 2 1.0
+            lna_stage_strap $x $m1_y 2 9
         } else {
-            lna_stage_strap $x $m1_y 2 9.3
+            lna_stage_strap $x $m1_y 2 17.3
         }
     }
     for {set j 0} {$j <= 42} {incr j} {
         set x [lna_stage_stripe $pair 42 0.54 $j]
         if {$j % 2 == 1 || $j == 0 || $j == 42} {
-            lna_stage_strap $x $m2_y 4 8.3
+            lna_stage_strap $x $m2_y 4 16.3
         } else {
-            lna_stage_strap $x $m2_y 4 17.2
+            lna_stage_strap $x $m2_y 4 25.2
         }
     }
 
     # S, CASN and TANK buses
-    lna_paint metal2 [expr {$pair - 19.95}] 1.0 [expr {$pair + 19.95}] 3.0
-    lna_stage_via via2 [expr {$pair - 19.85}] 1.1 [expr {$pair + 19.85}] 2.9
-    lna_stage_port S 4 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.1
-    lna_paint metal2 [expr {$pair - 19.4}] 8.3 [expr {$pair + 19.4}] 9.3
-    lna_paint metal2 [expr {$pair - 11.5}] 16.2 [expr {$pair + 11.5}] 17.2
-    lna_stage_via via2 [expr {$pair - 11.4}] 16.3 [expr {$pair + 11.4}] 17.1
-    lna_paint metal3 [expr {$pair - 11.5}] 16.2 130.2 18.2
-    lna_paint metal3 127.3 16.2 130.2 32.0
+    lna_paint metal2 [expr {$pair - 19.95}] 9 [expr {$pair + 19.95}] 11
+    lna_stage_via via2 [expr {$pair - 19.85}] 9.1 [expr {$pair + 19.85}] 10.9
+    lna_paint metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 9.1
+    lna_stage_port S 4 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.0
+    lna_paint metal2 [expr {$pair - 19.4}] 16.3 [expr {$pair + 19.4}] 17.3
+    lna_paint metal2 [expr {$pair - 11.5}] 24.2 [expr {$pair + 11.5}] 25.2
+    lna_stage_via via2 [expr {$pair - 11.4}] 24.3 [expr {$pair + 11.4}] 25.1
+    lna_paint metal3 [expr {$pair - 11.5}] 24.2 130.2 26.2
+    lna_paint metal3 127.3 24.2 130.2 32.0
     lna_stage_port TANK 5 metal3 130.2 28.0 $width 32.0
 
     # gate links, met2 for GATE and met3 for IBC
     foreach link [list [expr {$pair - 21.7}] [expr {$pair + 20.9}]] {
-        lna_paint metal2 $link 3.2 [expr {$link + 0.8}] 8.0
-        lna_stage_via via1 [expr {$link + 0.1}] 3.26 [expr {$link + 0.7}] 4.01
-        lna_stage_via via1 [expr {$link + 0.1}] 7.19 [expr {$link + 0.7}] 7.94
-        lna_stage_stack 2 4 [expr {$link + 0.1}] 4.4 [expr {$link + 0.7}] 6.8
+        lna_paint metal2 $link 11.2 [expr {$link + 0.8}] 16
+        lna_stage_via via1 [expr {$link + 0.1}] 11.26 [expr {$link + 0.7}] 12.01
+        lna_stage_via via1 [expr {$link + 0.1}] 15.19 [expr {$link + 0.7}] 15.94
+        lna_stage_stack 2 4 [expr {$link + 0.1}] 12.4 [expr {$link + 0.7}] 14.8
     }
-    lna_paint metal4 [expr {$pair - 21.7}] 4.34 [expr {$pair + 21.7}] 6.86
+    lna_paint metal4 [expr {$pair - 21.7}] 12.34 [expr {$pair + 21.7}] 14.86
     foreach link [list [expr {$pair - 13.7}] [expr {$pair + 12.9}]] {
-        lna_paint metal3 $link 9.5 [expr {$link + 0.8}] 15.9
-        lna_stage_stack 1 3 [expr {$link + 0.1}] 9.56 [expr {$link + 0.7}] 10.11
-        lna_stage_stack 1 3 [expr {$link + 0.1}] 15.29 [expr {$link + 0.7}] 15.84
+        lna_paint metal3 $link 17.5 [expr {$link + 0.8}] 23.9
+        lna_stage_stack 1 3 [expr {$link + 0.1}] 17.56 [expr {$link + 0.7}] 18.11
+        lna_stage_stack 1 3 [expr {$link + 0.1}] 23.29 [expr {$link + 0.7}] 23.84
     }
 
     # ring ties to the VSS track
-    lna_paint metal1 77.6 4.6 84.285 6.6
-    lna_paint metal1 87.115 4.6 89.165 6.6
+    lna_paint metal1 77.6 12.6 84.285 14.6
+    lna_paint metal1 87.115 12.6 89.165 14.6
     foreach ring {84.085 87.145 88.965} {
-        lna_paint viali $ring 4.8 [expr {$ring + 0.17}] 6.4
+        lna_paint viali $ring 12.8 [expr {$ring + 0.17}] 14.4
     }
-    lna_paint metal1 77.6 11.7 84.705 13.7
-    lna_paint metal1 86.695 11.7 87.705 13.7
-    lna_paint metal1 89.695 11.7 97.505 13.7
+    lna_paint metal1 77.6 19.7 84.705 21.7
+    lna_paint metal1 86.695 19.7 87.705 21.7
+    lna_paint metal1 89.695 19.7 97.505 21.7
     foreach ring {84.505 86.725 87.505 89.725 97.305} {
-        lna_paint viali $ring 11.8 [expr {$ring + 0.17}] 13.6
+        lna_paint viali $ring 19.8 [expr {$ring + 0.17}] 21.6
     }
-    lna_stage_via via1 77.7 4.8 78.5 6.4
-    lna_stage_via via1 77.7 11.8 78.5 13.6
+    lna_stage_via via1 77.7 12.8 78.5 14.4
+    lna_stage_via via1 77.7 19.8 78.5 21.6
 
     # replicas beside the pair
     lna_stage_place MR1 sky130_fd_pr__nfet_01v8 85.7 $m1_y 0 w 2 l 0.15 nf 4
@@ -227,71 +228,71 @@ proc draw_lna_stage {} {
     lna_stage_place MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
 
     # MR1 gate to the IB1 track
-    lna_paint metal1 79.0 3.2 86.085 4.44
-    lna_paint metal1 79.0 6.76 86.565 8.0
-    lna_stage_via via1 79.1 3.3 79.7 4.34
-    lna_stage_via via1 79.1 6.86 79.7 7.9
+    lna_paint metal1 79.0 11.2 86.085 12.44
+    lna_paint metal1 79.0 14.76 86.565 16
+    lna_stage_via via1 79.1 11.3 79.7 12.34
+    lna_stage_via via1 79.1 14.86 79.7 15.9
     foreach j {0 1 2 3 4} {
         set x [expr {85.7 + ($j - 2) * 0.48}]
         if {$j % 2 == 0} {
-            lna_stage_strap $x $m1_y 2 2.3
+            lna_stage_strap $x $m1_y 2 10.3
         } else {
-            lna_stage_strap $x $m1_y 2 9.1
+            lna_stage_strap $x $m1_y 2 17.1
         }
     }
-    lna_paint metal2 80.2 1.2 86.79 3.0
-    lna_paint metal2 80.2 1.2 83.5 9.7
-    lna_paint metal2 85.03 8.4 86.37 9.1
+    lna_paint metal2 80.2 9.2 86.79 11
+    lna_paint metal2 80.2 9.2 83.5 17.7
+    lna_paint metal2 85.03 16.4 86.37 17.1
 
     # MR2 and MC gate bars, MC drain onto the top one
-    lna_paint metal1 85.285 9.5 92.0 10.54
-    lna_paint metal1 85.825 14.86 92.0 15.9
-    lna_paint metal1 88.585 14.5 88.815 14.86
-    lna_paint metal2 91.2 9.5 92.0 15.9
-    lna_stage_via via1 91.3 9.6 91.9 10.44
-    lna_stage_via via1 91.3 14.96 91.9 15.8
-    lna_stage_strap 85.16 $m2_y 4 8.4
-    lna_stage_strap 86.24 $m2_y 4 8.4
-    lna_stage_strap 85.7 $m2_y 4 16.7
-    lna_stage_via via1 85.57 16.1 85.83 16.7
-    lna_paint metal1 79.0 16.1 85.9 16.7
-    lna_stage_via via1 79.1 16.1 79.7 16.7
-    lna_stage_strap 88.16 $m2_y 4 16.2
-    lna_stage_strap 89.24 $m2_y 4 16.2
-    lna_paint metal2 88.03 16.0 89.37 35.3
+    lna_paint metal1 85.285 17.5 92.0 18.54
+    lna_paint metal1 85.825 22.86 92.0 23.9
+    lna_paint metal1 88.585 22.5 88.815 22.86
+    lna_paint metal2 91.2 17.5 92.0 23.9
+    lna_stage_via via1 91.3 17.6 91.9 18.44
+    lna_stage_via via1 91.3 22.96 91.9 23.8
+    lna_stage_strap 85.16 $m2_y 4 16.4
+    lna_stage_strap 86.24 $m2_y 4 16.4
+    lna_stage_strap 85.7 $m2_y 4 24.7
+    lna_stage_via via1 85.57 24.1 85.83 24.7
+    lna_paint metal1 79.0 24.1 85.9 24.7
+    lna_stage_via via1 79.1 24.1 79.7 24.7
+    lna_stage_strap 88.16 $m2_y 4 24.2
+    lna_stage_strap 89.24 $m2_y 4 24.2
+    lna_paint metal2 88.03 24 89.37 43.3
 
     # VSS and IB1 tracks
-    lna_paint metal2 77.6 0.0 78.6 21.5
-    lna_paint metal2 79.0 0.35 79.8 38.6
-    lna_stage_via via1 79.1 0.4 79.7 1.0
+    lna_paint metal2 77.6 8 78.6 29.5
+    lna_paint metal2 79.0 8.35 79.8 46.6
+    lna_stage_via via1 79.1 8.4 79.7 9
 
     # IBC down to the cascode gates
-    lna_paint metal4 91.2 10.6 92.7 44.0
-    lna_stage_via via3 91.3 10.7 92.6 11.7
-    lna_paint metal3 91.2 10.6 96.4 11.8
-    lna_stage_via via2 91.3 10.7 91.9 11.7
+    lna_paint metal4 91.2 18.6 92.7 52
+    lna_stage_via via3 91.3 18.7 92.6 19.7
+    lna_paint metal3 91.2 18.6 96.4 19.8
+    lna_stage_via via2 91.3 18.7 91.9 19.7
 
     # RCAS
-    lna_stage_place RCAS sky130_fd_pr__res_high_po_1p41 83.7 27.375 0 l 11.73
-    lna_paint metal1 83.2 18.75 84.2 19.6
-    lna_paint viali 83.3 18.78 84.1 18.95
-    lna_stage_stack 1 3 83.3 20.5 84.1 21.3
-    lna_paint metal1 83.2 34.4 89.37 35.2
-    lna_stage_via via1 88.1 34.5 89.3 35.1
+    lna_stage_place RCAS sky130_fd_pr__res_high_po_1p41 83.7 35.375 0 l 11.73
+    lna_paint metal1 83.2 26.75 84.2 27.6
+    lna_paint viali 83.3 26.78 84.1 26.95
+    lna_stage_stack 1 3 83.3 28.5 84.1 29.3
+    lna_paint metal1 83.2 42.4 89.37 43.2
+    lna_stage_via via1 88.1 42.5 89.3 43.1
 
     # CVB1, plates fed on met3 from the lane
-    lna_stage_place CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 30.5 0 w 20 l 20
-    lna_stage_via via2 77.7 20.4 78.5 21.4
-    lna_paint metal3 77.6 20.3 105.1 21.5
-    lna_stage_via via2 79.1 37.7 79.7 38.5
-    lna_paint metal3 79.0 37.6 103.3 38.6
-    lna_stage_via via3 102.5 37.7 103.3 38.5
-    lna_paint metal4 102.4 37.6 105.8 38.6
+    lna_stage_place CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 38.5 0 w 20 l 20
+    lna_stage_via via2 77.7 28.4 78.5 29.4
+    lna_paint metal3 77.6 28.3 105.1 29.5
+    lna_stage_via via2 79.1 45.7 79.7 46.5
+    lna_paint metal3 79.0 45.6 103.3 46.6
+    lna_stage_via via3 102.5 45.7 103.3 46.5
+    lna_paint metal4 102.4 45.6 105.8 46.6
 
     # CBLK units, bottom-plate contacts turned to the middle
     set cblk_left 45.195
     set cblk_right [expr {$cblk_left + 20.79}]
-    set cblk_bottom 12.065
+    set cblk_bottom 20.065
     set cblk_top [expr {$cblk_bottom + 20.9}]
     lna_stage_place CBLK1 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_bottom 0 w 18.93 l 18.93
     lna_stage_place CBLK2 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_bottom h w 18.93 l 18.93
@@ -305,69 +306,74 @@ proc draw_lna_stage {} {
     lna_paint metal4 [expr {$cblk_right - 8.54}] [expr {$cblk_bottom + 9.2}] [expr {$cblk_right + 10.0}] [expr {$cblk_top - 9.2}]
     lna_paint metal4 [expr {$cblk_left + 8.3}] [expr {$cblk_bottom + 9.935}] [expr {$cblk_right - 8.3}] [expr {$cblk_top - 9.935}]
     set middle [expr {($cblk_left + $cblk_right) / 2.0}]
-    lna_stage_port G 3 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] [expr {$cblk_bottom - 9.6}]
-    lna_paint metal4 [expr {$cblk_right + 9.5}] 3.4 [expr {$pair - 20.9}] 7.8
+    lna_paint metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] [expr {$cblk_bottom - 9.6}]
+    lna_stage_port G 3 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0
+    lna_paint metal4 [expr {$cblk_right + 9.5}] 11.4 [expr {$pair - 20.9}] 15.8
 
     # RDEG in four pieces of 25.2 um under CBLK, REPS in at the top
     # the plain met1 heads, joins and vias add about 2 ohm that the
     # extraction does not see, and the pieces sit next to MR1 and end on
     # the VSS rail to keep it at that
     foreach piece {1 2 3 4} {
-        lna_stage_place RDEG$piece sky130_fd_pr__res_generic_m1 62.885 [expr {1.2 + 2.0 * $piece}] 90 w 0.8 l 25.2
+        lna_stage_place RDEG$piece sky130_fd_pr__res_generic_m1 62.885 [expr {9.2 + 2.0 * $piece}] 90 w 0.8 l 25.2
     }
-    lna_paint metal1 48.0 2.7 50.2 5.7
-    lna_paint metal1 75.5 4.7 77.3 7.7
-    lna_paint metal1 48.0 6.7 50.2 9.7
-    lna_paint metal1 75.5 1.19 77.3 3.7
-    lna_paint metal1 72.0 1.19 77.3 2.5
-    lna_stage_via via1 72.1 1.25 77.2 1.9
-    lna_paint metal1 75.5 8.2 83.4 9.7
-    lna_stage_via via1 80.3 8.3 83.3 9.6
+    lna_paint metal1 48.0 10.7 50.2 13.7
+    lna_paint metal1 75.5 12.7 77.3 15.7
+    lna_paint metal1 48.0 14.7 50.2 17.7
+    lna_paint metal1 75.5 9.19 77.3 11.7
+    lna_paint metal1 72.0 9.19 77.3 10.5
+    lna_stage_via via1 72.1 9.25 77.2 9.9
+    lna_paint metal1 75.5 16.2 83.4 17.7
+    lna_stage_via via1 80.3 16.3 83.3 17.6
 
     # CVCAS and the IBC stub
     # the stub drops to met2 at once and met4 is reached below the
     # capacitor, because met3 must keep 1.34 um from the MIM (capm.11)
-    lna_stage_place CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 26.9 0 w 30 l 30
+    lna_stage_place CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 34.9 0 w 30 l 30
     lna_stage_port IBC 7 metal3 0 15.5 0.6 16.5
     lna_stage_via via2 0.16 15.6 0.44 16.4
     lna_paint metal2 0.1 15.54 1.7 16.46
-    lna_paint metal2 1.2 4.1 1.7 16.46
-    lna_stage_via via1 1.25 4.15 1.65 4.65
-    lna_stage_stack 2 4 1.25 7.6 1.65 8.2
-    lna_paint metal4 1.19 7.54 2.5 12.6
-    lna_paint metal4 20.0 41.5 24.0 44.0
-    lna_paint metal4 20.0 42.95 92.7 44.0
-    lna_paint metal3 16.5 1.2 18.5 11.8
-    lna_stage_via via2 16.6 1.3 18.4 1.9
+    lna_paint metal2 1.2 12.1 1.7 16.46
+    lna_stage_via via1 1.25 12.15 1.65 12.65
+    lna_stage_stack 2 4 1.25 15.6 1.65 16.2
+    lna_paint metal4 1.19 15.54 2.5 20.6
+    lna_paint metal4 20.0 49.5 24.0 52
+    lna_paint metal4 20.0 50.95 92.7 52
+    lna_paint metal3 16.5 9.2 18.5 19.8
+    lna_stage_via via2 16.6 9.3 18.4 9.9
 
     # RB, IB1 end left, GATE end up to CBLK1
     lna_stage_port IB1 6 metal3 0 9.5 7.3 10.5
-    lna_stage_stack 1 3 6.6 9.6 7.2 10.4
-    lna_paint metal1 6.5 0.35 7.3 10.46
-    lna_paint metal1 6.5 0.35 79.8 1.05
-    lna_stage_place RB sky130_fd_pr__res_high_po_0p35 16.5 8.0 90 l 23
-    lna_paint metal1 4.9 7.8 6.6 8.2
-    lna_paint metal1 28.0 7.8 31.7 8.2
-    lna_stage_stack 1 4 31.0 7.7 31.6 8.3
-    lna_paint metal4 30.9 7.5 35.5 8.5
-    lna_paint viali 15.1 7.175 15.5 7.345
-    lna_paint metal1 15.0 1.19 15.6 7.4
-    lna_stage_via via1 15.06 1.25 15.54 1.9
+    lna_paint metal3 6.5 9.5 7.3 11.5
+    lna_stage_stack 1 3 6.6 10.7 7.2 11.4
+    lna_paint metal1 6.5 8.35 7.3 18.46
+    lna_paint metal1 6.5 8.35 79.8 9.05
+    lna_stage_place RB sky130_fd_pr__res_high_po_0p35 16.5 16 90 l 23
+    lna_paint metal1 4.9 15.8 6.6 16.2
+    lna_paint metal1 28.0 15.8 31.7 16.2
+    lna_stage_stack 1 4 31.0 15.7 31.6 16.3
+    lna_paint metal4 30.9 15.5 35.5 16.5
+    lna_paint viali 15.1 15.175 15.5 15.345
+    lna_paint metal1 15.0 9.19 15.6 15.4
+    lna_stage_via via1 15.06 9.25 15.54 9.9
 
     # power-down switches
-    lna_stage_place MPD3 sky130_fd_pr__nfet_01v8 3.0 4.4 0 w 1 l 0.15 nf 1
-    lna_stage_place MPD2 sky130_fd_pr__nfet_01v8 9.5 4.4 0 w 1 l 0.15 nf 1
-    lna_stage_place MPD1 sky130_fd_pr__nfet_01v8 29.0 4.4 0 w 1 l 0.15 nf 1
-    lna_stage_switch 3.0 4.4 -1 1.2 4.7
-    lna_stage_switch 9.5 4.4 -1 7.0 11.2
-    lna_stage_switch 29.0 4.4 1 30.1 27.3
-    lna_paint metal1 29.6 4.1 30.1 8.2
-    lna_paint metal2 2.7 4.95 33.65 5.55
-    lna_paint metal2 33.15 4.95 33.65 44.06
-    lna_stage_port PD 8 metal3 32.9 43.4 33.9 $height
-    lna_stage_via via2 33.2 43.5 33.6 44.0
+    lna_stage_place MPD3 sky130_fd_pr__nfet_01v8 3.0 12.4 0 w 1 l 0.15 nf 1
+    lna_stage_place MPD2 sky130_fd_pr__nfet_01v8 9.5 12.4 0 w 1 l 0.15 nf 1
+    lna_stage_place MPD1 sky130_fd_pr__nfet_01v8 29.0 12.4 0 w 1 l 0.15 nf 1
+    lna_stage_switch 3.0 12.4 -1 1.2 4.7
+    lna_stage_switch 9.5 12.4 -1 7.0 11.2
+    lna_stage_switch 29.0 12.4 1 30.1 27.3
+    lna_paint metal1 29.6 12.1 30.1 16.2
+    lna_paint metal2 2.7 12.95 33.65 13.55
+    lna_paint metal2 33.15 12.95 33.65 52.06
+    lna_stage_port PD 8 metal3 32.9 51.4 33.9 $height
+    lna_stage_via via2 33.2 51.5 33.6 52
 
     # rails
-    lna_stage_port VSS 2 metal2 0.2 0 78.6 2.0
-    lna_stage_port VDD 1 metal3 111.2 43.4 115.2 $height
+    lna_paint metal2 0.2 0 78.6 10
+    lna_paint metal1 0 0 $width 2.0
+    lna_stage_port VSS 2 metal2 0 0 $width 2.0
+    lna_paint via1 0.06 0.06 [expr {$width - 0.06}] 1.94
+    lna_stage_port VDD 1 metal3 111.2 51.4 115.2 $height
 }
