@@ -67,12 +67,12 @@ proc lna_stage_strap {x y w y_end} {
     lna_paint metal2 [expr {$x - 0.13}] [expr {min($y_end, $near - 0.03)}] [expr {$x + 0.13}] [expr {max($y_end, $near + 0.03)}]
 }
 
-# gate bars at both ends of the inner fingers, met1 out to x_left and x_right
+# gate bars at both ends of the inner fingers, inside the guard ring
 # below l = 0.26 um the generator contacts each finger at one end only,
 # alternating; a contact is added at the other end of every inner finger
 # and the poly heads are merged into one bar, while the dummies at either
 # end keep their own heads 0.21 um clear of it
-proc lna_stage_gate_bars {x y w length nf x_left x_right reach} {
+proc lna_stage_gate_bars {x y w length nf} {
     set pitch [lna_stage_pitch $length]
     set first [lna_stage_finger $x $nf $pitch 2]
     set last [lna_stage_finger $x $nf $pitch [expr {$nf - 1}]]
@@ -89,8 +89,7 @@ proc lna_stage_gate_bars {x y w length nf x_left x_right reach} {
         }
     }
     lna_stage_band locali [expr {$first + $shift - 0.165}] [expr {$last + 0.165}] $y $w -1 0.19 0.36
-    lna_stage_band metal1 [expr {min($first - $clear, $first + $shift - 0.145)}] [expr {$last + 0.165}] $y $w -1 0.16 $reach
-    lna_stage_band metal1 $x_left $x_right $y $w -1 0.53 $reach
+    lna_stage_band metal1 [expr {min($first - $clear, $first + $shift - 0.145)}] [expr {$last + 0.165}] $y $w -1 0.16 0.53
 
     # top bar
     lna_stage_band poly [expr {$first - 0.165}] [expr {$last + $clear}] $y $w 1 0.11 0.44
@@ -102,8 +101,41 @@ proc lna_stage_gate_bars {x y w length nf x_left x_right reach} {
         }
     }
     lna_stage_band locali [expr {$first - 0.165}] [expr {$last - $shift + 0.165}] $y $w 1 0.19 0.36
-    lna_stage_band metal1 [expr {$first - 0.165}] [expr {max($last + $clear, $last - $shift + 0.145)}] $y $w 1 0.16 $reach
-    lna_stage_band metal1 $x_left $x_right $y $w 1 0.53 $reach
+    lna_stage_band metal1 [expr {$first - 0.165}] [expr {max($last + $clear, $last - $shift + 0.145)}] $y $w 1 0.16 0.53
+}
+
+# gate bars up to a strap on met3 or met4 over the device, every fourth
+# stripe, in the gaps that the straps leave: under the bottom bar at drain
+# stripes, over the top bar at source stripes
+proc lna_stage_gate_taps {x y w length nf top} {
+    set pitch [lna_stage_pitch $length]
+    foreach side {-1 1} first {2 3} {
+        set bar [expr {$y + $side * ($w / 2.0 + 0.345)}]
+        set via [expr {$y + $side * 0.6}]
+        for {set j $first} {$j < $nf - 1} {incr j 4} {
+            set xs [lna_stage_stripe $x $nf $pitch $j]
+            lna_paint via1 [expr {$xs - 0.13}] [expr {$bar - 0.13}] [expr {$xs + 0.13}] [expr {$bar + 0.13}]
+            lna_paint metal2 [expr {$xs - 0.14}] [expr {min($bar, $via) - 0.185}] [expr {$xs + 0.14}] [expr {max($bar, $via) + 0.185}]
+            lna_paint via2 [expr {$xs - 0.14}] [expr {$via - 0.14}] [expr {$xs + 0.14}] [expr {$via + 0.14}]
+            lna_paint metal3 [expr {$xs - 0.22}] [expr {$via - 0.28}] [expr {$xs + 0.22}] [expr {$via + 0.28}]
+            if {$top == 4} {
+                lna_paint via3 [expr {$xs - 0.16}] [expr {$via - 0.16}] [expr {$xs + 0.16}] [expr {$via + 0.16}]
+            }
+        }
+    }
+}
+
+# mcon and met1 on the whole of a generated guard ring, given the outer edge
+# of its li
+proc lna_stage_ring_metal {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.17}] $x1 [expr {$y2 - 0.17}] $x2 $y2] {
+        lna_paint viali $a $b $c $d
+        lna_paint metal1 [expr {$a - 0.06}] [expr {$b - 0.03}] [expr {$c + 0.06}] [expr {$d + 0.03}]
+    }
+    foreach {a b c d} [list $x1 $y1 [expr {$x1 + 0.17}] $y2 [expr {$x2 - 0.17}] $y1 $x2 $y2] {
+        lna_paint viali $a $b $c $d
+        lna_paint metal1 [expr {$a - 0.03}] [expr {$b - 0.06}] [expr {$c + 0.03}] [expr {$d + 0.06}]
+    }
 }
 
 # dummy heads to their outer stripes
@@ -158,9 +190,11 @@ proc draw_lna_stage {} {
         [expr {$finger / 80}] [expr {$finger / 80 + 0.3}]]
     lna_stage_place M1 sky130_fd_pr__nfet_01v8 $pair $m1_y 0 w 2 l 0.15 nf 82
     lna_stage_place M2 sky130_fd_pr__nfet_01v8 $pair $m2_y 0 w 4 l 0.25 nf 42
-    lna_stage_gate_bars $pair $m1_y 2 0.15 82 [expr {$pair - 21.7}] [expr {$pair + 21.7}] 1.4
+    lna_stage_gate_bars $pair $m1_y 2 0.15 82
+    lna_stage_gate_taps $pair $m1_y 2 0.15 82 4
     lna_stage_dummy_ties $pair $m1_y 2 0.15 82
-    lna_stage_gate_bars $pair $m2_y 4 0.25 42 [expr {$pair - 13.7}] [expr {$pair + 13.7}] 1.2
+    lna_stage_gate_bars $pair $m2_y 4 0.25 42
+    lna_stage_gate_taps $pair $m2_y 4 0.25 42 3
     lna_stage_dummy_ties $pair $m2_y 4 0.25 42
 
     # source and drain straps, dummies with the sources
@@ -193,19 +227,23 @@ proc draw_lna_stage {} {
     lna_paint metal3 127.3 24.2 130.2 32.0
     lna_stage_port TANK 5 metal3 130.2 28.0 $width 32.0
 
-    # gate links, met2 for GATE and met3 for IBC
-    foreach link [list [expr {$pair - 21.7}] [expr {$pair + 20.9}]] {
-        lna_paint metal2 $link 11.2 [expr {$link + 0.8}] 16
-        lna_stage_via via1 [expr {$link + 0.1}] 11.26 [expr {$link + 0.7}] 12.01
-        lna_stage_via via1 [expr {$link + 0.1}] 15.19 [expr {$link + 0.7}] 15.94
-        lna_stage_stack 2 4 [expr {$link + 0.1}] 12.4 [expr {$link + 0.7}] 14.8
+    # gate straps, met4 for GATE and met3 for IBC
+    lna_paint metal4 [expr {$pair - 21.7}] 12.34 [expr {$pair + 20.4}] 14.86
+    lna_paint metal3 95.6 19.2 [expr {$pair + 11.4}] 21.6
+
+    # guard rings in metal, tied to the strip below, to the right edge and
+    # across to the VSS track on the left
+    # the ties are combs of 2 um teeth, because met1 over 3 um wide would
+    # need 0.28 um to the gate bars inside the rings
+    lna_stage_ring_metal 88.965 11.73 129.635 15.47
+    lna_stage_ring_metal 97.305 17.83 121.295 23.57
+    for {set tooth 104.0} {$tooth < 127.0} {set tooth [expr {$tooth + 3.0}]} {
+        lna_paint metal1 $tooth 2.0 [expr {$tooth + 2.0}] 11.93
     }
-    lna_paint metal4 [expr {$pair - 21.7}] 12.34 [expr {$pair + 21.7}] 14.86
-    foreach link [list [expr {$pair - 13.7}] [expr {$pair + 12.9}]] {
-        lna_paint metal3 $link 17.5 [expr {$link + 0.8}] 23.9
-        lna_stage_stack 1 3 [expr {$link + 0.1}] 17.56 [expr {$link + 0.7}] 18.11
-        lna_stage_stack 1 3 [expr {$link + 0.1}] 23.29 [expr {$link + 0.7}] 23.84
-    }
+    lna_paint metal1 97.075 15.27 121.525 18.03
+    lna_paint metal1 129.405 2.0 $width 23.6
+    lna_paint metal1 121.095 16.0 $width 18.0
+    lna_paint metal1 121.095 20.0 $width 22.0
 
     # ring ties to the VSS track
     lna_paint metal1 77.6 12.6 84.285 14.6
