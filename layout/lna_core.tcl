@@ -9,7 +9,7 @@ foreach part {drawing lna_bias lna_stage lna_bank lna_follower} {
 proc lna_core_label {name layer x1 y1 x2 y2} {
     lna_paint $layer $x1 $y1 $x2 $y2
     label $name c $layer
-    port make [expr {[lsearch {VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0} $name] + 1}]
+    port make [expr {[lsearch {VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0} $name] + 1}]
 }
 
 proc draw_lna_core {} {
@@ -55,7 +55,7 @@ proc draw_lna_core {} {
             B0 {0 19.5 1 20.5} IB1 {90.7 9.5 91.7 10.5} IBC {90.7 15.5 91.7 16.5} VSS {0 0 91.7 1.2}
         }
         lna_stage {
-            VDD {111.2 51.4 115.2 52.4} PD {32.9 51.4 33.9 52.4} G {53.59 0 57.59 1} S {106.8 0 111.8 1}
+            VDD {111.2 51.4 115.2 52.4} PD {32.9 51.4 33.9 52.4} G {53.59 0 57.59 1} S {106.8 0 111.8 1} VSSK {103.8 0 105.8 1}
             IB1 {0 9.5 0.6 10.5} IBC {0 15.5 0.6 16.5} VSS {0 0 131.8 2}
         }
         lna_bank {
@@ -144,7 +144,7 @@ proc draw_lna_core {} {
         lna_paint metal3 0 $py1 $px2 $py2
         lna_core_label $name metal3 0 $py1 1.0 $py2
     }
-    foreach name {G S} {
+    foreach name {G S VSSK} {
         lassign [dict get $pins lna_stage $name] px1 py1 px2 py2
         lna_paint metal3 $px1 0 $px2 $py2
         lna_core_label $name metal3 $px1 0 $px2 1.0

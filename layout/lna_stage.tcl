@@ -21,6 +21,16 @@ proc lna_stage_stack {from to x1 y1 x2 y2} {
     }
 }
 
+# cuts that Magic puts in a drawn via of w by h
+proc lna_stage_cuts {via w h} {
+    lassign [dict get {viali {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}} $via] border size space
+    set count 1
+    foreach side [list $w $h] {
+        set count [expr {$count * int(floor(($side - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+    }
+    return $count
+}
+
 # generated device with its own origin at (x, y)
 proc lna_stage_place {instance device x y orient args} {
     set cell [magic::gencell_makecell sky130::$device {*}$args]
@@ -300,7 +310,7 @@ proc draw_lna_stage {} {
     lna_paint metal2 88.03 24 89.37 43.3
 
     # VSS and IB1 tracks
-    lna_paint metal2 77.6 8 78.6 29.5
+    lna_paint metal2 77.6 0 78.6 29.5
     lna_paint metal2 79.0 8.35 79.8 46.6
     lna_stage_via via1 79.1 8.4 79.7 9
 
@@ -348,21 +358,41 @@ proc draw_lna_stage {} {
     lna_stage_port G 3 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0
     lna_paint metal4 [expr {$cblk_right + 9.5}] 11.4 [expr {$pair - 20.9}] 15.8
 
-    # RDEG in four pieces of 25.2 um under CBLK, REPS in at the top
+    # RDEG in four pieces under CBLK, REPS in at the top
     # the plain met1 heads, joins and vias add about 2 ohm that the
-    # extraction does not see, and the pieces sit next to MR1 and end on
-    # the VSS rail to keep it at that
+    # extraction does not see, and the pieces sit next to MR1 to keep it at
+    # that; the pieces are shortened by the Kelvin wire below
+    set piece_length 23.85
+    set shorter [expr {25.2 - $piece_length}]
     foreach piece {1 2 3 4} {
-        lna_stage_place RDEG$piece sky130_fd_pr__res_generic_m1 62.885 [expr {9.2 + 2.0 * $piece}] 90 w 0.8 l 25.2
+        lna_stage_place RDEG$piece sky130_fd_pr__res_generic_m1 [expr {75.485 - $piece_length / 2.0}] [expr {9.2 + 2.0 * $piece}] 90 w 0.8 l $piece_length
     }
-    lna_paint metal1 48.0 10.7 50.2 13.7
+    lna_paint metal1 [expr {48.0 + $shorter}] 10.7 [expr {50.2 + $shorter}] 13.7
     lna_paint metal1 75.5 12.7 77.3 15.7
-    lna_paint metal1 48.0 14.7 50.2 17.7
+    lna_paint metal1 [expr {48.0 + $shorter}] 14.7 [expr {50.2 + $shorter}] 17.7
     lna_paint metal1 75.5 9.19 77.3 11.7
-    lna_paint metal1 72.0 9.19 77.3 10.5
-    lna_stage_via via1 72.1 9.25 77.2 9.9
     lna_paint metal1 75.5 16.2 83.4 17.7
     lna_stage_via via1 80.3 16.3 83.3 17.6
+
+    # Kelvin wire from RDEG's ground end to VSSK beside S, carrying nothing else
+    # met2 drops clear of CBLK, since met3 must keep 1.34 um from the MIM
+    lna_stage_via via1 75.6 9.3 77.2 11.6
+    lna_paint metal2 74.0 2.4 77.3 11.66
+    lna_stage_via via2 74.1 2.5 77.2 4.3
+    lna_paint metal3 74.0 2.4 105.8 8.4
+    lna_paint metal3 103.8 0 105.8 2.4
+    lna_stage_port VSSK 9 metal3 103.8 0 105.8 1.0
+    set kelvin [list \
+        via1 [expr {4.5 / [lna_stage_cuts via1 1.6 2.3]}] \
+        met2 [expr {0.125 * (10.45 - 3.4) / 3.3}] \
+        via2 [expr {3.41 / [lna_stage_cuts via2 3.1 1.8]}] \
+        met3 [expr {0.047 * ((104.8 - 75.65) / 6.0 + (5.4 - 0.5) / 2.0)}]]
+    set total 0.0
+    foreach {part ohm} $kelvin {
+        set total [expr {$total + $ohm}]
+    }
+    puts [format "kelvin VSSK %.3f ohm (%s), RDEG %.2f um in four pieces" $total \
+        [join [lmap {part ohm} $kelvin {format "%s %.3f" $part $ohm}] ", "] [expr {4 * $piece_length}]]
 
     # CVCAS and the IBC stub
     # the stub drops to met2 at once and met4 is reached below the
@@ -409,7 +439,7 @@ proc draw_lna_stage {} {
     lna_stage_via via2 33.2 51.5 33.6 52
 
     # rails
-    lna_paint metal2 0.2 0 78.6 10
+    lna_paint metal2 0.2 0 73.7 10
     lna_paint metal1 0 0 $width 2.0
     lna_stage_port VSS 2 metal2 0 0 $width 2.0
     lna_paint via1 0.06 0.06 [expr {$width - 0.06}] 1.94

@@ -16,7 +16,11 @@ xlg PADIN LG VSS ind_gate
 * nfet_01v8 has rgatemod = 0 and the extraction is capacitance only, so it is
 * in series here, where the noise figure holds it
 rgate_m1 LG G 1.9
-xcore VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
+xcore VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
+
+* the Kelvin wire from RDEG's ground end to the VSSK pin, as the stage's
+* layout script prints it; RDEG is shorter by the same amount
+r_rdeg_ground VSSK VSS 0.846
 xls S RETURN VSS ind_source
 xreturn RETURN VSS gnd_return
 xld VDD TANK VSS ind_load

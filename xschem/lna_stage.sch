@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=TANK}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=IB1}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=IBC}
 C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=PD}
+C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=VSSK}
 T {input pair} 0 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -300 0 0 {name=CBLK1 model=cap_mim_m3_1 W=18.93 L=18.93 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -330 0 0 {name=l001 lab=GATE}
@@ -57,10 +58,10 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l19 lab=IB1}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l20 lab=REPS}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l21 lab=VSS}
 T {M1 at 1/20 with the same Vds and finger width, so IB1 sets 2 mA} 840 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_m1.sym} 820 0 0 0 {name=RDEG W=0.8 L=100.8 model=res_generic_m1 mult=1}
+C {sky130_fd_pr/res_generic_m1.sym} 820 0 0 0 {name=RDEG W=0.8 L=95.4 model=res_generic_m1 mult=1}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l22 lab=REPS}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l23 lab=VSS}
-T {16.4 ohm of metal1, 20 times the DC resistance of Ls and the ground return; a poly resistor's contact heads would add about 29 ohm that no model holds} 850 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l23 lab=VSSK}
+T {16.4 ohm of metal1 with the Kelvin wire to VSSK, 20 times the DC resistance of Ls and the ground return; a poly resistor's contact heads would add about 29 ohm that no model holds} 850 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -250 0 0 {name=CVB1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -280 0 0 {name=l26 lab=IB1}
 C {devices/lab_pin.sym} 1100 -220 0 0 {name=l27 lab=VSS}
