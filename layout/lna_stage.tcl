@@ -231,8 +231,8 @@ proc draw_lna_stage {} {
     lna_paint metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 9.1
     lna_stage_port S 4 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.0
     lna_paint metal2 [expr {$pair - 19.4}] 16.3 [expr {$pair + 19.4}] 17.3
-    lna_paint metal2 [expr {$pair - 11.5}] 24.2 [expr {$pair + 11.5}] 25.2
-    lna_stage_via via2 [expr {$pair - 11.4}] 24.3 [expr {$pair + 11.4}] 25.1
+    lna_paint metal2 [expr {$pair - 11.5}] 24.2 [expr {$pair + 11.5}] 26.2
+    lna_stage_via via2 [expr {$pair - 11.4}] 24.3 [expr {$pair + 11.4}] 26.1
     lna_paint metal3 [expr {$pair - 11.5}] 24.2 130.2 26.2
     lna_paint metal3 127.3 24.2 130.2 32.0
     lna_stage_port TANK 5 metal3 130.2 28.0 $width 32.0
@@ -272,6 +272,7 @@ proc draw_lna_stage {} {
 
     # replicas beside the pair
     lna_stage_place MR1 sky130_fd_pr__nfet_01v8 85.7 $m1_y 0 w 2 l 0.15 nf 4
+    puts [format "centroid MR1 to M1 %.1f um" [expr {hypot($pair - 85.7, 0.0)}]]
     lna_stage_place MR2 sky130_fd_pr__nfet_01v8 85.7 $m2_y 0 w 4 l 0.25 nf 2
     lna_stage_place MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
 
@@ -437,6 +438,26 @@ proc draw_lna_stage {} {
     lna_paint metal2 33.15 12.95 33.65 52.06
     lna_stage_port PD 8 metal3 32.9 51.4 33.9 $height
     lna_stage_via via2 33.2 51.5 33.6 52
+
+    # cuts on the supply paths at 2.8 mA, the highest bias code and trim
+    # reference; half the kit's limits at 90 C are 0.18, 0.145 and 0.24 mA
+    set stripe_mcon1 [lna_stage_cuts viali 0.17 [expr {2 - 0.12}]]
+    set stripe_mcon2 [lna_stage_cuts viali 0.17 [expr {4 - 0.12}]]
+    set strap_via1 [lna_stage_cuts via1 0.26 [expr {2 / 2.0 - 0.13}]]
+    set drain_via1 [lna_stage_cuts via1 0.26 [expr {4 / 2.0 - 0.13}]]
+    set ring_mcon 0
+    foreach {w h} {40.67 3.74 23.99 5.74} {
+        incr ring_mcon [expr {2 * [lna_stage_cuts viali $w 0.17] + 2 * [lna_stage_cuts viali 0.17 $h]}]
+    }
+    set paths [list \
+        S mcon [expr {41 * $stripe_mcon1}] S via1 [expr {41 * $strap_via1}] \
+        S via2 [lna_stage_cuts via2 39.7 1.8] \
+        TANK mcon [expr {20 * $stripe_mcon2}] TANK via1 [expr {20 * $drain_via1}] \
+        TANK via2 [lna_stage_cuts via2 22.8 1.8] \
+        VSS mcon $ring_mcon VSS via1 [lna_stage_cuts via1 [expr {$width - 0.12}] 1.88]]
+    foreach {path via cuts} $paths {
+        puts [format "stage path %-4s %-4s %5d cuts %.4f mA a cut" $path $via $cuts [expr {2.8 / $cuts}]]
+    }
 
     # rails
     lna_paint metal2 0.2 0 73.7 10
