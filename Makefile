@@ -35,11 +35,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/lna_core.gds
 
+# Magic exits 0 on a Tcl error, so the outputs are removed first and checked after
 build/layout/lna_core.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
+	@rm -f $@ build/layout/lna_core_paths.spice
 	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || { tail -20 build/layout/lna_core.log; exit 1; }
-	@grep '^centroid\|^gate resistance\|^lna_core' build/layout/lna_core.log || true
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@grep '^centroid\|^gate resistance\|^lna_core\|^path\|^  ' build/layout/lna_core.log || true
+	@test -s $@ || { grep -i 'error\|path check' build/layout/lna_core.log | tail -5; echo "magic wrote no $@"; exit 1; }
+	@test -s build/layout/lna_core_paths.spice || { echo "magic wrote no build/layout/lna_core_paths.spice"; exit 1; }
 
 # the Verilog-A model and the wake bench's tone source, compiled for ngspice's OSDI
 model: build/model/geltrimlna.osdi build/model/tone.osdi
@@ -73,6 +76,7 @@ frames:
 test: netlists layout model register
 	tclsh tests/run.tcl
 	signoff run signoff/lna_core.toml
+	signoff run signoff/lna_core_rc.toml
 	signoff run $(CONFIG)
 
 results: netlists layout model register
@@ -83,12 +87,21 @@ clean:
 
 # crossings of the specification's ranges, outside CI; ss_cold is one of the five corners
 CROSSINGS := ss_cold ss_hot_low ff_cold_high ff_hot_1v62
+# bond wires of 0.5 and 2 nH for the 1 nH of every bench, at the two extreme corners
+SUPPLY_CROSSINGS := 0.5e-9 2e-9
 
 crossings: netlists layout
-	@{ echo "# written by make crossings: signoff sim at each crossing on the extracted lna_core with its Pi models, iref_scale 1.0"; \
+	@{ echo "# written by make crossings: signoff sim at each crossing on the extracted lna_core with its Pi models, iref_scale 1.0, then bond wires of 0.5 and 2 nH at ss_hot and ff_cold"; \
 	for corner in $(CROSSINGS); do \
 	    for bench in sparam noise supply bias tran trim; do \
 	        signoff sim crossings/geltrimlna-crossings.toml $$bench --corner $$corner --samples 0 --at iref_scale=1.0 2>&1 | grep -v "^Not a sign-off"; \
+	    done; \
+	done; \
+	for supply in $(SUPPLY_CROSSINGS); do \
+	    for corner in ss_hot ff_cold; do \
+	        for bench in sparam noise supply bias tran; do \
+	            signoff sim crossings/geltrimlna-crossings.toml $$bench --corner $$corner --samples 0 --at l_supply=$$supply 2>&1 | grep -v "^Not a sign-off"; \
+	        done; \
 	    done; \
 	done; } | tee crossings/results.txt
 

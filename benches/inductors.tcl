@@ -2,7 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl yparams.tcl]
 
 set library [file join $root spice inductors.spice]
-set models {gate ind_gate source ind_source load ind_load}
+set models {gate ind_gate source ind_source load ind_load supply supply}
 
 proc stop {message} {
     puts stderr "inductors: $message"
@@ -29,8 +29,10 @@ proc stated_values {path} {
     set count 0
     foreach line $lines {
         incr count
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> name ports]} {
             set current [string tolower $name]
+            set ports [lsearch -all -inline -not [regexp -all -inline {\S+} $ports] *=*]
+            dict set values $current ports [llength $ports]
             continue
         }
         if {[regexp -nocase {^\.ends} $line]} {
@@ -45,7 +47,7 @@ proc stated_values {path} {
         if {[llength $pairs] % 2} {
             stop "$path line $count: stated values are not key-value pairs"
         }
-        set entry [dict create]
+        set entry [dict get $values $current]
         foreach {key text} $pairs {
             dict set entry $key [yparams::value $text "$path line $count"]
         }
@@ -54,7 +56,7 @@ proc stated_values {path} {
     return $values
 }
 
-proc run_deck {directory label cell frequency} {
+proc run_deck {directory label cell frequency ports} {
     global library
     set deck [file join $directory $label.sp]
     set log [file join $directory $label.log]
@@ -66,7 +68,8 @@ proc run_deck {directory label cell frequency} {
     puts $handle ".include \"$::env(SIGNOFF_HEADER)\""
     puts $handle ".include \"$::env(SIGNOFF_NETLIST)\""
     puts $handle ".include \"$library\""
-    puts $handle "xdut p1 p2 0 $cell"
+    # a two-terminal model has no ground of its own
+    puts $handle [expr {$ports == 2 ? "xdut p1 p2 $cell" : "xdut p1 p2 0 $cell"}]
     puts $handle "vport1 p1 0 dc 0 ac 1 portnum 1 z0 50"
     puts $handle "vport2 p2 0 dc 0 ac 1 portnum 2 z0 50"
     puts $handle ".control"
@@ -125,7 +128,7 @@ foreach {label cell} $models {
     }
     set frequency [dict get $values f]
 
-    set data [run_deck $directory $label $cell $frequency]
+    set data [run_deck $directory $label $cell $frequency [dict get $values ports]]
     if {[catch {yparams::inductor $data $frequency} measured]} {
         stop $measured
     }

@@ -46,14 +46,6 @@ proc lna_bank_plane {x1 y1 x2 y2 {top metal2}} {
     }
 }
 
-# cuts of one contact layer as written to GDS, inside a box
-proc lna_bank_cuts {layer x1 y1 x2 y2} {
-    box values [lna_um $x1] [lna_um $y1] [lna_um $x2] [lna_um $y2]
-    cif see $layer
-    set count [feedback count]
-    feedback clear
-    return $count
-}
 
 proc draw_lna_bank {} {
     set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
@@ -104,6 +96,7 @@ proc draw_lna_bank {} {
     # and via2 stays under it, clear of the plate's met4 strip
     set plate_x1 [expr {$fix_x - $fixside / 2.0 - 0.2}]
     set plate_x2 [expr {$fix_x + $fixside / 2.0 + 6.7}]
+    set ::lna_bank_plate [list $plate_x1 $plate_x2]
     set plate_y [expr {$fix_y - 12.03}]
     lna_paint metal3 $plate_x1 0 $plate_x2 [expr {$plate_y + 0.3}]
     lna_paint via2 [expr {$plate_x1 + 0.2}] 2.0 [expr {$plate_x2 - 0.2}] [expr {$plate_y - 0.1}]
@@ -257,28 +250,18 @@ proc draw_lna_bank {} {
     lna_bank_port VSS 2 metal3 154.5 [expr {$height - 1.0}] $width $height
     lna_bank_port VSS 2 metal2 0 0 $width 2.0
 
-    # return paths: cuts at each layer change and their current at the
-    # tank's largest swing, 0.1 V at 2.4 GHz (the bank carries no dc)
-    set radians [expr {2 * 3.14159265 * 2.4e9}]
-    set fix_ma [expr {$radians * 0.99e-12 * 0.1 * 1e3}]
-    set unit_ma [expr {$radians * 153e-15 * 0.1 * 1e3}]
-    set cuts [lna_bank_cuts VIA2 $plate_x1 0 $plate_x2 $plate_y]
-    puts [format "bank path cfix plate met3 to met2 via2 %d cuts %.4f mA a cut (%.1f mA rf)" $cuts [expr {$fix_ma / $cuts}] $fix_ma]
-    set cuts [lna_bank_cuts VIA1 1.0 0 32.2 [expr {$fix_y + $fixside / 2.0}]]
-    puts [format "bank path cfix plane met2 to met1 via1 %d cuts %.4f mA a cut" $cuts [expr {$fix_ma / $cuts}]]
+    # return paths in the core's table: CFIX's plate down to the bottom edge,
+    # and one unit's switch sources
+    paths::wire tank_return metal3 $plate_x1 0 $plate_x2 $plate_y y
     set x $first
     set y $switch_y
-    set cuts 0
+    set boxes {}
     for {set strip 0} {$strip <= 20} {incr strip 2} {
         set offset [expr {$x - 4.8 + 0.48 * $strip}]
-        incr cuts [lna_bank_cuts MCON [expr {$offset - 0.1}] [expr {$y - 2.0}] [expr {$offset + 0.1}] [expr {$y + 2.0}]]
+        lappend boxes [list [expr {$offset - 0.1}] [expr {$y - 2.0}] [expr {$offset + 0.1}] [expr {$y + 2.0}]]
     }
-    puts [format "bank path switch source li to met1 mcon %d cuts %.4f mA a cut (%.2f mA rf)" $cuts [expr {$unit_ma / $cuts}] $unit_ma]
-    set cuts [lna_bank_cuts VIA1 [expr {$x - 4.95}] [expr {$y - 2.0}] [expr {$x + 4.95}] $y]
-    puts [format "bank path switch source met1 to met2 via1 %d cuts %.4f mA a cut" $cuts [expr {$unit_ma / $cuts}]]
-    set cuts [lna_bank_cuts VIA1 0 0 $width 2.0]
-    puts [format "bank path bottom edge met2 to met1 via1 %d cuts" $cuts]
-    set cuts [lna_bank_cuts VIA2 0 0 $width 2.0]
-    puts [format "bank path bottom edge met2 to met3 via2 %d cuts" $cuts]
+    lna_path_cuts bank_unit_return mcon $boxes
+    lna_path_cuts bank_unit_return via1 [list [list [expr {$x - 4.95}] [expr {$y - 2.0}] [expr {$x + 4.95}] $y]]
+    paths::wire bank_unit_return metal2 [expr {$x - 4.95}] 0 [expr {$x + 4.95}] [expr {$y - 2.0}] y
     puts [format "lna_bank %.1f um by %.1f um" $width $height]
 }

@@ -2,7 +2,7 @@
 # from the project root; writes build/layout/lna_core.gds
 
 set layout_dir [file dirname [file normalize [info script]]]
-foreach part {drawing lna_bias lna_stage lna_bank lna_follower lna_decap} {
+foreach part {paths drawing lna_bias lna_stage lna_bank lna_follower lna_decap} {
     source [file join $layout_dir $part.tcl]
 }
 
@@ -12,34 +12,94 @@ proc lna_core_label {name layer x1 y1 x2 y2} {
     port make [expr {[lsearch {VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0} $name] + 1}]
 }
 
+# leaf pins as drawn at each leaf's edge, in the leaf's own um
+set lna_core_drawn {
+    lna_bias {
+        VDD {14.1 108.5 87.31 111.5} PD {0.3 110.5 1.3 111.5} IBF {90.2 110.5 91.2 111.5}
+        IREF {0 27.5 1 28.5} B3 {0 25.5 1 26.5} B2 {0 23.5 1 24.5} B1 {0 21.5 1 22.5}
+        B0 {0 19.5 1 20.5} IB1 {90.7 9.5 91.7 10.5} IBC {90.7 15.5 91.7 16.5} VSS {0 0 91.7 1.2}
+    }
+    lna_stage {
+        VDD {111.2 51.4 115.2 52.4} PD {32.9 51.4 33.9 52.4} G {53.59 0 57.59 1} S {106.8 0 111.8 1} VSSK {103.8 0 105.8 1}
+        IB1 {0 9.5 0.6 10.5} IBC {0 15.5 0.6 16.5} VSS {0 0 131.8 2}
+    }
+    lna_bank {
+        VDD {144.7 37.6 147.7 39} TANK {149.7 37.6 153.7 39} T2 {141.6 37.6 142.6 39}
+        T1 {138 37.6 139 39} T0 {134.4 37.6 135.4 39} VSS {0 0 158.5 2}
+        VSSTOP {154.5 38 158.5 39}
+    }
+    lna_follower {
+        VDD {7 66.5 10 68} PD {4 66.5 5 68} IBF {1 66.5 2 68} VDDF {56.4 67 59.4 68}
+        RFOUT {87 26.9 88 27.9} VSS {0 0 88 2}
+    }
+}
+
+proc lna_core_place {cell name x y} {
+    box values [lna_um $x] [lna_um $y] [lna_um $x] [lna_um $y]
+    getcell $cell child 0 0 parent [lna_um $x] [lna_um $y]
+    identify $name
+    select clear
+}
+
+proc lna_core_size {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    if {abs($x1) > 0.001 || abs($y1) > 0.001} {
+        error "$cell does not start at 0, 0"
+    }
+    return [list [expr {$x2 / 1.0}] [expr {$y2 / 1.0}]]
+}
+
 proc draw_lna_core {} {
+    global lna_core_drawn
     units microns
+    foreach cell {lna_bias lna_stage lna_bank lna_follower lna_decap} {
+        dict set size $cell [lna_core_size $cell]
+    }
     cellname create lna_core
     load lna_core
 
-    # one row, bottoms aligned, 3 um apart
-    set base 4.0
+    # one row on the plane, 3 um apart; the bank moves right where the two
+    # decoupling tiles above the stage and the bank need it, so that the
+    # right tile ends left of the bank's code risers
+    set base 6.0
     set gap 3.0
+    lassign [dict get $size lna_decap] tile_w tile_h
+    set tile_right 132.9
     set x 3.0
     foreach cell {lna_bias lna_stage lna_bank lna_follower} name {xbias xstage xbank xfollower} {
-        load $cell
-        select top cell
-        lassign [box values] lx1 ly1 lx2 ly2
-        if {abs($lx1) > 0.001 || abs($ly1) > 0.001} {
-            error "$cell does not start at 0, 0"
+        if {$cell eq "lna_bank"} {
+            set bias_right [expr {[dict get $origin lna_bias] + [lindex [dict get $size lna_bias] 0]}]
+            set x [expr {max($x, $bias_right + 2.0 + 2 * $tile_w + 1.0 - $tile_right)}]
         }
-        load lna_core
-        box values [format %.3fum $x] [format %.3fum $base] [format %.3fum $x] [format %.3fum $base]
-        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $base]
-        identify $name
-        select clear
+        lna_core_place $cell $name $x $base
         dict set origin $cell $x
-        dict set size $cell [list $lx2 $ly2]
-        set x [expr {$x + $lx2 + $gap}]
+        set x [expr {$x + [lindex [dict get $size $cell] 0] + $gap}]
     }
     set width $x
-    set tallest 0
-    foreach cell [dict keys $size] {
+    foreach cell [dict keys $lna_core_drawn] {
+        set ox [dict get $origin $cell]
+        dict for {name pin} [dict get $lna_core_drawn $cell] {
+            lassign $pin px1 py1 px2 py2
+            dict set pins $cell $name [list [expr {$ox + $px1}] [expr {$base + $py1}] [expr {$ox + $px2}] [expr {$base + $py2}]]
+        }
+    }
+
+    # decoupling: two tiles above the stage and the bank, the right one beside
+    # TANK, where the load inductor meets VDD; the stage's pins leave on two
+    # tracks under them
+    set stage_top [expr {$base + [lindex [dict get $size lna_stage] 1]}]
+    set bank_top [expr {$base + [lindex [dict get $size lna_bank] 1]}]
+    set tile_y [expr {max($stage_top, $bank_top) + 4.5}]
+    set tile_b [expr {[dict get $origin lna_bank] + $tile_right - $tile_w}]
+    set tile_a [expr {$tile_b - 1.0 - $tile_w}]
+    lna_core_place lna_decap xdecap0 $tile_a $tile_y
+    lna_core_place lna_decap xdecap1 $tile_b $tile_y
+    set tile_top [expr {$tile_y + $tile_h}]
+
+    set tallest [expr {$tile_top - $base}]
+    foreach cell {lna_bias lna_stage lna_bank lna_follower} {
         set tallest [expr {max($tallest, [lindex [dict get $size $cell] 1])}]
     }
     set ibf_y [expr {$base + $tallest + 2.5}]
@@ -47,50 +107,85 @@ proc draw_lna_core {} {
     set vdd_y1 [expr {$pd_y + 2.5}]
     set height [expr {$vdd_y1 + 4.0}]
 
-    # leaf pins as drawn at each leaf's edge, in the leaf's own um
-    set drawn {
-        lna_bias {
-            VDD {14.1 108.5 87.31 111.5} PD {0.3 110.5 1.3 111.5} IBF {90.2 110.5 91.2 111.5}
-            IREF {0 27.5 1 28.5} B3 {0 25.5 1 26.5} B2 {0 23.5 1 24.5} B1 {0 21.5 1 22.5}
-            B0 {0 19.5 1 20.5} IB1 {90.7 9.5 91.7 10.5} IBC {90.7 15.5 91.7 16.5} VSS {0 0 91.7 1.2}
-        }
-        lna_stage {
-            VDD {111.2 51.4 115.2 52.4} PD {32.9 51.4 33.9 52.4} G {53.59 0 57.59 1} S {106.8 0 111.8 1} VSSK {103.8 0 105.8 1}
-            IB1 {0 9.5 0.6 10.5} IBC {0 15.5 0.6 16.5} VSS {0 0 131.8 2}
-        }
-        lna_bank {
-            VDD {144.7 37.6 147.7 39} TANK {149.7 37.6 153.7 39} T2 {141.6 37.6 142.6 39}
-            T1 {138 37.6 139 39} T0 {134.4 37.6 135.4 39} VSS {0 0 158.5 2}
-            VSSTOP {154.5 38 158.5 39}
-        }
-        lna_follower {
-            VDD {7 66.5 10 68} PD {4 66.5 5 68} IBF {1 66.5 2 68} VDDF {56.4 67 59.4 68}
-            RFOUT {87 26.9 88 27.9} VSS {0 0 88 2}
-        }
+    # VSS plane along the bottom edge: met2 to met4 stacked, met3 and met4
+    # opened where G, S and VSSK leave on met3; no met1, which would widen
+    # each leaf's met1 strip past 3 um and its spacing rule with it
+    lna_wire "" metal2 0 0 $width $base
+    set crossings {}
+    foreach name {G VSSK S} {
+        lassign [dict get $pins lna_stage $name] px1 py1 px2 py2
+        lappend crossings [expr {$px1 - 1.0}] [expr {$px2 + 1.0}]
     }
-    foreach cell [dict keys $drawn] {
-        set ox [dict get $origin $cell]
-        dict for {name pin} [dict get $drawn $cell] {
-            lassign $pin px1 py1 px2 py2
-            dict set pins $cell $name [list [expr {$ox + $px1}] [expr {$base + $py1}] [expr {$ox + $px2}] [expr {$base + $py2}]]
-        }
+    set edges [concat 0 $crossings $width]
+    foreach {x1 x2} $edges {
+        if {$x2 - $x1 < 2.0} continue
+        lna_wire "" {metal3 metal4} $x1 0 $x2 $base
+        lna_cuts "" via2 [expr {$x1 + 0.3}] 0.3 [expr {$x2 - 0.3}] [expr {$base - 0.3}]
+        lna_cuts "" via3 [expr {$x1 + 0.3}] 0.3 [expr {$x2 - 0.3}] [expr {$base - 0.3}]
+    }
+    lna_core_label VSS metal2 0 0 $width 1.0
+
+    # returns straight down through the plane to the pin below
+    set stack {metal2 metal3 metal4}
+    lassign $::lna_bank_plate px1 px2
+    set ox [dict get $origin lna_bank]
+    paths::wire tank_return $stack [expr {$ox + $px1}] 0 [expr {$ox + $px2}] $base y
+    lassign $::lna_follower_sink px1 px2
+    set ox [dict get $origin lna_follower]
+    paths::wire follower_sink $stack [expr {$ox + $px1}] 0 [expr {$ox + $px2}] $base y
+
+    # G, S and VSSK through the plane to the bottom edge
+    foreach {name path} {G "" S stage_source VSSK rdeg_ground} {
+        lassign [dict get $pins lna_stage $name] px1 py1 px2 py2
+        lna_wire $path metal3 $px1 0 $px2 $py2 y
+        lna_core_label $name metal3 $px1 0 $px2 1.0
     }
 
-    # rails: VSS below the row, VDD above the channel
-    lna_paint metal2 0 0 $width [expr {$base - 1.0}]
-    lna_paint metal2 0 $vdd_y1 $width $height
-    foreach cell [dict keys $pins] {
-        lassign [dict get $pins $cell VSS] px1 py1 px2 py2
-        lna_paint metal2 $px1 0 $px2 $base
+    # tiles' VSS: joined under the gap between them, then across the bank's
+    # code risers (met3) to its VSS riser beside TANK
+    lassign [dict get $pins lna_bank VSSTOP] vx1 vy1 vx2 vy2
+    lna_wire "" {metal1 metal2} [expr {$tile_a + $tile_w - 0.5}] $tile_y [expr {$tile_b + 0.5}] [expr {$tile_y + 2.2}]
+    lna_wire "" {metal1 metal2} [expr {$tile_b + $tile_w - 0.5}] [expr {$bank_top + 0.5}] $vx2 [expr {$tile_y + 2.2}]
+    lna_wire "" {metal1 metal2} $vx1 [expr {$bank_top - 0.5}] $vx2 [expr {$tile_y + 2.2}]
+    lna_cuts "" via1 [expr {$vx1 + 0.3}] [expr {$bank_top + 0.3}] [expr {$vx2 - 0.3}] [expr {$tile_y + 1.9}]
+
+    # VSS up beside TANK to the top edge, over the channel and the VDD rail
+    lna_wire "" metal3 $vx1 $vy1 $vx2 $height
+    lna_cuts "" via2 [expr {$vx1 + 0.3}] [expr {$bank_top + 0.3}] [expr {$vx2 - 0.3}] [expr {$tile_y + 1.9}]
+    lna_core_label VSS metal3 $vx1 [expr {$height - 1.0}] $vx2 $height
+
+    # VDD rail along the top edge; every leaf's VDD and each tile's top edge rise to it
+    lna_wire "" metal2 0 $vdd_y1 $width $height
+    lna_core_label VDD metal2 0 [expr {$height - 1.0}] $width $height
+    foreach cell {lna_bias lna_bank lna_follower} {
         lassign [dict get $pins $cell VDD] px1 py1 px2 py2
         lna_paint metal3 $px1 $py1 $px2 $height
-        for {set vx [expr {$px1 + 0.5}]} {$vx < $px2 - 0.4} {set vx [expr {$vx + 1.0}]} {
-            lna_via2 $vx [expr {$vdd_y1 + 1.0}]
-            lna_via2 $vx [expr {$vdd_y1 + 3.0}]
+        lna_cuts "" via2 [expr {$px1 + 0.2}] [expr {$vdd_y1 + 0.3}] [expr {$px2 - 0.2}] [expr {$height - 0.3}]
+    }
+    foreach tile [list $tile_a $tile_b] {
+        for {set k 0} {$k < 4} {incr k} {
+            set sx [expr {$tile + 4.0 + $k * 32.0}]
+            lna_paint metal3 $sx [expr {$tile_top - 2.7}] [expr {$sx + 8.0}] $height
+            lna_cuts "" via2 [expr {$sx + 0.3}] [expr {$vdd_y1 + 0.3}] [expr {$sx + 7.7}] [expr {$height - 0.3}]
         }
     }
 
-    # channel: IBF from the bias to the follower, PD to every leaf that takes it
+    # the stage's PD and VDD leave under the tiles on two met2 tracks to the
+    # gap beside the bias, and rise there on met3
+    set column [expr {[dict get $origin lna_stage] - 2.7}]
+    foreach {name track rise} [list PD [expr {$stage_top + 0.8}] $pd_y VDD [expr {$stage_top + 2.4}] $vdd_y1] {
+        if {![dict exists $pins lna_stage $name]} continue
+        lassign [dict get $pins lna_stage $name] px1 py1 px2 py2
+        lna_paint metal3 $px1 $py1 $px2 [expr {$track + 0.35}]
+        lna_via2 [expr {($px1 + $px2) / 2}] $track
+        lna_paint metal2 $column [expr {$track - 0.35}] [expr {($px1 + $px2) / 2}] [expr {$track + 0.35}]
+        lna_via2 [expr {$column + 0.35}] $track
+        lna_paint metal3 $column [expr {$track - 0.35}] [expr {$column + 0.7}] [expr {$rise + 0.5}]
+        lna_via2 [expr {$column + 0.35}] $rise
+        set column [expr {$column + 1.4}]
+    }
+
+    # channel: IBF from the bias to the follower, PD from the bias to the follower
     set first [lindex [dict get $pins lna_bias IBF] 0]
     set last [lindex [dict get $pins lna_follower IBF] 2]
     lna_paint metal2 $first [expr {$ibf_y - 0.5}] $last [expr {$ibf_y + 0.5}]
@@ -102,7 +197,7 @@ proc draw_lna_core {} {
     set first [lindex [dict get $pins lna_bias PD] 0]
     set last [lindex [dict get $pins lna_follower PD] 2]
     lna_paint metal2 $first [expr {$pd_y - 0.5}] $last [expr {$pd_y + 0.5}]
-    foreach cell {lna_bias lna_stage lna_follower} {
+    foreach cell {lna_bias lna_follower} {
         lassign [dict get $pins $cell PD] px1 py1 px2 py2
         lna_paint metal3 $px1 $py1 $px2 [expr {$pd_y + 0.5}]
         lna_via2 [expr {($px1 + $px2) / 2}] $pd_y
@@ -127,16 +222,18 @@ proc draw_lna_core {} {
         lna_paint metal3 $x1 [expr {$base + 28}] $x2 [expr {$base + 32}]
     }
 
-    # core ports
-    set ox [dict get $origin lna_bank]
-    set bank_top [expr {$base + [lindex [dict get $size lna_bank] 1]}]
-    lna_paint metal3 [expr {$ox + 149.7}] [expr {$bank_top - 1.0}] [expr {$ox + 153.7}] $height
-    lna_core_label TANK metal3 [expr {$ox + 149.7}] [expr {$height - 1.0}] [expr {$ox + 153.7}] $height
-    foreach {cell name} {lna_bank T2 lna_bank T1 lna_bank T0 lna_follower VDDF} {
-        lassign [dict get $pins $cell $name] px1 py1 px2 py2
+    # core ports at the top edge: codes, VDD beside TANK, then VSS
+    lassign [dict get $pins lna_bank TANK] px1 py1 px2 py2
+    lna_paint metal3 $px1 $py1 $px2 $height
+    lna_core_label TANK metal3 $px1 [expr {$height - 1.0}] $px2 $height
+    foreach name {T2 T1 T0} {
+        lassign [dict get $pins lna_bank $name] px1 py1 px2 py2
         lna_paint metal3 $px1 $py1 $px2 $height
         lna_core_label $name metal3 $px1 [expr {$height - 1.0}] $px2 $height
     }
+    lassign [dict get $pins lna_follower VDDF] px1 py1 px2 py2
+    lna_wire follower_drain metal3 [expr {$px2 - 6.0}] $py1 $px2 $height y
+    lna_core_label VDDF metal3 $px1 [expr {$height - 1.0}] $px2 $height
     lassign [dict get $pins lna_bias PD] px1 py1 px2 py2
     lna_paint metal3 $px1 $py1 $px2 $height
     lna_core_label PD metal3 $px1 [expr {$height - 1.0}] $px2 $height
@@ -145,31 +242,51 @@ proc draw_lna_core {} {
         lna_paint metal3 0 $py1 $px2 $py2
         lna_core_label $name metal3 0 $py1 1.0 $py2
     }
-    foreach name {G S VSSK} {
-        lassign [dict get $pins lna_stage $name] px1 py1 px2 py2
-        lna_paint metal3 $px1 0 $px2 $py2
-        lna_core_label $name metal3 $px1 0 $px2 1.0
-    }
     lassign [dict get $pins lna_follower RFOUT] px1 py1 px2 py2
     lna_paint metal3 $px1 $py1 $width $py2
     lna_core_label RFOUT metal3 [expr {$width - 1.0}] $py1 $width $py2
-    box values 1um 0um 3um [format %.3fum [expr {$base - 1.0}]]
-    label VSS c metal2
-    port make 3
-    box values 1um [format %.3fum [expr {$height - 1.0}]] 3um [format %.3fum $height]
-    label VDD c metal2
-    port make 1
 
     puts [format "lna_core %.1f um by %.1f um" $width $height]
 }
 
+# named current paths at bias code 15 and the trim's highest reference
+# (iref_scale 1.15), 41/34 and 1.15 times the mid-code currents; the tank
+# return carries no dc, so it is sized for the tank's rf current at the tran
+# bench's largest swing (0.1 V at 2.4 GHz on CFIX's 0.99 pF and a unit's 153 fF)
+paths::read_kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+set top_code [expr {41.0 / 34 * 1.15}]
+paths::path rdeg_ground [expr {0.1 * $top_code}] {VSSK VSS}
+paths::path stage_source [expr {2.0 * $top_code}] {S S_CORE}
+paths::path stage_tank [expr {2.0 * $top_code}] core
+paths::path tank_return 1.5 core
+paths::path bank_unit_return 0.23 core
+paths::path follower_drain [expr {2.5 * $top_code}] {VDDF VDDF_CORE}
+paths::path follower_output [expr {2.5 * $top_code}] core
+paths::path follower_sink [expr {2.6 * $top_code}] core
+
+# lna_decap first: the follower's generator calls change what a later call
+# draws for the same parameters
+draw_lna_decap
 draw_lna_bias
 draw_lna_stage
 draw_lna_bank
 draw_lna_follower
-draw_lna_decap
 draw_lna_core
 load lna_core
 file mkdir build/layout
 gds write build/layout/lna_core.gds
+
+# the path table, and the paths with a node of their own for geltrimlna
+foreach line [paths::table] {
+    puts $line
+}
+set problems [paths::check]
+if {[llength $problems]} {
+    puts "path check failed: [join $problems {; }]"
+    file delete build/layout/lna_core.gds
+    quit -noprompt
+}
+set handle [open build/layout/lna_core_paths.spice w]
+puts $handle [paths::spice layout/lna_core.tcl]
+close $handle
 quit -noprompt

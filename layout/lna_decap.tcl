@@ -4,21 +4,6 @@ proc lna_decap_port {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# generated device with its own origin at (x, y)
-proc lna_decap_place {instance device x y orient args} {
-    set cell [magic::gencell_makecell sky130::$device {*}$args]
-    load lna_decap
-    box 0um 0um 0um 0um
-    set where [list child 0 0 parent [lna_um $x] [lna_um $y]]
-    if {$orient eq "0"} {
-        getcell $cell {*}$where
-    } else {
-        getcell $cell $orient {*}$where
-    }
-    identify $instance
-    select clear
-}
-
 # via1 and via2 stacked on a met2 island, from a VSS met1 sheet to the met3 plane
 proc lna_decap_stack {x y} {
     box values [lna_um [expr {$x - 0.9}]] [lna_um [expr {$y - 0.9}]] [lna_um [expr {$x + 0.9}]] [lna_um [expr {$y + 0.9}]]
@@ -53,17 +38,17 @@ proc draw_lna_decap {} {
     # all four sides contacted the generator's ring corners fail mcon.1 and mcon.2
     foreach device $devices {
         lassign $device name x y length nf
-        lna_decap_place $name sky130_fd_pr__nfet_01v8 $x $y 0 \
+        lna_place lna_decap $name sky130_fd_pr__nfet_01v8 $x $y 0 \
             w $w l $length nf $nf viagl 100 viagr 100
     }
 
     # MIM units over the rows, bottom plates on the VSS plane
     foreach x $mims name {CMIM1 CMIM2 CMIM3 CMIM4} {
-        lna_decap_place $name sky130_fd_pr__cap_mim_m3_1 $x $mim_y 0 w 30 l 30
+        lna_place lna_decap $name sky130_fd_pr__cap_mim_m3_1 $x $mim_y 0 w 30 l 30
     }
 
     # damping resistor in the left column, DAMP at the bottom and VDD at the top
-    lna_decap_place RDAMP sky130_fd_pr__res_generic_m1 0.8 29.9 0 w 0.73 l 44.8
+    lna_place lna_decap RDAMP sky130_fd_pr__res_generic_m1 0.8 29.9 0 w 0.73 l 44.8
     lna_paint metal1 0.3 5.0 1.3 7.3
     lna_paint via1 0.4 5.2 1.2 7.1
     lna_paint metal1 0.3 52.5 1.3 54.8

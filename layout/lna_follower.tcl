@@ -89,31 +89,16 @@ proc lna_follower_plane {x1 y1 x2 y2 {top met2}} {
     }
 }
 
-# cuts of one contact layer as written to GDS, inside a box
-proc lna_follower_cuts {layer x1 y1 x2 y2} {
-    box values [lna_um $x1] [lna_um $y1] [lna_um $x2] [lna_um $y2]
-    cif see $layer
-    set count [feedback count]
-    feedback clear
-    return $count
-}
 
-# mcon cuts on every other strip of a fet, starting at strip first
-proc lna_follower_strip_cuts {fet first} {
+# contact boxes of every other strip of a fet, starting at strip first
+proc lna_follower_strip_boxes {fet first} {
     set strips [dict get $fet strips]
-    set cuts 0
+    set boxes {}
     for {set k $first} {$k < [llength $strips]} {incr k 2} {
         set x [lindex $strips $k]
-        incr cuts [lna_follower_cuts MCON [expr {$x - 0.1}] [dict get $fet bottom] [expr {$x + 0.1}] [dict get $fet top]]
+        lappend boxes [list [expr {$x - 0.1}] [dict get $fet bottom] [expr {$x + 0.1}] [dict get $fet top]]
     }
-    return $cuts
-}
-
-# one row of the supply path table, at the design current in mA
-proc lna_follower_row {path change layer cuts current} {
-    set limit [dict get {MCON 0.36 VIA1 0.29 VIA2 0.48 VIA3 0.48} $layer]
-    puts [format "follower path %-6s %-22s %-5s %4d cuts %.3f mA a cut (half limit %.3f)" \
-        $path $change [string tolower $layer] $cuts [expr {$current / $cuts}] [expr {$limit / 2}]]
+    return $boxes
 }
 
 proc draw_lna_follower {} {
@@ -235,6 +220,7 @@ proc draw_lna_follower {} {
     set drop [expr {$sx2 - 0.47}]
     set sink_x1 [expr {$sx1 + 0.15}]
     set sink_x2 [expr {$drop + 0.3}]
+    set ::lna_follower_sink [list $sink_x1 $sink_x2]
     set sink_y [expr {$msbottom - 0.7}]
     lna_follower_plane $sink_x1 2 [expr {$drop - 0.65}] $sink_y met3
     lna_paint met2 $sink_x1 0 $sink_x2 [expr {$msbottom + 1.6}]
@@ -283,29 +269,23 @@ proc draw_lna_follower {} {
         label $name c $layer
     }
 
-    # supply path table at 3.5 mA, the follower at bias code 15 and the
-    # trim's highest reference
-    set current 3.5
-    lna_follower_row vddf "met3 to drain bus" VIA2 \
-        [lna_follower_cuts VIA2 $vddf_x1 [expr {$top - 1.6}] $vddf_x2 [expr {$top - 0.2}]] $current
-    lna_follower_row vddf "drain bus to strips" VIA1 \
-        [lna_follower_cuts VIA1 $vddf_x1 [expr {$top - 1.6}] $vddf_x2 [expr {$top - 0.2}]] $current
-    lna_follower_row vddf "strips to drains" MCON [lna_follower_strip_cuts $mf 0] $current
-    lna_follower_row out "sources to strips" MCON [lna_follower_strip_cuts $mf 1] $current
-    lna_follower_row out "strips to out sheet" VIA1 \
-        [lna_follower_cuts VIA1 $out_x1 [expr {$bottom + 0.2}] $out_x2 [expr {$bottom + 1.6}]] $current
-    lna_follower_row out "out sheet to strips" VIA1 \
-        [lna_follower_cuts VIA1 $msout_x1 [expr {$mstop - 1.6}] $msout_x2 [expr {$mstop - 0.2}]] $current
-    lna_follower_row out "strips to sink drains" MCON [lna_follower_strip_cuts $ms 0] $current
-    lna_follower_row sink "sources to strips" MCON [lna_follower_strip_cuts $ms 1] $current
-    lna_follower_row sink "strips to sink sheet" VIA1 \
-        [lna_follower_cuts VIA1 $msvss_x1 [expr {$msbottom + 0.2}] $msvss_x2 [expr {$msbottom + 1.6}]] $current
-    lna_follower_row sink "sink sheet met2 to met1" VIA1 \
-        [lna_follower_cuts VIA1 $sink_x1 2 $sink_x2 $sink_y] $current
-    lna_follower_row sink "sink sheet met2 to met3" VIA2 \
-        [lna_follower_cuts VIA2 $sink_x1 2 $sink_x2 $sink_y] $current
-    puts [format "follower path vddf   met3 riser %.1f um, sheet over MF %.1f um" 6.0 [expr {59.4 - $vddf_x1}]]
-    puts [format "follower path out    met2 sheet %.1f um" [expr {$msout_x2 - $msout_x1}]]
-    puts [format "follower path sink   met1, met2 and met3 sheet %.1f um" [expr {$sink_x2 - $sink_x1}]]
+    # supply paths in the core's table; each bus lies under a sheet that
+    # carries its current along, so only the cuts and the sheets count
+    lna_path_cuts follower_drain mcon [lna_follower_strip_boxes $mf 0]
+    lna_path_cuts follower_drain via1 [list [list $vddf_x1 [expr {$top - 1.6}] $vddf_x2 [expr {$top - 0.2}]]]
+    lna_path_cuts follower_drain via2 [list [list $vddf_x1 [expr {$top - 1.6}] $vddf_x2 [expr {$top - 0.2}]]]
+    paths::spread follower_drain metal3 $vddf_x1 [expr {$top - 1.6}] 59.4 [expr {$top + 2.0}] x
+    paths::wire follower_drain metal3 53.4 [expr {$top + 2.0}] 59.4 $height y
+
+    lna_path_cuts follower_output mcon [lna_follower_strip_boxes $mf 1]
+    lna_path_cuts follower_output via1 [list [list $out_x1 [expr {$bottom + 0.2}] $out_x2 [expr {$bottom + 1.6}]]]
+    paths::wire follower_output metal2 $msout_x1 [expr {$mstop - 1.6}] 61.2 [expr {$bottom + 1.6}] y
+    lna_path_cuts follower_output via1 [list [list $msout_x1 [expr {$mstop - 1.6}] $msout_x2 [expr {$mstop - 0.2}]]]
+    lna_path_cuts follower_output mcon [lna_follower_strip_boxes $ms 0]
+
+    lna_path_cuts follower_sink mcon [lna_follower_strip_boxes $ms 1]
+    lna_path_cuts follower_sink via1 [list [list $msvss_x1 [expr {$msbottom + 0.2}] $msvss_x2 [expr {$msbottom + 1.6}]]]
+    paths::wire follower_sink metal2 $sink_x1 $sink_y $sink_x2 [expr {$msbottom + 1.6}] y
+    paths::wire follower_sink {metal1 metal2 metal3} $sink_x1 2 [expr {$drop - 0.65}] $sink_y y
     puts [format "lna_follower %.1f um by %.1f um" $width $height]
 }

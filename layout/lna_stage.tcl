@@ -383,17 +383,12 @@ proc draw_lna_stage {} {
     lna_paint metal3 74.0 2.4 105.8 8.4
     lna_paint metal3 103.8 0 105.8 2.4
     lna_stage_port VSSK 9 metal3 103.8 0 105.8 1.0
-    set kelvin [list \
-        via1 [expr {4.5 / [lna_stage_cuts via1 1.6 2.3]}] \
-        met2 [expr {0.125 * (10.45 - 3.4) / 3.3}] \
-        via2 [expr {3.41 / [lna_stage_cuts via2 3.1 1.8]}] \
-        met3 [expr {0.047 * ((104.8 - 75.65) / 6.0 + (5.4 - 0.5) / 2.0)}]]
-    set total 0.0
-    foreach {part ohm} $kelvin {
-        set total [expr {$total + $ohm}]
-    }
-    puts [format "kelvin VSSK %.3f ohm (%s), RDEG %.2f um in four pieces" $total \
-        [join [lmap {part ohm} $kelvin {format "%s %.3f" $part $ohm}] ", "] [expr {4 * $piece_length}]]
+    paths::vias rdeg_ground via1 [lna_stage_cuts via1 1.6 2.3]
+    paths::wire rdeg_ground metal2 74.0 3.4 77.3 10.45 y
+    paths::vias rdeg_ground via2 [lna_stage_cuts via2 3.1 1.8]
+    paths::wire rdeg_ground metal3 75.65 2.4 104.8 8.4 x
+    paths::wire rdeg_ground metal3 103.8 0.5 105.8 5.4 y
+    puts [format "RDEG %.2f um in four pieces" [expr {4 * $piece_length}]]
 
     # CVCAS and the IBC stub
     # the stub drops to met2 at once and met4 is reached below the
@@ -455,8 +450,8 @@ proc draw_lna_stage {} {
         TANK mcon [expr {20 * $stripe_mcon2}] TANK via1 [expr {20 * $drain_via1}] \
         TANK via2 [lna_stage_cuts via2 22.8 1.8] \
         VSS mcon $ring_mcon VSS via1 [lna_stage_cuts via1 [expr {$width - 0.12}] 1.88]]
-    foreach {path via cuts} $paths {
-        puts [format "stage path %-4s %-4s %5d cuts %.4f mA a cut" $path $via $cuts [expr {2.8 / $cuts}]]
+    foreach {path via cuts} [lrange $paths 0 17] {
+        paths::vias [dict get {S stage_source TANK stage_tank} $path] $via $cuts
     }
 
     # rails

@@ -1,6 +1,7 @@
 * geltrimlna: lna_core with its pad, Pi models and ground return; lna_core itself
 * comes from its extraction or from spice/lna_core.spice
 .include inductors.spice
+.include ../build/layout/lna_core_paths.spice
 
 * The input is matched with the 0.4 nH return in place. On the extracted core
 * at tt, 39 ohm are seen through Lg at 2.44 GHz, about 22 ohm of it from the
@@ -16,11 +17,12 @@ xlg PADIN LG VSS ind_gate
 * nfet_01v8 has rgatemod = 0 and the extraction is capacitance only, so it is
 * in series here, where the noise figure holds it
 rgate_m1 LG G 1.9
-xcore VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
+xcore VDD VDDF_CORE VSS VSSK G S_CORE TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
 
-* the Kelvin wire from RDEG's ground end to the VSSK pin, as the stage's
-* layout script prints it; RDEG is shorter by the same amount
-r_rdeg_ground VSSK VSS 0.846
+* the drawn paths that have a node of their own, as make layout writes them
+* from the geometry it draws: RDEG's Kelvin wire to where the ground return
+* lands, M1's source to the S pin, the follower's drain from the VDDF pin
+xpaths VSSK VSS S S_CORE VDDF VDDF_CORE lna_core_paths
 xls S RETURN VSS ind_source
 xreturn RETURN VSS gnd_return
 xld VDD TANK VSS ind_load

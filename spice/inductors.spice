@@ -57,3 +57,11 @@ rreturn mid p2 0.2
 cpad pad vss 200f
 rpad pad inner 1
 .ends rf_pad
+
+* supply connection of VDD and of VDDF, a bond wire from the board's supply;
+* l_wire is a parameter so that the crossings can run 0.5 and 2 nH
+.subckt supply p1 p2 l_wire=1n
+* stated f 2.44e9 l 1e-9 r 0.3 q 51.103
+lwire p1 mid {l_wire}
+rwire mid p2 0.3
+.ends supply
