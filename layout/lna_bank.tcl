@@ -56,7 +56,7 @@ proc draw_lna_bank {} {
     set unitside 8.6
     set unitcap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w $unitside l $unitside]
-    set fixside 22.2
+    set fixside 23.7
     set fixcap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w $fixside l $fixside]
     set pullup [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
@@ -92,12 +92,12 @@ proc draw_lna_bank {} {
     lna_bank_place $fixcap CFIX $fix_x $fix_y 90
 
     # bottom plate down to the plane on met3, and met1 and met2 under the
-    # whole capacitor; the plate's lower edge is 12.03 um below the origin
-    # and via2 stays under it, clear of the plate's met4 strip
+    # whole capacitor; the plate's lower edge is 0.93 um past the side below
+    # the origin and via2 stays under it, clear of the plate's met4 strip
     set plate_x1 [expr {$fix_x - $fixside / 2.0 - 0.2}]
-    set plate_x2 [expr {$fix_x + $fixside / 2.0 + 6.7}]
+    set plate_x2 [expr {$fix_x + $fixside / 2.0 + 5.2}]
     set ::lna_bank_plate [list $plate_x1 $plate_x2]
-    set plate_y [expr {$fix_y - 12.03}]
+    set plate_y [expr {$fix_y - $fixside / 2.0 - 0.93}]
     lna_paint metal3 $plate_x1 0 $plate_x2 [expr {$plate_y + 0.3}]
     lna_paint via2 [expr {$plate_x1 + 0.2}] 2.0 [expr {$plate_x2 - 0.2}] [expr {$plate_y - 0.1}]
     lna_bank_plane 1.0 2.0 32.2 [expr {$fix_y + $fixside / 2.0}]

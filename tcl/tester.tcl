@@ -119,12 +119,13 @@ proc tester::start {args} {
     dict set handles $handle [dict create channel $channel log $log vdd ${-vdd} temp ${-temp} \
         bias 8 tank 4 pd 0 written {} sequence 0]
 
-    # the supply must be what was asked for
-    if {[catch {exchange $handle {{set numdgt=10} op {print v(vdd)}}} lines options]} {
+    # the supply must be what was asked for, at the tester's own pin ahead
+    # of the bond wire
+    if {[catch {exchange $handle {{set numdgt=10} op {print v(vdd_board)}}} lines options]} {
         catch {dispatch $handle close}
         return -options $options $lines
     }
-    set supply [value $lines v(vdd)]
+    set supply [value $lines v(vdd_board)]
     if {![string is double -strict $supply] || abs($supply - ${-vdd}) > 1e-6} {
         catch {dispatch $handle close}
         fail SUPPLY "the tester's supply is '$supply' V, not ${-vdd} V" $supply

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] drawing.tcl]
 header {VDD VSS TANK T2 T1 T0} -400 30
 
 # fixed share of the tank
-mim CFIX 0 -300 22.2 TANK VSS
-note "1.00 pF puts the tt optimum between codes 3 and 4" 30 -310
+mim CFIX 0 -300 23.7 TANK VSS
+note "1.14 pF puts the tt optimum at code 4 with the decoupling in series with Ld" 30 -310
 
 # tank damping
 resistor res_high_po_5p73 RQ 0 -150 "" 5.78 TANK VDD VSS
