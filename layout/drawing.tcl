@@ -34,6 +34,13 @@ proc lna_place {cell instance device x y orient args} {
     select clear
 }
 
+# a labelled pin on one layer, port number index
+proc lna_port {name index layer x1 y1 x2 y2} {
+    lna_paint $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $index
+}
+
 # contacts with their metal pads, centred at x, y
 proc lna_via1 {x y} {
     lna_paint met1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]

@@ -1,9 +1,3 @@
-proc lna_stage_port {name index layer x1 y1 x2 y2} {
-    lna_paint $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make $index
-}
-
 # via tile with both metals grown around it
 proc lna_stage_via {via x1 y1 x2 y2} {
     set metals [dict get {viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
@@ -29,20 +23,6 @@ proc lna_stage_cuts {via w h} {
         set count [expr {$count * int(floor(($side - 2 * $border + $space) / ($size + $space) + 1e-6))}]
     }
     return $count
-}
-
-# generated device with its own origin at (x, y)
-proc lna_stage_place {instance device x y orient args} {
-    set cell [magic::gencell_makecell sky130::$device {*}$args]
-    load lna_stage
-    box 0um 0um 0um 0um
-    set where [list child 0 0 parent [lna_um $x] [lna_um $y]]
-    if {$orient eq "0"} {
-        getcell $cell {*}$where
-    } else {
-        getcell $cell $orient {*}$where
-    }
-    identify $instance
 }
 
 # finger pitch of the kit's nfet generator
@@ -198,8 +178,8 @@ proc draw_lna_stage {} {
     set finger [expr {48.2 * 2 / 0.15 / 12 + 145 / 2.0}]
     puts [format "gate resistance M1 %.1f ohm over 80 fingers, %.1f ohm with bars and strap" \
         [expr {$finger / 80}] [expr {$finger / 80 + 0.3}]]
-    lna_stage_place M1 sky130_fd_pr__nfet_01v8 $pair $m1_y 0 w 2 l 0.15 nf 82
-    lna_stage_place M2 sky130_fd_pr__nfet_01v8 $pair $m2_y 0 w 4 l 0.25 nf 42
+    lna_place lna_stage M1 sky130_fd_pr__nfet_01v8 $pair $m1_y 0 w 2 l 0.15 nf 82
+    lna_place lna_stage M2 sky130_fd_pr__nfet_01v8 $pair $m2_y 0 w 4 l 0.25 nf 42
     lna_stage_gate_bars $pair $m1_y 2 0.15 82
     lna_stage_gate_taps $pair $m1_y 2 0.15 82 4
     lna_stage_dummy_ties $pair $m1_y 2 0.15 82
@@ -229,13 +209,13 @@ proc draw_lna_stage {} {
     lna_paint metal2 [expr {$pair - 19.95}] 9 [expr {$pair + 19.95}] 11
     lna_stage_via via2 [expr {$pair - 19.85}] 9.1 [expr {$pair + 19.85}] 10.9
     lna_paint metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 9.1
-    lna_stage_port S 4 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.0
+    lna_port S 3 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.0
     lna_paint metal2 [expr {$pair - 19.4}] 16.3 [expr {$pair + 19.4}] 17.3
     lna_paint metal2 [expr {$pair - 11.5}] 24.2 [expr {$pair + 11.5}] 26.2
     lna_stage_via via2 [expr {$pair - 11.4}] 24.3 [expr {$pair + 11.4}] 26.1
     lna_paint metal3 [expr {$pair - 11.5}] 24.2 130.2 26.2
     lna_paint metal3 127.3 24.2 130.2 32.0
-    lna_stage_port TANK 5 metal3 130.2 28.0 $width 32.0
+    lna_port TANK 4 metal3 130.2 28.0 $width 32.0
 
     # gate straps, met4 for GATE and met3 for IBC
     lna_paint metal4 [expr {$pair - 21.7}] 12.34 [expr {$pair + 20.4}] 14.86
@@ -271,10 +251,10 @@ proc draw_lna_stage {} {
     lna_stage_via via1 77.7 19.8 78.5 21.6
 
     # replicas beside the pair
-    lna_stage_place MR1 sky130_fd_pr__nfet_01v8 85.7 $m1_y 0 w 2 l 0.15 nf 4
+    lna_place lna_stage MR1 sky130_fd_pr__nfet_01v8 85.7 $m1_y 0 w 2 l 0.15 nf 4
     puts [format "centroid MR1 to M1 %.1f um" [expr {hypot($pair - 85.7, 0.0)}]]
-    lna_stage_place MR2 sky130_fd_pr__nfet_01v8 85.7 $m2_y 0 w 4 l 0.25 nf 2
-    lna_stage_place MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
+    lna_place lna_stage MR2 sky130_fd_pr__nfet_01v8 85.7 $m2_y 0 w 4 l 0.25 nf 2
+    lna_place lna_stage MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
 
     # MR1 gate to the IB1 track
     lna_paint metal1 79.0 11.2 86.085 12.44
@@ -322,7 +302,7 @@ proc draw_lna_stage {} {
     lna_stage_via via2 91.3 18.7 91.9 19.7
 
     # RCAS
-    lna_stage_place RCAS sky130_fd_pr__res_high_po_1p41 83.7 35.375 0 l 11.73
+    lna_place lna_stage RCAS sky130_fd_pr__res_high_po_1p41 83.7 35.375 0 l 11.73
     lna_paint metal1 83.2 26.75 84.2 27.6
     lna_paint viali 83.3 26.78 84.1 26.95
     lna_stage_stack 1 3 83.3 28.5 84.1 29.3
@@ -330,7 +310,7 @@ proc draw_lna_stage {} {
     lna_stage_via via1 88.1 42.5 89.3 43.1
 
     # CVB1, plates fed on met3 from the lane
-    lna_stage_place CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 38.5 0 w 20 l 20
+    lna_place lna_stage CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 38.5 0 w 20 l 20
     lna_stage_via via2 77.7 28.4 78.5 29.4
     lna_paint metal3 77.6 28.3 105.1 29.5
     lna_stage_via via2 79.1 45.7 79.7 46.5
@@ -343,10 +323,10 @@ proc draw_lna_stage {} {
     set cblk_right [expr {$cblk_left + 20.79}]
     set cblk_bottom 20.065
     set cblk_top [expr {$cblk_bottom + 20.9}]
-    lna_stage_place CBLK1 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_bottom 0 w 18.93 l 18.93
-    lna_stage_place CBLK2 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_bottom h w 18.93 l 18.93
-    lna_stage_place CBLK3 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_top 0 w 18.93 l 18.93
-    lna_stage_place CBLK4 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_top h w 18.93 l 18.93
+    lna_place lna_stage CBLK1 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_bottom 0 w 18.93 l 18.93
+    lna_place lna_stage CBLK2 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_bottom h w 18.93 l 18.93
+    lna_place lna_stage CBLK3 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_top 0 w 18.93 l 18.93
+    lna_place lna_stage CBLK4 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_top h w 18.93 l 18.93
     foreach y [list $cblk_bottom $cblk_top] {
         lna_paint metal4 [expr {$cblk_left + 10.3}] [expr {$y - 9.605}] [expr {$cblk_right - 10.3}] [expr {$y + 9.605}]
     }
@@ -356,7 +336,7 @@ proc draw_lna_stage {} {
     lna_paint metal4 [expr {$cblk_left + 8.3}] [expr {$cblk_bottom + 9.935}] [expr {$cblk_right - 8.3}] [expr {$cblk_top - 9.935}]
     set middle [expr {($cblk_left + $cblk_right) / 2.0}]
     lna_paint metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] [expr {$cblk_bottom - 9.6}]
-    lna_stage_port G 3 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0
+    lna_port G 2 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0
     lna_paint metal4 [expr {$cblk_right + 9.5}] 11.4 [expr {$pair - 20.9}] 15.8
 
     # RDEG in four pieces under CBLK, REPS in at the top
@@ -366,7 +346,7 @@ proc draw_lna_stage {} {
     set piece_length 23.85
     set shorter [expr {25.2 - $piece_length}]
     foreach piece {1 2 3 4} {
-        lna_stage_place RDEG$piece sky130_fd_pr__res_generic_m1 [expr {75.485 - $piece_length / 2.0}] [expr {9.2 + 2.0 * $piece}] 90 w 0.8 l $piece_length
+        lna_place lna_stage RDEG$piece sky130_fd_pr__res_generic_m1 [expr {75.485 - $piece_length / 2.0}] [expr {9.2 + 2.0 * $piece}] 90 w 0.8 l $piece_length
     }
     lna_paint metal1 [expr {48.0 + $shorter}] 10.7 [expr {50.2 + $shorter}] 13.7
     lna_paint metal1 75.5 12.7 77.3 15.7
@@ -382,7 +362,7 @@ proc draw_lna_stage {} {
     lna_stage_via via2 74.1 2.5 77.2 4.3
     lna_paint metal3 74.0 2.4 105.8 8.4
     lna_paint metal3 103.8 0 105.8 2.4
-    lna_stage_port VSSK 9 metal3 103.8 0 105.8 1.0
+    lna_port VSSK 8 metal3 103.8 0 105.8 1.0
     paths::vias rdeg_ground via1 [lna_stage_cuts via1 1.6 2.3]
     paths::wire rdeg_ground metal2 74.0 3.4 77.3 10.45 y
     paths::vias rdeg_ground via2 [lna_stage_cuts via2 3.1 1.8]
@@ -393,8 +373,8 @@ proc draw_lna_stage {} {
     # CVCAS and the IBC stub
     # the stub drops to met2 at once and met4 is reached below the
     # capacitor, because met3 must keep 1.34 um from the MIM (capm.11)
-    lna_stage_place CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 34.9 0 w 30 l 30
-    lna_stage_port IBC 7 metal3 0 15.5 0.6 16.5
+    lna_place lna_stage CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 34.9 0 w 30 l 30
+    lna_port IBC 6 metal3 0 15.5 0.6 16.5
     lna_stage_via via2 0.16 15.6 0.44 16.4
     lna_paint metal2 0.1 15.54 1.7 16.46
     lna_paint metal2 1.2 12.1 1.7 16.46
@@ -407,12 +387,12 @@ proc draw_lna_stage {} {
     lna_stage_via via2 16.6 9.3 18.4 9.9
 
     # RB, IB1 end left, GATE end up to CBLK1
-    lna_stage_port IB1 6 metal3 0 9.5 7.3 10.5
+    lna_port IB1 5 metal3 0 9.5 7.3 10.5
     lna_paint metal3 6.5 9.5 7.3 11.5
     lna_stage_stack 1 3 6.6 10.7 7.2 11.4
     lna_paint metal1 6.5 8.35 7.3 18.46
     lna_paint metal1 6.5 8.35 79.8 9.05
-    lna_stage_place RB sky130_fd_pr__res_high_po_0p35 16.5 16 90 l 23
+    lna_place lna_stage RB sky130_fd_pr__res_high_po_0p35 16.5 16 90 l 23
     lna_paint metal1 4.9 15.8 6.6 16.2
     lna_paint metal1 28.0 15.8 31.7 16.2
     lna_stage_stack 1 4 31.0 15.7 31.6 16.3
@@ -422,16 +402,16 @@ proc draw_lna_stage {} {
     lna_stage_via via1 15.06 9.25 15.54 9.9
 
     # power-down switches
-    lna_stage_place MPD3 sky130_fd_pr__nfet_01v8 3.0 12.4 0 w 1 l 0.15 nf 1
-    lna_stage_place MPD2 sky130_fd_pr__nfet_01v8 9.5 12.4 0 w 1 l 0.15 nf 1
-    lna_stage_place MPD1 sky130_fd_pr__nfet_01v8 29.0 12.4 0 w 1 l 0.15 nf 1
+    lna_place lna_stage MPD3 sky130_fd_pr__nfet_01v8 3.0 12.4 0 w 1 l 0.15 nf 1
+    lna_place lna_stage MPD2 sky130_fd_pr__nfet_01v8 9.5 12.4 0 w 1 l 0.15 nf 1
+    lna_place lna_stage MPD1 sky130_fd_pr__nfet_01v8 29.0 12.4 0 w 1 l 0.15 nf 1
     lna_stage_switch 3.0 12.4 -1 1.2 4.7
     lna_stage_switch 9.5 12.4 -1 7.0 11.2
     lna_stage_switch 29.0 12.4 1 30.1 27.3
     lna_paint metal1 29.6 12.1 30.1 16.2
     lna_paint metal2 2.7 12.95 33.65 13.55
     lna_paint metal2 33.15 12.95 33.65 52.06
-    lna_stage_port PD 8 metal3 32.9 51.4 33.9 $height
+    lna_port PD 7 metal3 32.9 51.4 33.9 $height
     lna_stage_via via2 33.2 51.5 33.6 52
 
     # cuts on the supply paths at 2.8 mA, the highest bias code and trim
@@ -457,7 +437,6 @@ proc draw_lna_stage {} {
     # rails
     lna_paint metal2 0.2 0 73.7 10
     lna_paint metal1 0 0 $width 2.0
-    lna_stage_port VSS 2 metal2 0 0 $width 2.0
+    lna_port VSS 1 metal2 0 0 $width 2.0
     lna_paint via1 0.06 0.06 [expr {$width - 0.06}] 1.94
-    lna_stage_port VDD 1 metal3 111.2 51.4 115.2 $height
 }

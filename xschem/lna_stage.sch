@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=G}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=S}
