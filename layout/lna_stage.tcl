@@ -205,16 +205,34 @@ proc draw_lna_stage {} {
         }
     }
 
-    # S, CASN and TANK buses
-    lna_paint metal2 [expr {$pair - 19.95}] 9 [expr {$pair + 19.95}] 11
-    lna_stage_via via2 [expr {$pair - 19.85}] 9.1 [expr {$pair + 19.85}] 10.9
-    lna_paint metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 9.1
-    lna_port S 3 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.0
+    # S bus, met2 and met3 over the whole via2 array, tapped in the middle
+    # by the drop to S; each side carries the part of M1's current that its
+    # stripes collect
+    set s_left [expr {$pair - 19.95}]
+    set s_right [expr {$pair + 19.95}]
+    set drop_left [expr {$pair - 2.5}]
+    set drop_right [expr {$pair + 2.5}]
+    lna_paint metal2 $s_left 9 $s_right 11
+    lna_stage_via via2 [expr {$s_left + 0.1}] 9.1 [expr {$s_right - 0.1}] 10.9
+    set side [expr {($drop_left - $s_left) / ($s_right - $s_left)}]
+    paths::spread stage_source {metal2 metal3} [expr {$s_left + 0.04}] 9.04 $drop_left 10.96 x $side
+    paths::spread stage_source {metal2 metal3} $drop_right 9.04 [expr {$s_right - 0.04}] 10.96 x $side
+    lna_wire stage_source metal3 $drop_left 1.0 $drop_right 9.04 y
+    lna_port S 3 metal3 $drop_left 0 $drop_right 1.0
+
+    # CASN bus
     lna_paint metal2 [expr {$pair - 19.4}] 16.3 [expr {$pair + 19.4}] 17.3
-    lna_paint metal2 [expr {$pair - 11.5}] 24.2 [expr {$pair + 11.5}] 26.2
-    lna_stage_via via2 [expr {$pair - 11.4}] 24.3 [expr {$pair + 11.4}] 26.1
-    lna_paint metal3 [expr {$pair - 11.5}] 24.2 130.2 26.2
-    lna_paint metal3 127.3 24.2 130.2 32.0
+
+    # TANK bus, fed from its right end, and its run to the pin
+    # met3 stays 1.34 um below CVB1 (capm.11)
+    set tank_left [expr {$pair - 11.5}]
+    set tank_right [expr {$pair + 11.5}]
+    lna_paint metal2 $tank_left 24.2 $tank_right 26.2
+    lna_stage_via via2 [expr {$tank_left + 0.1}] 24.3 [expr {$tank_right - 0.1}] 26.1
+    paths::spread stage_tank {metal2 metal3} [expr {$tank_left + 0.04}] 24.24 [expr {$tank_right - 0.04}] 26.16 x
+    lna_paint metal3 $tank_left 24.2 [expr {$tank_right - 0.04}] 27.1
+    lna_wire stage_tank metal3 [expr {$tank_right - 0.04}] 24.2 127.3 27.1 x
+    lna_wire stage_tank metal3 127.3 24.2 $width 32.0 y
     lna_port TANK 4 metal3 130.2 28.0 $width 32.0
 
     # gate straps, met4 for GATE and met3 for IBC
@@ -236,11 +254,8 @@ proc draw_lna_stage {} {
     lna_paint metal1 121.095 20.0 $width 22.0
 
     # ring ties to the VSS track
-    lna_paint metal1 77.6 12.6 84.285 14.6
-    lna_paint metal1 87.115 12.6 89.165 14.6
-    foreach ring {84.085 87.145 88.965} {
-        lna_paint viali $ring 12.8 [expr {$ring + 0.17}] 14.4
-    }
+    lna_paint metal1 77.6 12.6 89.165 14.6
+    lna_paint viali 88.965 12.8 89.135 14.4
     lna_paint metal1 77.6 19.7 84.705 21.7
     lna_paint metal1 86.695 19.7 87.705 21.7
     lna_paint metal1 89.695 19.7 97.505 21.7
@@ -250,28 +265,47 @@ proc draw_lna_stage {} {
     lna_stage_via via1 77.7 12.8 78.5 14.4
     lna_stage_via via1 77.7 19.8 78.5 21.6
 
-    # replicas beside the pair
-    lna_place lna_stage MR1 sky130_fd_pr__nfet_01v8 85.7 $m1_y 0 w 2 l 0.15 nf 4
-    puts [format "centroid MR1 to M1 %.1f um" [expr {hypot($pair - 85.7, 0.0)}]]
-    lna_place lna_stage MR2 sky130_fd_pr__nfet_01v8 85.7 $m2_y 0 w 4 l 0.25 nf 2
-    lna_place lna_stage MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
-
-    # MR1 gate to the IB1 track
-    lna_paint metal1 79.0 11.2 86.085 12.44
-    lna_paint metal1 79.0 14.76 86.565 16
-    lna_stage_via via1 79.1 11.3 79.7 12.34
-    lna_stage_via via1 79.1 14.86 79.7 15.9
-    foreach j {0 1 2 3 4} {
-        set x [expr {85.7 + ($j - 2) * 0.48}]
-        if {$j % 2 == 0} {
-            lna_stage_strap $x $m1_y 2 10.3
+    # MR1 under M1, drawn as M1 is: gate bars at both ends, a dummy at
+    # each end tied to the sources
+    set mr1_x 102.0
+    set mr1_y 6.4
+    lna_place lna_stage MR1 sky130_fd_pr__nfet_01v8 $mr1_x $mr1_y 0 w 2 l 0.15 nf 6
+    puts [format "centroid MR1 to M1 %.1f um" [expr {hypot($pair - $mr1_x, $m1_y - $mr1_y)}]]
+    lna_stage_gate_bars $mr1_x $mr1_y 2 0.15 6
+    lna_stage_dummy_ties $mr1_x $mr1_y 2 0.15 6
+    for {set j 0} {$j <= 6} {incr j} {
+        set x [lna_stage_stripe $mr1_x 6 0.48 $j]
+        if {$j % 2 == 1 || $j == 0 || $j == 6} {
+            lna_stage_strap $x $mr1_y 2 3.3
         } else {
-            lna_stage_strap $x $m1_y 2 17.1
+            lna_stage_strap $x $mr1_y 2 8.7
         }
     }
-    lna_paint metal2 80.2 9.2 86.79 11
-    lna_paint metal2 80.2 9.2 83.5 17.7
-    lna_paint metal2 85.03 16.4 86.37 17.1
+
+    # MR1 ring to the rail
+    set ring_left [expr {$mr1_x - 2.095}]
+    set ring_bottom [expr {$mr1_y - 1.87}]
+    lna_paint viali $ring_left $ring_bottom 103.8 [expr {$ring_bottom + 0.17}]
+    lna_paint metal1 [expr {$ring_left - 0.06}] [expr {$ring_bottom - 0.03}] 103.86 [expr {$ring_bottom + 0.2}]
+    lna_paint metal1 100.0 2.0 101.5 [expr {$ring_bottom + 0.1}]
+    lna_paint metal1 102.5 2.0 103.5 [expr {$ring_bottom + 0.1}]
+
+    # MR1 gate, from the top bar to the IB1 line
+    set gate_x [expr {$mr1_x - 2.75}]
+    lna_paint metal1 $gate_x [expr {$mr1_y + 1.16}] [expr {$mr1_x - 0.885}] [expr {$mr1_y + 1.53}]
+    lna_paint metal1 $gate_x [expr {$mr1_y + 1.16}] [expr {$gate_x + 0.5}] 9.05
+    lna_paint metal1 79.8 8.35 [expr {$gate_x + 0.5}] 9.05
+
+    # REPS from MR1's sources to RDEG, REPN up to MR2
+    lna_paint metal2 80.2 2.3 [expr {$mr1_x + 1.57}] 3.3
+    lna_paint metal2 80.2 2.3 100.1 7.6
+    lna_paint metal2 80.2 2.3 83.5 17.7
+    lna_paint metal2 85.03 7.9 [expr {$mr1_x + 0.61}] 8.7
+    lna_paint metal2 85.03 7.9 86.37 17.1
+
+    # replica cascode and cascode gate generator
+    lna_place lna_stage MR2 sky130_fd_pr__nfet_01v8 85.7 $m2_y 0 w 4 l 0.25 nf 2
+    lna_place lna_stage MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
 
     # MR2 and MC gate bars, MC drain onto the top one
     lna_paint metal1 85.285 17.5 92.0 18.54
@@ -340,10 +374,11 @@ proc draw_lna_stage {} {
     lna_paint metal4 [expr {$cblk_right + 9.5}] 11.4 [expr {$pair - 20.9}] 15.8
 
     # RDEG in four pieces under CBLK, REPS in at the top
-    # the plain met1 heads, joins and vias add about 2 ohm that the
-    # extraction does not see, and the pieces sit next to MR1 to keep it at
-    # that; the pieces are shortened by the Kelvin wire below
-    set piece_length 23.85
+    # RDEG and the printed rdeg_ground path come to 15.75 ohm at 0.125 ohm
+    # a square plus 20 times the printed stage_source path, so that MR1 sees
+    # what M1 sees in the benches; the plain met1 heads, joins and vias and
+    # the REPS wire to MR1 add about 3 ohm that the extraction does not see
+    set piece_length 32.86
     set shorter [expr {25.2 - $piece_length}]
     foreach piece {1 2 3 4} {
         lna_place lna_stage RDEG$piece sky130_fd_pr__res_generic_m1 [expr {75.485 - $piece_length / 2.0}] [expr {9.2 + 2.0 * $piece}] 90 w 0.8 l $piece_length

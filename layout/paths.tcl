@@ -129,9 +129,12 @@ proc paths::wire {name layers x1 y1 x2 y2 {direction ""}} {
 }
 
 # a strip that feeds or collects its current evenly along its length, such as
-# a drain bus, which counts a third of its end-to-end resistance
-proc paths::spread {name layers x1 y1 x2 y2 {direction ""}} {
-    strip $name $layers $x1 $y1 $x2 $y2 $direction [expr {1.0 / 3}]
+# a drain bus, which counts a third of its end-to-end resistance; a strip that
+# carries only a part of the path's current, such as one side of a bus tapped
+# in its middle, counts that part squared as well
+proc paths::spread {name layers x1 y1 x2 y2 {direction ""} {part 1.0}} {
+    set part [number $part "$name part"]
+    strip $name $layers $x1 $y1 $x2 $y2 $direction [expr {$part * $part / 3}]
 }
 
 proc paths::strip {name layers x1 y1 x2 y2 direction share} {

@@ -28,6 +28,13 @@ paths::spread bus metal2 0 0 30 1
 paths::vias bus viali 18
 test::near paths_bus_ohms [dict get [paths::figures bus] ohms] [expr {0.1 * 30 / 3 + 8.0 / 18}] 1e-12
 
+# a bus tapped in its middle, each side carrying 0.4 of the current
+paths::path tapped 1.0 core
+paths::spread tapped metal2 0 0 40 1 x 0.4
+paths::spread tapped metal2 50 0 90 1 x 0.4
+test::near paths_tapped_ohms [dict get [paths::figures tapped] ohms] [expr {2 * 0.1 * 40 * 0.16 / 3}] 1e-12
+test::fails paths_tapped_part {paths::spread tapped metal2 0 0 40 1 x 0} {PATHS NUMBER}
+
 # a path inside the core over 0.5 ohm, a via array over half its limit
 paths::path loaded 10.0 {VDDF VDDF_CORE}
 paths::vias loaded via1 18

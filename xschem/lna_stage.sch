@@ -57,10 +57,21 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l19 lab=IB1}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l20 lab=REPS}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l21 lab=VSS}
 T {M1 at 1/20 with the same Vds and finger width, so IB1 sets 2 mA} 840 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_m1.sym} 820 0 0 0 {name=RDEG W=0.8 L=95.4 model=res_generic_m1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MR1D1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -130 0 1 {name=l51 lab=REPS}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l52 lab=REPS}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l53 lab=REPS}
+C {devices/lab_pin.sym} 1120 -100 0 1 {name=l54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -100 0 0 {name=MR1D2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1270 -130 0 1 {name=l55 lab=REPS}
+C {devices/lab_pin.sym} 1230 -100 0 0 {name=l56 lab=REPS}
+C {devices/lab_pin.sym} 1270 -70 0 1 {name=l57 lab=REPS}
+C {devices/lab_pin.sym} 1270 -100 0 1 {name=l58 lab=VSS}
+T {MR1's end dummies, shorted to REPS as M1's are to S, so that MR1's outer fingers have M1's neighbours} 1080 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 820 0 0 0 {name=RDEG W=0.8 L=131.44 model=res_generic_m1 mult=1}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l22 lab=REPS}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l23 lab=VSSK}
-T {16.4 ohm of metal1 with the Kelvin wire to VSSK, 20 times the DC resistance of Ls and the ground return; a poly resistor's contact heads would add about 29 ohm that no model holds} 850 -10 0 0 0.2 0.2 {}
+T {21.5 ohm of metal1 at 0.125 ohm a square with the Kelvin wire to VSSK, 20 times the DC resistance of Ls, the ground return and M1's source wiring to S; a poly resistor's contact heads would add about 29 ohm that no model holds} 850 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -250 0 0 {name=CVB1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -280 0 0 {name=l26 lab=IB1}
 C {devices/lab_pin.sym} 1100 -220 0 0 {name=l27 lab=VSS}
