@@ -170,14 +170,6 @@ proc draw_lna_stage {} {
     set m2_y 20.7
 
     # input pair, 80 and 40 fingers with a dummy at each end
-    # M1 gate resistance from the drawn fingers (2 um wide, contacted at
-    # both ends): 48.2 * 2 / 0.15 = 643 ohm end to end, 643 / 12 = 54 ohm,
-    # plus two 145 ohm contacts in parallel (73 ohm) gives 126 ohm a finger
-    # and 126 / 80 = 1.6 ohm; the met1 bars and the met4 strap to the far
-    # link add 0.3 ohm, about 1.9 ohm in all
-    set finger [expr {48.2 * 2 / 0.15 / 12 + 145 / 2.0}]
-    puts [format "gate resistance M1 %.1f ohm over 80 fingers, %.1f ohm with bars and strap" \
-        [expr {$finger / 80}] [expr {$finger / 80 + 0.3}]]
     lna_place lna_stage M1 sky130_fd_pr__nfet_01v8 $pair $m1_y 0 w 2 l 0.15 nf 82
     lna_place lna_stage M2 sky130_fd_pr__nfet_01v8 $pair $m2_y 0 w 4 l 0.25 nf 42
     lna_stage_gate_bars $pair $m1_y 2 0.15 82
@@ -371,13 +363,31 @@ proc draw_lna_stage {} {
     set middle [expr {($cblk_left + $cblk_right) / 2.0}]
     lna_paint metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] [expr {$cblk_bottom - 9.6}]
     lna_port G 2 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0
-    lna_paint metal4 [expr {$cblk_right + 9.5}] 11.4 [expr {$pair - 20.9}] 15.8
+    set link_start [expr {$cblk_right + 9.5}]
+    lna_paint metal4 $link_start 11.4 [expr {$pair - 20.9}] 15.8
+
+    # M1 gate resistance, from the drawn fingers (2 um of poly at 48.2 ohm a
+    # square, contacted at both ends through 145 ohm each), the met1 bars
+    # between taps 4 stripes apart, the 40 taps' via1, via2 and via3 in
+    # parallel, the met4 strap fed from its left end and the link to CBLK
+    set kit $paths::kit
+    set finger [expr {48.2 * 2 / 0.15 / 12 + 145 / 2.0}]
+    set fingers [expr {$finger / 80}]
+    set bars [expr {0.125 * 4 * 0.48 / 0.37 / 12 / 20 / 2}]
+    set taps [expr {([dict get $kit via cut] + [dict get $kit via2 cut] + [dict get $kit via3 cut]) / 40}]
+    set strap_start [expr {$pair - 20.9}]
+    set first_tap [lna_stage_stripe $pair 82 0.48 2]
+    set last_tap [lna_stage_stripe $pair 82 0.48 79]
+    set strap [expr {[dict get $kit met4 sheet] / 2.52 * ($first_tap - $strap_start + ($last_tap - $first_tap) / 3)}]
+    set link [expr {[dict get $kit met4 sheet] * ($strap_start - $link_start) / 4.4}]
+    puts [format "gate resistance M1 %.2f ohm over 80 fingers, %.2f ohm with bars, taps, strap and link" \
+        $fingers [expr {$fingers + $bars + $taps + $strap + $link}]]
 
     # RDEG in four pieces under CBLK, REPS in at the top
     # RDEG and the printed rdeg_ground path come to 15.75 ohm at 0.125 ohm
     # a square plus 20 times the printed stage_source path, so that MR1 sees
     # what M1 sees in the benches; the plain met1 heads, joins and vias and
-    # the REPS wire to MR1 add about 3 ohm that the extraction does not see
+    # the REPS wire to MR1 add about 2.5 ohm that the extraction does not see
     set piece_length 32.86
     set shorter [expr {25.2 - $piece_length}]
     foreach piece {1 2 3 4} {
