@@ -1,9 +1,3 @@
-proc lna_stage_port {name index layer x1 y1 x2 y2} {
-    lna_paint $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make $index
-}
-
 # via tile with both metals grown around it
 proc lna_stage_via {via x1 y1 x2 y2} {
     set metals [dict get {viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
@@ -29,20 +23,6 @@ proc lna_stage_cuts {via w h} {
         set count [expr {$count * int(floor(($side - 2 * $border + $space) / ($size + $space) + 1e-6))}]
     }
     return $count
-}
-
-# generated device with its own origin at (x, y)
-proc lna_stage_place {instance device x y orient args} {
-    set cell [magic::gencell_makecell sky130::$device {*}$args]
-    load lna_stage
-    box 0um 0um 0um 0um
-    set where [list child 0 0 parent [lna_um $x] [lna_um $y]]
-    if {$orient eq "0"} {
-        getcell $cell {*}$where
-    } else {
-        getcell $cell $orient {*}$where
-    }
-    identify $instance
 }
 
 # finger pitch of the kit's nfet generator
@@ -190,16 +170,8 @@ proc draw_lna_stage {} {
     set m2_y 20.7
 
     # input pair, 80 and 40 fingers with a dummy at each end
-    # M1 gate resistance from the drawn fingers (2 um wide, contacted at
-    # both ends): 48.2 * 2 / 0.15 = 643 ohm end to end, 643 / 12 = 54 ohm,
-    # plus two 145 ohm contacts in parallel (73 ohm) gives 126 ohm a finger
-    # and 126 / 80 = 1.6 ohm; the met1 bars and the met4 strap to the far
-    # link add 0.3 ohm, about 1.9 ohm in all
-    set finger [expr {48.2 * 2 / 0.15 / 12 + 145 / 2.0}]
-    puts [format "gate resistance M1 %.1f ohm over 80 fingers, %.1f ohm with bars and strap" \
-        [expr {$finger / 80}] [expr {$finger / 80 + 0.3}]]
-    lna_stage_place M1 sky130_fd_pr__nfet_01v8 $pair $m1_y 0 w 2 l 0.15 nf 82
-    lna_stage_place M2 sky130_fd_pr__nfet_01v8 $pair $m2_y 0 w 4 l 0.25 nf 42
+    lna_place lna_stage M1 sky130_fd_pr__nfet_01v8 $pair $m1_y 0 w 2 l 0.15 nf 82
+    lna_place lna_stage M2 sky130_fd_pr__nfet_01v8 $pair $m2_y 0 w 4 l 0.25 nf 42
     lna_stage_gate_bars $pair $m1_y 2 0.15 82
     lna_stage_gate_taps $pair $m1_y 2 0.15 82 4
     lna_stage_dummy_ties $pair $m1_y 2 0.15 82
@@ -225,17 +197,35 @@ proc draw_lna_stage {} {
         }
     }
 
-    # S, CASN and TANK buses
-    lna_paint metal2 [expr {$pair - 19.95}] 9 [expr {$pair + 19.95}] 11
-    lna_stage_via via2 [expr {$pair - 19.85}] 9.1 [expr {$pair + 19.85}] 10.9
-    lna_paint metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 9.1
-    lna_stage_port S 4 metal3 [expr {$pair - 2.5}] 0 [expr {$pair + 2.5}] 1.0
+    # S bus, met2 and met3 over the whole via2 array, tapped in the middle
+    # by the drop to S; each side carries the part of M1's current that its
+    # stripes collect
+    set s_left [expr {$pair - 19.95}]
+    set s_right [expr {$pair + 19.95}]
+    set drop_left [expr {$pair - 2.5}]
+    set drop_right [expr {$pair + 2.5}]
+    lna_paint metal2 $s_left 9 $s_right 11
+    lna_stage_via via2 [expr {$s_left + 0.1}] 9.1 [expr {$s_right - 0.1}] 10.9
+    set side [expr {($drop_left - $s_left) / ($s_right - $s_left)}]
+    paths::spread stage_source {metal2 metal3} [expr {$s_left + 0.04}] 9.04 $drop_left 10.96 x $side
+    paths::spread stage_source {metal2 metal3} $drop_right 9.04 [expr {$s_right - 0.04}] 10.96 x $side
+    lna_wire stage_source metal3 $drop_left 1.0 $drop_right 9.04 y
+    lna_port S 3 metal3 $drop_left 0 $drop_right 1.0
+
+    # CASN bus
     lna_paint metal2 [expr {$pair - 19.4}] 16.3 [expr {$pair + 19.4}] 17.3
-    lna_paint metal2 [expr {$pair - 11.5}] 24.2 [expr {$pair + 11.5}] 26.2
-    lna_stage_via via2 [expr {$pair - 11.4}] 24.3 [expr {$pair + 11.4}] 26.1
-    lna_paint metal3 [expr {$pair - 11.5}] 24.2 130.2 26.2
-    lna_paint metal3 127.3 24.2 130.2 32.0
-    lna_stage_port TANK 5 metal3 130.2 28.0 $width 32.0
+
+    # TANK bus, fed from its right end, and its run to the pin
+    # met3 stays 1.34 um below CVB1 (capm.11)
+    set tank_left [expr {$pair - 11.5}]
+    set tank_right [expr {$pair + 11.5}]
+    lna_paint metal2 $tank_left 24.2 $tank_right 26.2
+    lna_stage_via via2 [expr {$tank_left + 0.1}] 24.3 [expr {$tank_right - 0.1}] 26.1
+    paths::spread stage_tank {metal2 metal3} [expr {$tank_left + 0.04}] 24.24 [expr {$tank_right - 0.04}] 26.16 x
+    lna_paint metal3 $tank_left 24.2 [expr {$tank_right - 0.04}] 27.1
+    lna_wire stage_tank metal3 [expr {$tank_right - 0.04}] 24.2 127.3 27.1 x
+    lna_wire stage_tank metal3 127.3 24.2 $width 32.0 y
+    lna_port TANK 4 metal3 130.2 28.0 $width 32.0
 
     # gate straps, met4 for GATE and met3 for IBC
     lna_paint metal4 [expr {$pair - 21.7}] 12.34 [expr {$pair + 20.4}] 14.86
@@ -256,11 +246,8 @@ proc draw_lna_stage {} {
     lna_paint metal1 121.095 20.0 $width 22.0
 
     # ring ties to the VSS track
-    lna_paint metal1 77.6 12.6 84.285 14.6
-    lna_paint metal1 87.115 12.6 89.165 14.6
-    foreach ring {84.085 87.145 88.965} {
-        lna_paint viali $ring 12.8 [expr {$ring + 0.17}] 14.4
-    }
+    lna_paint metal1 77.6 12.6 89.165 14.6
+    lna_paint viali 88.965 12.8 89.135 14.4
     lna_paint metal1 77.6 19.7 84.705 21.7
     lna_paint metal1 86.695 19.7 87.705 21.7
     lna_paint metal1 89.695 19.7 97.505 21.7
@@ -270,28 +257,47 @@ proc draw_lna_stage {} {
     lna_stage_via via1 77.7 12.8 78.5 14.4
     lna_stage_via via1 77.7 19.8 78.5 21.6
 
-    # replicas beside the pair
-    lna_stage_place MR1 sky130_fd_pr__nfet_01v8 85.7 $m1_y 0 w 2 l 0.15 nf 4
-    puts [format "centroid MR1 to M1 %.1f um" [expr {hypot($pair - 85.7, 0.0)}]]
-    lna_stage_place MR2 sky130_fd_pr__nfet_01v8 85.7 $m2_y 0 w 4 l 0.25 nf 2
-    lna_stage_place MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
-
-    # MR1 gate to the IB1 track
-    lna_paint metal1 79.0 11.2 86.085 12.44
-    lna_paint metal1 79.0 14.76 86.565 16
-    lna_stage_via via1 79.1 11.3 79.7 12.34
-    lna_stage_via via1 79.1 14.86 79.7 15.9
-    foreach j {0 1 2 3 4} {
-        set x [expr {85.7 + ($j - 2) * 0.48}]
-        if {$j % 2 == 0} {
-            lna_stage_strap $x $m1_y 2 10.3
+    # MR1 under M1, drawn as M1 is: gate bars at both ends, a dummy at
+    # each end tied to the sources
+    set mr1_x 102.0
+    set mr1_y 6.4
+    lna_place lna_stage MR1 sky130_fd_pr__nfet_01v8 $mr1_x $mr1_y 0 w 2 l 0.15 nf 6
+    puts [format "centroid MR1 to M1 %.1f um" [expr {hypot($pair - $mr1_x, $m1_y - $mr1_y)}]]
+    lna_stage_gate_bars $mr1_x $mr1_y 2 0.15 6
+    lna_stage_dummy_ties $mr1_x $mr1_y 2 0.15 6
+    for {set j 0} {$j <= 6} {incr j} {
+        set x [lna_stage_stripe $mr1_x 6 0.48 $j]
+        if {$j % 2 == 1 || $j == 0 || $j == 6} {
+            lna_stage_strap $x $mr1_y 2 3.3
         } else {
-            lna_stage_strap $x $m1_y 2 17.1
+            lna_stage_strap $x $mr1_y 2 8.7
         }
     }
-    lna_paint metal2 80.2 9.2 86.79 11
-    lna_paint metal2 80.2 9.2 83.5 17.7
-    lna_paint metal2 85.03 16.4 86.37 17.1
+
+    # MR1 ring to the rail
+    set ring_left [expr {$mr1_x - 2.095}]
+    set ring_bottom [expr {$mr1_y - 1.87}]
+    lna_paint viali $ring_left $ring_bottom 103.8 [expr {$ring_bottom + 0.17}]
+    lna_paint metal1 [expr {$ring_left - 0.06}] [expr {$ring_bottom - 0.03}] 103.86 [expr {$ring_bottom + 0.2}]
+    lna_paint metal1 100.0 2.0 101.5 [expr {$ring_bottom + 0.1}]
+    lna_paint metal1 102.5 2.0 103.5 [expr {$ring_bottom + 0.1}]
+
+    # MR1 gate, from the top bar to the IB1 line
+    set gate_x [expr {$mr1_x - 2.75}]
+    lna_paint metal1 $gate_x [expr {$mr1_y + 1.16}] [expr {$mr1_x - 0.885}] [expr {$mr1_y + 1.53}]
+    lna_paint metal1 $gate_x [expr {$mr1_y + 1.16}] [expr {$gate_x + 0.5}] 9.05
+    lna_paint metal1 79.8 8.35 [expr {$gate_x + 0.5}] 9.05
+
+    # REPS from MR1's sources to RDEG, REPN up to MR2
+    lna_paint metal2 80.2 2.3 [expr {$mr1_x + 1.57}] 3.3
+    lna_paint metal2 80.2 2.3 100.1 7.6
+    lna_paint metal2 80.2 2.3 83.5 17.7
+    lna_paint metal2 85.03 7.9 [expr {$mr1_x + 0.61}] 8.7
+    lna_paint metal2 85.03 7.9 86.37 17.1
+
+    # replica cascode and cascode gate generator
+    lna_place lna_stage MR2 sky130_fd_pr__nfet_01v8 85.7 $m2_y 0 w 4 l 0.25 nf 2
+    lna_place lna_stage MC sky130_fd_pr__nfet_01v8 88.7 $m2_y 0 w 4 l 0.25 nf 2
 
     # MR2 and MC gate bars, MC drain onto the top one
     lna_paint metal1 85.285 17.5 92.0 18.54
@@ -322,7 +328,7 @@ proc draw_lna_stage {} {
     lna_stage_via via2 91.3 18.7 91.9 19.7
 
     # RCAS
-    lna_stage_place RCAS sky130_fd_pr__res_high_po_1p41 83.7 35.375 0 l 11.73
+    lna_place lna_stage RCAS sky130_fd_pr__res_high_po_1p41 83.7 35.375 0 l 11.73
     lna_paint metal1 83.2 26.75 84.2 27.6
     lna_paint viali 83.3 26.78 84.1 26.95
     lna_stage_stack 1 3 83.3 28.5 84.1 29.3
@@ -330,7 +336,7 @@ proc draw_lna_stage {} {
     lna_stage_via via1 88.1 42.5 89.3 43.1
 
     # CVB1, plates fed on met3 from the lane
-    lna_stage_place CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 38.5 0 w 20 l 20
+    lna_place lna_stage CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 38.5 0 w 20 l 20
     lna_stage_via via2 77.7 28.4 78.5 29.4
     lna_paint metal3 77.6 28.3 105.1 29.5
     lna_stage_via via2 79.1 45.7 79.7 46.5
@@ -343,10 +349,10 @@ proc draw_lna_stage {} {
     set cblk_right [expr {$cblk_left + 20.79}]
     set cblk_bottom 20.065
     set cblk_top [expr {$cblk_bottom + 20.9}]
-    lna_stage_place CBLK1 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_bottom 0 w 18.93 l 18.93
-    lna_stage_place CBLK2 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_bottom h w 18.93 l 18.93
-    lna_stage_place CBLK3 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_top 0 w 18.93 l 18.93
-    lna_stage_place CBLK4 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_top h w 18.93 l 18.93
+    lna_place lna_stage CBLK1 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_bottom 0 w 18.93 l 18.93
+    lna_place lna_stage CBLK2 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_bottom h w 18.93 l 18.93
+    lna_place lna_stage CBLK3 sky130_fd_pr__cap_mim_m3_1 $cblk_left $cblk_top 0 w 18.93 l 18.93
+    lna_place lna_stage CBLK4 sky130_fd_pr__cap_mim_m3_1 $cblk_right $cblk_top h w 18.93 l 18.93
     foreach y [list $cblk_bottom $cblk_top] {
         lna_paint metal4 [expr {$cblk_left + 10.3}] [expr {$y - 9.605}] [expr {$cblk_right - 10.3}] [expr {$y + 9.605}]
     }
@@ -356,17 +362,36 @@ proc draw_lna_stage {} {
     lna_paint metal4 [expr {$cblk_left + 8.3}] [expr {$cblk_bottom + 9.935}] [expr {$cblk_right - 8.3}] [expr {$cblk_top - 9.935}]
     set middle [expr {($cblk_left + $cblk_right) / 2.0}]
     lna_paint metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] [expr {$cblk_bottom - 9.6}]
-    lna_stage_port G 3 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0
-    lna_paint metal4 [expr {$cblk_right + 9.5}] 11.4 [expr {$pair - 20.9}] 15.8
+    lna_port G 2 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0
+    set link_start [expr {$cblk_right + 9.5}]
+    lna_paint metal4 $link_start 11.4 [expr {$pair - 20.9}] 15.8
+
+    # M1 gate resistance, from the drawn fingers (2 um of poly at 48.2 ohm a
+    # square, contacted at both ends through 145 ohm each), the met1 bars
+    # between taps 4 stripes apart, the 40 taps' via1, via2 and via3 in
+    # parallel, the met4 strap fed from its left end and the link to CBLK
+    set kit $paths::kit
+    set finger [expr {48.2 * 2 / 0.15 / 12 + 145 / 2.0}]
+    set fingers [expr {$finger / 80}]
+    set bars [expr {0.125 * 4 * 0.48 / 0.37 / 12 / 20 / 2}]
+    set taps [expr {([dict get $kit via cut] + [dict get $kit via2 cut] + [dict get $kit via3 cut]) / 40}]
+    set strap_start [expr {$pair - 20.9}]
+    set first_tap [lna_stage_stripe $pair 82 0.48 2]
+    set last_tap [lna_stage_stripe $pair 82 0.48 79]
+    set strap [expr {[dict get $kit met4 sheet] / 2.52 * ($first_tap - $strap_start + ($last_tap - $first_tap) / 3)}]
+    set link [expr {[dict get $kit met4 sheet] * ($strap_start - $link_start) / 4.4}]
+    puts [format "gate resistance M1 %.2f ohm over 80 fingers, %.2f ohm with bars, taps, strap and link" \
+        $fingers [expr {$fingers + $bars + $taps + $strap + $link}]]
 
     # RDEG in four pieces under CBLK, REPS in at the top
-    # the plain met1 heads, joins and vias add about 2 ohm that the
-    # extraction does not see, and the pieces sit next to MR1 to keep it at
-    # that; the pieces are shortened by the Kelvin wire below
-    set piece_length 23.85
+    # RDEG and the printed rdeg_ground path come to 15.75 ohm at 0.125 ohm
+    # a square plus 20 times the printed stage_source path, so that MR1 sees
+    # what M1 sees in the benches; the plain met1 heads, joins and vias and
+    # the REPS wire to MR1 add about 2.5 ohm that the extraction does not see
+    set piece_length 32.86
     set shorter [expr {25.2 - $piece_length}]
     foreach piece {1 2 3 4} {
-        lna_stage_place RDEG$piece sky130_fd_pr__res_generic_m1 [expr {75.485 - $piece_length / 2.0}] [expr {9.2 + 2.0 * $piece}] 90 w 0.8 l $piece_length
+        lna_place lna_stage RDEG$piece sky130_fd_pr__res_generic_m1 [expr {75.485 - $piece_length / 2.0}] [expr {9.2 + 2.0 * $piece}] 90 w 0.8 l $piece_length
     }
     lna_paint metal1 [expr {48.0 + $shorter}] 10.7 [expr {50.2 + $shorter}] 13.7
     lna_paint metal1 75.5 12.7 77.3 15.7
@@ -382,7 +407,7 @@ proc draw_lna_stage {} {
     lna_stage_via via2 74.1 2.5 77.2 4.3
     lna_paint metal3 74.0 2.4 105.8 8.4
     lna_paint metal3 103.8 0 105.8 2.4
-    lna_stage_port VSSK 9 metal3 103.8 0 105.8 1.0
+    lna_port VSSK 8 metal3 103.8 0 105.8 1.0
     paths::vias rdeg_ground via1 [lna_stage_cuts via1 1.6 2.3]
     paths::wire rdeg_ground metal2 74.0 3.4 77.3 10.45 y
     paths::vias rdeg_ground via2 [lna_stage_cuts via2 3.1 1.8]
@@ -393,8 +418,8 @@ proc draw_lna_stage {} {
     # CVCAS and the IBC stub
     # the stub drops to met2 at once and met4 is reached below the
     # capacitor, because met3 must keep 1.34 um from the MIM (capm.11)
-    lna_stage_place CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 34.9 0 w 30 l 30
-    lna_stage_port IBC 7 metal3 0 15.5 0.6 16.5
+    lna_place lna_stage CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 34.9 0 w 30 l 30
+    lna_port IBC 6 metal3 0 15.5 0.6 16.5
     lna_stage_via via2 0.16 15.6 0.44 16.4
     lna_paint metal2 0.1 15.54 1.7 16.46
     lna_paint metal2 1.2 12.1 1.7 16.46
@@ -407,12 +432,12 @@ proc draw_lna_stage {} {
     lna_stage_via via2 16.6 9.3 18.4 9.9
 
     # RB, IB1 end left, GATE end up to CBLK1
-    lna_stage_port IB1 6 metal3 0 9.5 7.3 10.5
+    lna_port IB1 5 metal3 0 9.5 7.3 10.5
     lna_paint metal3 6.5 9.5 7.3 11.5
     lna_stage_stack 1 3 6.6 10.7 7.2 11.4
     lna_paint metal1 6.5 8.35 7.3 18.46
     lna_paint metal1 6.5 8.35 79.8 9.05
-    lna_stage_place RB sky130_fd_pr__res_high_po_0p35 16.5 16 90 l 23
+    lna_place lna_stage RB sky130_fd_pr__res_high_po_0p35 16.5 16 90 l 23
     lna_paint metal1 4.9 15.8 6.6 16.2
     lna_paint metal1 28.0 15.8 31.7 16.2
     lna_stage_stack 1 4 31.0 15.7 31.6 16.3
@@ -422,16 +447,16 @@ proc draw_lna_stage {} {
     lna_stage_via via1 15.06 9.25 15.54 9.9
 
     # power-down switches
-    lna_stage_place MPD3 sky130_fd_pr__nfet_01v8 3.0 12.4 0 w 1 l 0.15 nf 1
-    lna_stage_place MPD2 sky130_fd_pr__nfet_01v8 9.5 12.4 0 w 1 l 0.15 nf 1
-    lna_stage_place MPD1 sky130_fd_pr__nfet_01v8 29.0 12.4 0 w 1 l 0.15 nf 1
+    lna_place lna_stage MPD3 sky130_fd_pr__nfet_01v8 3.0 12.4 0 w 1 l 0.15 nf 1
+    lna_place lna_stage MPD2 sky130_fd_pr__nfet_01v8 9.5 12.4 0 w 1 l 0.15 nf 1
+    lna_place lna_stage MPD1 sky130_fd_pr__nfet_01v8 29.0 12.4 0 w 1 l 0.15 nf 1
     lna_stage_switch 3.0 12.4 -1 1.2 4.7
     lna_stage_switch 9.5 12.4 -1 7.0 11.2
     lna_stage_switch 29.0 12.4 1 30.1 27.3
     lna_paint metal1 29.6 12.1 30.1 16.2
     lna_paint metal2 2.7 12.95 33.65 13.55
     lna_paint metal2 33.15 12.95 33.65 52.06
-    lna_stage_port PD 8 metal3 32.9 51.4 33.9 $height
+    lna_port PD 7 metal3 32.9 51.4 33.9 $height
     lna_stage_via via2 33.2 51.5 33.6 52
 
     # cuts on the supply paths at 2.8 mA, the highest bias code and trim
@@ -457,7 +482,6 @@ proc draw_lna_stage {} {
     # rails
     lna_paint metal2 0.2 0 73.7 10
     lna_paint metal1 0 0 $width 2.0
-    lna_stage_port VSS 2 metal2 0 0 $width 2.0
+    lna_port VSS 1 metal2 0 0 $width 2.0
     lna_paint via1 0.06 0.06 [expr {$width - 0.06}] 1.94
-    lna_stage_port VDD 1 metal3 111.2 51.4 115.2 $height
 }
