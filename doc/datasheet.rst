@@ -30,16 +30,20 @@ Pins
      - Function
    * - VDD
      - supply
-     - Supply of the amplifier and the trim register, 1.62 to 1.98 V.
+     - Supply of the amplifier and the trim register, 1.62 to 1.98 V. The
+       figures hold with up to 1 nH and 0.3 ohm of bond wire ahead of the
+       pin, and were checked at 0.5 and 2 nH. On-chip decoupling of 97 pF
+       sits beside the load inductor's supply end.
    * - VDDF
      - supply
-     - Drain of the output follower. It must be tied to VDD outside the
-       macro. It is a pin of its own so that the follower's current can be
-       measured.
+     - Drain of the output follower, 3.5 mA at most. It must be tied to VDD
+       outside the macro, through its own bond wire or VDD's. It is a pin of
+       its own so that the follower's current can be measured.
    * - VSS
      - ground
-     - Ground. The source inductor returns to VSS through a ground return of
-       0.4 nH and 0.2 ohm, which the match is designed with.
+     - Ground, along the core's bottom edge and beside TANK. The source
+       inductor returns to VSS through a ground return of 0.4 nH and
+       0.2 ohm, which the match is designed with.
    * - RFIN
      - input
      - RF input from the 50-ohm port, through the pad. DC is blocked inside
@@ -449,7 +453,8 @@ Inductors and pad
 
 The drawn core holds no inductor. The core's pin G takes the gate inductor
 from the pad, S the source inductor to the ground return, and TANK the load
-inductor from VDD. Each inductor is a Pi model whose L and R are the series
+inductor from VDD. Every figure holds with VDD and VDDF each fed through a
+bond wire from the supply. Each inductor is a Pi model whose L and R are the series
 branch and whose Q is its y11 value at 2.44 GHz with port 2 shorted. The
 inductors bench checks each model against its stated values (the inductor row
 in the table).
@@ -487,20 +492,34 @@ in the table).
      - 1
      -
      - 200
+   * - Bond wire of VDD and of VDDF
+     - 1.0
+     - 0.3
+     - 51.1
+     -
 
 Layout
 ------
 
-lna_core is drawn in Magic by ``layout/lna_core.tcl``. It is one row of
-lna_bias, lna_stage, lna_bank and lna_follower with their bottoms on a VSS
-rail, and a PD and IBF channel and a VDD rail above them. Every port is
-labelled on met2 or met3 at the core's edge. ``signoff run
-signoff/lna_core.toml`` judges the core's DRC in Magic and in the kit's KLayout
-deck, its LVS against the four leaves and its extraction.
+lna_core is drawn in Magic by one script a leaf, placed and wired by
+``layout/lna_core.tcl``. It is one row of lna_bias, lna_stage, lna_bank and
+lna_follower on a VSS plane of met2, met3 and met4 along the bottom edge, two
+lna_decap tiles above the stage and the bank, and a PD and IBF channel and a
+VDD rail above them. VSS is a pin along the bottom edge and beside TANK, VDD
+along the top edge. RDEG's ground has its own pin VSSK beside S, which the
+macro joins to VSS where the ground return lands. Every other port is labelled
+on met2 or met3 at the core's edge. ``signoff run signoff/lna_core.toml``
+judges the core's DRC in Magic and in the kit's KLayout deck, its LVS against
+the leaves and its extraction.
+
+The drawn paths that carry a supply current are listed with their resistance
+and current load in the README (Power, ground and decoupling). Every part of
+every path runs at no more than half the kit's average current limit at bias
+code 15 and the highest trim reference.
 
 .. figure:: plots/lna_core.png
 
-   lna_core as drawn, 480.5 um by 127.0 um. From ``make plots``
+   lna_core as drawn, 485.0 um by 129.4 um. From ``make plots``
    (``doc/plots/layout.py``) on the GDS of ``make layout``.
 
 Limits of the simulation
@@ -509,10 +528,15 @@ Limits of the simulation
 - The noise figure comes from a small-signal noise analysis at the operating
   point. No periodic noise analysis was run, so noise under a large signal is
   not known.
-- The extraction holds capacitance only. Wire resistance and inductance are
-  not simulated, apart from M1's estimated gate resistance. The met1 joins
-  and vias of the replica's degeneration resistor add about 2 ohm that the
-  extraction does not see (design review R23).
+- The extraction holds capacitance only, because Magic's resistance
+  extraction crashes on the core. The drawn paths with a node of their own
+  (RDEG's Kelvin wire, M1's source path, the follower's drain) and M1's gate
+  resistance are in every simulation as computed from the drawn geometry; the
+  paths inside the core's nets are each under 0.5 ohm and are not simulated.
+  The met1 joins and vias of the replica's degeneration resistor add about
+  2.5 ohm that the extraction does not see (design review R23).
+- The MOS decoupling's gate leakage is not simulated: the kit's nfet_01v8 has
+  igcmod = igbmod = 0.
 - The core holds no ESD device. The pad is simulated as 200 fF and 1 ohm, and
   an ESD device at RFIN will move the match and the noise figure.
 - The inductors and the ground return are the lumped models above, not drawn

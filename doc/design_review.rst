@@ -407,6 +407,118 @@ Found in sign-off
        from 109.5 to 80.8 at worst (ff_cold) and the model's IIP3 from
        -5.84 to -6.46 dBm at worst (ss_hot).
 
+Review of the drawn core
+------------------------
+
+The drawn core was read again with the supply connection and the wire
+resistance that a capacitance-only extraction with an ideal supply leaves out.
+Each case of R28 to R30 was run first on the extraction of the core as it was
+then (``tclsh tests/cases/review/ground_cases.tcl``, which splits VSS in a
+copy of the extraction where the review found the wire, and reruns the bias,
+noise and tank-scan decks at one corner), and then mended at its cause. The
+baseline of that run reads 19.48 dB at tank code 4 and bias 8 at tt, M1 at
+2.038 mA, a largest bias step of 2.928 % and 2.98 dB of noise figure at
+ss_hot. Magic's resistance extraction still crashes on the redrawn core (see
+Open items in the README), so the drawn paths reach the rows through the path
+table that ``make layout`` prints and writes to
+``build/layout/lna_core_paths.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R28
+     - high
+     - The bank and CFIX returned to the only VSS pin through about 250 um
+       of met2 rail. With 6.85 ohm between the bank's ground and VSS, the
+       gain at tank code 4 fell from 19.48 to 15.18 dB at tt and the best
+       code moved from 3 to 2; with 0.3 nH added it fell to 13.37 dB and the
+       best code to 1, and at ss_hot to 12.45 dB with 3.82 dB of noise
+       figure.
+     - A VSS plane of met2, met3 and met4 along the whole bottom edge, with
+       the VSS pin along it, under every leaf's own stacked VSS strip. CFIX's
+       plate drops to the bottom edge on 29 um of met3 and the switch
+       sources on 9.9 um straps. A VSS riser beside TANK joins the
+       decoupling tiles and ends in a VSS pin beside TANK at the top edge.
+     - The path table: tank_return 0.011 ohm and 2.8 pH, one unit's return
+       0.20 ohm, both inside the core. The trim and sparam benches on the
+       extraction in the sign-off run.
+   * - R29
+     - high
+     - With 1 nH and 0.3 ohm on VDD and VDDF and no decoupling, the gain at
+       tank code 4 fell to 10.32 dB at tt (the best code 0 gave 15.02 dB)
+       and to 9.04 dB at ss_hot, with 4.38 dB of noise figure there.
+     - Every bench feeds VDD and VDDF through the stated supply model
+       (subckt supply, 1 nH and 0.3 ohm, Q 51.1 at 2.44 GHz, checked by the
+       inductors bench) from its ideal source, and reads the supply current
+       at the source. Two lna_decap tiles sit on VDD above the stage and the
+       bank, beside TANK.
+     - Every row of the sign-off run with the supply model in the harness.
+   * - R30
+     - high
+     - With RDEG's ground and the follower's sink on one node 3.79 ohm from
+       VSS, M1 ran 15.2 % high (2.347 mA), the largest bias step read
+       3.24 % and I(15)/I(8) 1.56 % off 41/34.
+     - RDEG's ground runs on its own wire to a Kelvin pin VSSK beside S,
+       which geltrimlna joins to VSS through the drawn wire (r_rdeg_ground,
+       1.01 ohm). RDEG is 131.44 um, so that RDEG and the wire are 20 times
+       the source inductor, the return and M1's drawn source path
+       (stage_source, 0.29 ohm). The follower's sink drops to the plane on
+       its own stacked sheet (follower_sink, 0.19 ohm). MR1 has end
+       dummies and sits 10.3 um from M1's centroid (23.6 um before).
+     - The bias bench on the extraction with the path parasitics; the
+       planted fault source_bus_end_tap (M1's source bus joined to its met3
+       at one end only, stage_source 1.53 ohm, DRC and LVS clean) is caught
+       by trim_target at -1.40 % at tt.
+   * - R31
+     - medium
+     - The follower's drain bus reached the VDDF riser through three via2
+       cuts, 0.83 mA a cut at 2.5 mA against the kit's 0.48 mA.
+     - Via arrays and widths on every supply path at no more than half the
+       kit's limits at bias code 15 and the highest reference (currents
+       41/34 and 1.15 times the mid-code ones); ``make layout`` prints each
+       path's cuts, current a cut and load, and stops above half a limit.
+     - The path table: the worst part of any path runs at 24 % of the
+       kit's limit (follower_sink); the VDDF path has 183 via2 cuts at
+       0.019 mA a cut.
+   * - R32
+     - medium
+     - M1's guard ring was local interconnect only, tied at one point, about
+       0.55 kohm from VSS in the worst place.
+     - mcon and met1 on the whole of M1's and M2's rings, tied to the VSS
+       strip on every side; the gate bars moved inside the rings and are
+       tapped up every fourth stripe.
+     - About 2 ohm at worst by hand from the drawn ties (the extraction holds
+       no resistance). The noise bench on the extraction in the sign-off
+       run, with M1's gate resistance now 2.27 ohm from the drawn taps.
+   * - R38
+     - high
+     - 10 to 20 pF of decoupling on 1 nH resonates at 1.1 to 1.6 GHz and
+       leaves VDD capacitive in series with Ld at 2.44 GHz.
+     - lna_decap, a tile of 48.5 pF (132.5 by 55.0 um): 10.6 pF undamped
+       (four MIMs and a short-channel MOS) and 39.4 pF of MOS behind RDAMP
+       (8.04 ohm at tt), two tiles on VDD. CFIX is 1.14 pF (23.7 um), which
+       brings the trim back to codes 2, 4 and 6 at ss_hot, tt and ff_cold.
+     - ``tests/cases/review/supply_resonance.sp``: with two tiles on 1 nH
+       the supply resonates at 0.633 GHz with a Q of 1.76 at tt, 1.94 at
+       ss_hot and 1.96 at ff_cold, and VDD reads 1.57 - j2.02 ohm at
+       2.44 GHz at tt. The trim bench on the extraction at tt, ss_hot and
+       ff_cold picks codes 4, 2 and 6.
+
+Minor, from the same review: the MIMs' met3 to met4 overlap capacitance,
+which the top plate shields, is still in the extraction, and a one-off run
+without it is in the README; the shorted end dummies still carry the whole S
+and CASN junctions (pessimistic); MR1 is mended under R30; the register's
+findings (rst_n power-up, host timing, the wake bench's timer comment) belong
+to the register's repair, which comes next. VDDF has no on-chip decoupling:
+the follower's drain does not set its gain, and the stability rows with the
+1 nH on VDDF hold at every code (sparam bench).
+
 Not applicable
 --------------
 

@@ -205,7 +205,8 @@ proc draw_lna_stage {} {
     set drop_left [expr {$pair - 2.5}]
     set drop_right [expr {$pair + 2.5}]
     lna_paint metal2 $s_left 9 $s_right 11
-    lna_stage_via via2 [expr {$s_left + 0.1}] 9.1 [expr {$s_right - 0.1}] 10.9
+    set s_via2 [list [expr {$s_left + 0.1}] 9.1 [expr {$s_right - 0.1}] 10.9]
+    lna_stage_via via2 {*}$s_via2
     set side [expr {($drop_left - $s_left) / ($s_right - $s_left)}]
     paths::spread stage_source {metal2 metal3} [expr {$s_left + 0.04}] 9.04 $drop_left 10.96 x $side
     paths::spread stage_source {metal2 metal3} $drop_right 9.04 [expr {$s_right - 0.04}] 10.96 x $side
@@ -471,7 +472,7 @@ proc draw_lna_stage {} {
     }
     set paths [list \
         S mcon [expr {41 * $stripe_mcon1}] S via1 [expr {41 * $strap_via1}] \
-        S via2 [lna_stage_cuts via2 39.7 1.8] \
+        S via2 [lna_cut_count via2 {*}$s_via2] \
         TANK mcon [expr {20 * $stripe_mcon2}] TANK via1 [expr {20 * $drain_via1}] \
         TANK via2 [lna_stage_cuts via2 22.8 1.8] \
         VSS mcon $ring_mcon VSS via1 [lna_stage_cuts via1 [expr {$width - 0.12}] 1.88]]

@@ -1,16 +1,33 @@
-# tclsh tests/cases/review/ground_cases.tcl [EXTRACTION]
-# from the project root, after `signoff extract signoff/lna_core.toml lna_core`
+# tclsh tests/cases/review/ground_cases.tcl EXTRACTION
+# from the project root; EXTRACTION is lna_core as drawn before the RF-grade
+# redraw: git worktree add build/review/before aa57a37, then in that folder
+# make netlists layout and signoff extract signoff/lna_core.toml lna_core, and
+# give build/review/before/build/extracted/lna_core.spice
 #
 # The drawn core's ground and supply cases of the design review (R28 tank
 # return, R29 supply without decoupling, R30 RDEG on the shared rail), run on a
 # copy of the capacitance-only extraction whose VSS is split where the review
-# found the drawn wire. Each case reruns the project's bias, noise and tank scan
-# decks at one corner. Decks and logs go to build/review.
+# found the wire. Each case reruns the bias, noise and tank scan decks of that
+# commit at one corner, with its ideal supply. Decks and logs go to build/review.
 
-set root [pwd]
-set extraction [expr {$argc > 0 ? [lindex $argv 0] : "build/extracted/lna_core.spice"}]
-set out build/review
+if {$argc != 1} {
+    puts stderr "usage: tclsh tests/cases/review/ground_cases.tcl EXTRACTION"
+    exit 1
+}
+set extraction [lindex $argv 0]
+set out [file normalize build/review]
 file mkdir $out
+
+# the decks and netlists of the core as it was drawn then
+set before aa57a37
+set root $out/files
+foreach path {spice/geltrimlna.spice spice/inductors.spice benches/harness.spice benches/codes.spice
+              benches/bias.sp benches/noise.sp tests/cases/review/tank_scan.sp} {
+    file mkdir [file dirname $root/$path]
+    set file [open $root/$path w]
+    puts -nonewline $file [exec git show $before:$path]
+    close $file
+}
 set pdk $env(PDK_ROOT)/sky130A/libs.tech/combined
 
 # split the core's VSS
@@ -111,8 +128,8 @@ proc deck {bench corner params l_supply r_supply} {
     set title [lindex [split $text "\n"] 0]
     set body [join [lrange [split $text "\n"] 1 end] "\n"]
     set body [string map [list \
-        ".include ../spice/lna_core.spice" ".include $root/$core" \
-        ".include ../../../build/extracted/lna_core.spice" ".include $root/$core" \
+        ".include ../spice/lna_core.spice" ".include $core" \
+        ".include ../../../build/extracted/lna_core.spice" ".include $core" \
         ".include ../spice/geltrimlna.spice" ".include $root/spice/geltrimlna.spice" \
         ".include harness.spice" [harness $l_supply $r_supply] \
         ".include codes.spice" ".include $root/benches/codes.spice" \
@@ -139,7 +156,7 @@ dict for {case values} $cases {
     foreach {name corner bench} $runs {
         set stem $out/${case}_${name}_$corner
         set file [open $stem.sp w]
-        puts $file [deck $bench $corner $params $l_supply $r_supply]
+        puts $file [deck $root/$bench $corner $params $l_supply $r_supply]
         close $file
         if {[catch {exec ngspice -b $stem.sp > $stem.log 2>@1} message]} {
             error "ngspice failed on $stem.sp: $message"

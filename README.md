@@ -73,7 +73,7 @@ The curves are from `make plots` (`doc/plots/curves.sp` on the extracted core at
 
 ![lna_core as drawn by layout/lna_core.tcl](doc/plots/lna_core.png)
 
-lna_core is 480.5 um by 127.0 um (0.061 mm2), one row of lna_bias, lna_stage, lna_bank and lna_follower with their bottoms on a VSS rail and a PD and IBF channel and a VDD rail above them. The picture is written by `doc/plots/layout.py` from the GDS (`make plots`). `make layout` draws the whole core in about 2 s and prints each bias group's centroid offset from the array centre: the diode and the three outputs sit at 0.000 um, bit 0 of IBC and IBF 4.2 um off and their fixed units 0.162 um the other way. M1 is 80 fingers of 2 um with a poly contact at both ends of every finger, end dummies and a VSS guard ring, MR1 beside it and MR2 and MC beside M2 in the same orientation and finger width. Every port is labelled on met2 or met3 at the core's edge.
+lna_core is 485.0 um by 129.4 um (0.063 mm2): one row of lna_bias, lna_stage, lna_bank and lna_follower on a VSS plane along the bottom edge, two lna_decap tiles above the stage and the bank, and a PD and IBF channel and a VDD rail along the top edge. The picture is written by `doc/plots/layout.py` from the GDS (`make plots`). `make layout` draws the whole core in a few seconds and prints each bias group's centroid offset from the array centre (the diode and the three outputs at 0.000 um, bit 0 of IBC and IBF 4.2 um off and their fixed units 0.162 um the other way), MR1's distance from M1's centroid (10.3 um), M1's gate resistance and the path table (Power, ground and decoupling). M1 is 80 fingers of 2 um with a poly contact at both ends of every finger, end dummies and a VSS guard ring with met1 all round, tied to the VSS strip on every side. MR1 sits under M1 with its own end dummies, and MR2 and MC beside M2 in the same orientation and finger width. Every port is labelled on met2 or met3 at the core's edge.
 
 ### Input match on the extraction
 
@@ -108,13 +108,14 @@ The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, w
 
 | Block | View | Ports | Contents |
 |---|---|---|---|
-| lna_stage | xschem leaf | VDD VSS G S TANK IB1 IBC PD | CBLK, RB, M1, M2, replica cascode MR2 on MR1 with RDEG, cascode gate generator MC on RCAS, decoupling, power-down switches |
+| lna_stage | xschem leaf | VSS G S TANK IB1 IBC PD VSSK | CBLK, RB, M1, M2, replica cascode MR2 on MR1 with RDEG to the Kelvin pin VSSK, cascode gate generator MC on RCAS, decoupling, power-down switches |
 | lna_bank | xschem leaf (generated) | VDD VSS TANK T2 T1 T0 | CFIX, 7 switched units of 153 fF with 80 um switches, pull-ups to the inverted bit, damping resistor RQ |
 | lna_follower | xschem leaf | VDD VDDF VSS TANK RFOUT IBF PD | CC, gate bias from VDD through RFG, follower MF with its drain on VDDF, sink MS with diode MSD, COUT, power-down switches |
 | lna_bias | xschem leaf (generated) | VDD VSS IREF PD B3 B2 B1 B0 IB1 IBC IBF | 34-unit pfet diode, three trimmed outputs of 26 + code units, IREF shunt and gate pull-up for power-down |
-| lna_core | SPICE, drawn in Magic | VDD VDDF VSS G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | the four leaves; drawn whole by `layout/lna_core.tcl` |
-| inductors | SPICE | per model | ind_gate, ind_source, ind_load, gnd_return, rf_pad, each with its stated values |
-| geltrimlna | SPICE | VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | lna_core with pad, Pi models, M1's gate resistance and ground return |
+| lna_decap | xschem leaf | VDD VSS | 48.5 pF tile: four MIMs and a short-channel MOS undamped (10.6 pF), 39.4 pF of MOS behind RDAMP (8.04 ohm) |
+| lna_core | SPICE, drawn in Magic | VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | the four leaves and two lna_decap tiles; drawn by `layout/lna_core.tcl` from one script a leaf |
+| inductors | SPICE | per model | ind_gate, ind_source, ind_load, gnd_return, rf_pad and the supply's bond wire (supply), each with its stated values |
+| geltrimlna | SPICE | VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | lna_core with pad, Pi models, M1's gate resistance, ground return and the drawn path parasitics |
 | geltrimlna (model) | Verilog-A for OpenVAF | RFIN RFOUT VSS | port impedance, cubic voltage gain and input noise voltage at band centre |
 | geltrimlna_trim | SystemVerilog, sky130hd through the stock OpenROAD flow | rst_n sclk sen_n sdi sdo pd bias[3:0] tank[2:0] | the trim register, 67 cells after synthesis |
 
@@ -122,19 +123,40 @@ lna_bank and lna_bias are regular arrays, so their schematics are written by `xs
 
 The kit's MIM generator draws no side over 30 um, so CBLK is four units of 18.93 um and COUT two of 21.88 um. Every MIM's bottom plate (met3, which carries the substrate capacitance) faces the lower-impedance net: COUT's the follower's source, CC's TANK, CBLK's G, the bank units' their switches and the decoupling MIMs' VSS. RDEG is a metal1 resistor, which has no contact heads. RQ and the bias resistors are high-resistance poly of the kit's drawn widths, whose model holds its heads.
 
-`layout/lna_core.tcl` draws the core in Magic in batch mode with the kit's device generators and explicit wires, one subcell per leaf and the core around them, and writes `build/layout/lna_core.gds` (`make layout`). The GDS and extraction are never committed.
+The core is drawn in Magic in batch mode with the kit's device generators and explicit wires, one script a leaf (`layout/lna_bias.tcl`, `lna_stage.tcl`, `lna_bank.tcl`, `lna_follower.tcl` and `lna_decap.tcl`), the drawing steps they share in `layout/drawing.tcl` and `layout/lna_core.tcl` placing and wiring them. `make layout` writes `build/layout/lna_core.gds` and `build/layout/lna_core_paths.spice`. The GDS and extraction are never committed.
 
 ### Bias
 
-Each output of lna_bias gives I(code) = Iu (26 + code), 100 uA at mid code 8. Every unit (W 4 um, L 2 um) is its own instance with its own series switch, so the ratio is exact at a fixed output voltage and the switches cascode the units. IB1 drives a low-voltage cascode replica: MR2 (1/20 of M2) on MR1 (1/20 of M1) with RDEG (16.4 ohm of metal1, 20 times the DC resistance of Ls and the return). M1's gate is the input node, one Vgs above ground, and M1 and MR1 both sit at the cascode gate less one M2 Vgs, so M1 carries 20 times IB1 at every code. IBC drives an M2 replica on a 3 kohm resistor that sets the cascode gate about 0.3 V above M2's Vgs. IBF drives the sink's diode, and the sink carries 25 times IBF. The follower gate is held at VDD through 24 kohm, which carries no DC current, so every DC current of the macro apart from the reference follows the trimmed mirror.
+Each output of lna_bias gives I(code) = Iu (26 + code), 100 uA at mid code 8. Every unit (W 4 um, L 2 um) is its own instance with its own series switch, so the ratio is exact at a fixed output voltage and the switches cascode the units. IB1 drives a low-voltage cascode replica: MR2 (1/20 of M2) on MR1 (1/20 of M1) with RDEG, 131.44 um of metal1 whose ground end runs on its own wire to the Kelvin pin VSSK, where the ground return lands. RDEG and that wire are 20 times the DC resistance of Ls, the return and M1's drawn source path. MR1 sits 10.3 um from M1's centroid with end dummies, as M1 has. M1's gate is the input node, one Vgs above ground, and M1 and MR1 both sit at the cascode gate less one M2 Vgs, so M1 carries 20 times IB1 at every code. IBC drives an M2 replica on a 3 kohm resistor that sets the cascode gate about 0.3 V above M2's Vgs. IBF drives the sink's diode, and the sink carries 25 times IBF. The follower gate is held at VDD through 24 kohm, which carries no DC current, so every DC current of the macro apart from the reference follows the trimmed mirror.
 
 ### Tank and trim
 
-The load inductor (2.0 nH at Q 10) is damped by RQ (400 ohm), which sets the gain near 20 dB at tt and lowers the loaded Q to about 6, so a tank step moves the band's slope less. The bank switches 7 units of 153 fF, about 42 % of the tank capacitance. That is more than the 27 % first planned, because the trim runs at 27 C and the procedure's optimum at the fast corner lies 2.5 steps above the typical one. CFIX (22.2 um, 1.00 pF) is set on the extraction, which adds about 160 fF of wiring to TANK and an overlap capacitance across every MIM, so that at tt the procedure's optimum lies between codes 3 and 4, and the slow and fast corners, whose MIM capacitance moves by 11.5 %, pick codes 2 and 6. The inductor is larger than the 1.5 nH first planned, with the bank scaled to three quarters, because a tank code four steps off a corner's optimum must still leave 12 dB of gain (the wake bench's frame, bias 3 and tank 6, at ss). Far from resonance the tank's impedance is about omega Ld over twice the fractional detuning, so it grows with Ld at an equal loaded Q. With 1.5 nH the wake bench read 11.21 dB at ss_hot (note 'Gain at the slow corners with tank code 6').
+The load inductor (2.0 nH at Q 10) is damped by RQ (400 ohm), which sets the gain near 20 dB at tt and lowers the loaded Q to about 6, so a tank step moves the band's slope less. The bank switches 7 units of 153 fF, about 42 % of the tank capacitance. That is more than the 27 % first planned, because the trim runs at 27 C and the procedure's optimum at the fast corner lies 2.5 steps above the typical one. CFIX (23.7 um, 1.14 pF) is set on the extraction with the supply model and the decoupling in place. The decoupling leaves VDD slightly capacitive at 2.44 GHz, in series with Ld, so the tank needs one unit more than with an ideal supply. At tt the procedure picks code 4, and the slow and fast corners, whose MIM capacitance moves by 11.5 %, pick codes 2 and 6. The inductor is larger than the 1.5 nH first planned, with the bank scaled to three quarters, because a tank code four steps off a corner's optimum must still leave 12 dB of gain (the wake bench's frame, bias 3 and tank 6, at ss). Far from resonance the tank's impedance is about omega Ld over twice the fractional detuning, so it grows with Ld at an equal loaded Q. With 1.5 nH the wake bench read 11.21 dB at ss_hot (note 'Gain at the slow corners with tank code 6').
 
 The trim procedure (`tcl/trim.tcl`) sees only a tester. It picks the bias code whose supply current is nearest the datasheet target and fails unless that is within 5 %, then the tank code with the smallest spread of the output amplitudes at 2.40, 2.44 and 2.48 GHz, the lower code on a tie, and writes both as one 8-bit frame (pd, bias[3:0], tank[2:0]). A reading must be a plain finite decimal inside the tester's stated window, or the procedure stops with a named error. Because a shipped part keeps one pair of codes, the trim bench runs the procedure at 27 C and 1.8 V with the corner's process, passives and reference, and then measures the gain at the corner's own supply and temperature with those codes.
 
 The trim target, the typical supply current at mid codes, is the datasheet constant `trim_target` in `spice/datasheet.spice` (4.95 mA).
+
+### Power, ground and decoupling
+
+VDD and VDDF each reach the macro through a bond wire, which every bench holds as the stated model `supply` in `spice/inductors.spice` (1 nH and 0.3 ohm, Q 51.1 at 2.44 GHz, checked by the inductors bench) from its ideal source. Supply currents are read at the ideal sources. VSS is the reference node, where the ground return lands.
+
+Two lna_decap tiles of 48.5 pF sit on VDD above the stage and the bank, beside TANK, where the load inductor meets VDD. Each tile holds 10.6 pF undamped (four 30 um MIMs over a 2 um-channel MOS) and 39.4 pF of 4 um-channel MOS behind RDAMP (8.04 ohm of metal1 at tt), so that the resonance of the bond wire with the decoupling stays damped. In a one-off run (`tests/cases/review/supply_resonance.sp`, the tiles' schematic netlist on 1 nH and 0.3 ohm) the pair resonates at 0.633 GHz with a Q of 1.76 at tt, 0.809 GHz and 1.94 at ss_hot and 0.542 GHz and 1.96 at ff_cold, and VDD reads 1.57 - j2.02 ohm at 2.44 GHz at tt. With 0.5 nH the Q reaches 2.42 at ss_hot and with 2 nH 2.50 at ff_cold, which the supply crossings run. VDDF, the follower's drain, has no decoupling of its own, because the follower's gain does not depend on its drain and the stability rows hold with the bond wire on it.
+
+A VSS plane of met2, met3 and met4 runs along the whole bottom edge, which is the VSS pin, under each leaf's own stacked VSS strip. Every consumer returns straight down to it. A VSS riser beside TANK joins the tiles' VSS and ends in a VSS pin beside TANK at the top edge, with the VDD rail along the top edge. Magic's resistance extraction crashes on the core (see Open items), so `make layout` prints the resistance, the inductance of a straight bar (Grover's formula) and the current load of each named current path from the geometry it draws, sheet resistance by squares and vias by the cuts Magic writes, both from the kit's technology LEF. The currents are those at bias code 15 and the highest trim reference (41/34 and 1.15 times the mid-code currents). The tank return carries no DC, so it is sized for the tank's RF current at the tran bench's largest swing. `make layout` stops if any part of a path runs above half the kit's current limit or a path inside the core (one node in its extraction) exceeds 0.5 ohm. The paths with a node of their own are written to `build/layout/lna_core_paths.spice`, which `spice/geltrimlna.spice` includes, so every row holds them.
+
+| Path | From, to | Resistance | Inductance | Current | Load | In the netlist |
+|---|---|---|---|---|---|---|
+| rdeg_ground | RDEG's ground end to VSSK | 1.010 ohm | 24 pH | 0.14 mA | 2 % | r_rdeg_ground, VSSK to VSS |
+| stage_source | M1's sources to S | 0.290 ohm | 6 pH | 2.77 mA | 15 % | r_stage_source, in series with Ls |
+| stage_tank | M2's drains to the tank bridge | 0.418 ohm | 9 pH | 2.77 mA | 15 % | inside the core |
+| tank_return | CFIX's plate to the VSS pin | 0.011 ohm | 3 pH | 1.50 mA (RF) | 1 % | inside the core |
+| bank_unit_return | a unit's switch sources to the plane | 0.202 ohm | 1 pH | 0.23 mA (RF) | 1 % | inside the core |
+| follower_drain | VDDF pin to MF's drains | 0.887 ohm | 58 pH | 3.47 mA | 14 % | r_follower_drain, in series with VDDF |
+| follower_output | MF's sources to MS's drains | 0.307 ohm | 4 pH | 3.47 mA | 23 % | inside the core |
+| follower_sink | MS's sources to the VSS pin | 0.187 ohm | 5 pH | 3.61 mA | 24 % | inside the core |
+
+The load is the worst part of the path against the kit's average current limit at 90 C (via cuts and metal widths). The figures are from `make layout` on the drawn geometry. The VDD and VSS of the stage carry only the replicas' and switches' currents (lna_stage draws nothing from VDD, and its VDD port was removed). M1's gate resistance, 2.27 ohm from the drawn fingers (1.58 ohm), taps, strap and link, is printed by the same run and stands in series with G in `spice/geltrimlna.spice`.
 
 ### Trim register
 
@@ -245,9 +267,9 @@ The flow bench prints the flow's routing DRC, antenna, setup, hold, slew, capaci
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C. The model's fit is tested with a known cubic in any order of its levels, with unequal levels whose top one comes first or last, a sign slip, a top level too close to compression, a sweep that is no cubic, and missing or garbled sweeps and fourier tables (`tests/cases/fit/`). The bench's own measurement runs on a cubic source behind a noisy 75-ohm port and must return its gain, impedance, S11, noise figure, a1 and a3. The tests also cover the reading of the flow's reports and of bench figure lines (known counts and slacks, missing, truncated, garbled and disagreeing reports), and the committed trim frames against a fresh copy from their generator. The compiled model must reproduce its gain, an inductive and a capacitive port impedance, its noise figure at 85 C, the sign of its compression and the closed-form IIP3 less the port's mismatch, so `make model` comes before the tests.
+`tclsh tests/run.tcl` runs the product code's tests and closes on a line `N passed, N failed`. A failing case that is listed in `tests/misses` is printed as a miss and does not fail CI. The tests cover the Y-parameter routine (known RL and Pi answers, a factor of 2 or a sign slip, missing and garbled files), the trim procedure with a table-driven tester (known answers, unequal amplitudes in both orders, ties, an unreachable target, and missing or garbled readings at a bias and a tank code), and the noise bench's own measurement against a 50-ohm load, which must read 10 log10(1 + T/290) within 0.05 dB at 85 C and -40 C. The model's fit is tested with a known cubic in any order of its levels, with unequal levels whose top one comes first or last, a sign slip, a top level too close to compression, a sweep that is no cubic, and missing or garbled sweeps and fourier tables (`tests/cases/fit/`). The bench's own measurement runs on a cubic source behind a noisy 75-ohm port and must return its gain, impedance, S11, noise figure, a1 and a3. The tests also cover the reading of the flow's reports and of bench figure lines (known counts and slacks, missing, truncated, garbled and disagreeing reports), and the committed trim frames against a fresh copy from their generator. The compiled model must reproduce its gain, an inductive and a capacitive port impedance, its noise figure at 85 C, the sign of its compression and the closed-form IIP3 less the port's mismatch, so `make model` comes before the tests. The path table's arithmetic (`layout/paths.tcl`) is tested under tclsh with a round-numbered technology LEF (`tests/cases/paths/`): a strip on one metal and on two stacked, a strip across its long side, a bus fed along its length, a via array, the inductance of a straight bar, the 0.5 ohm and half-limit checks, the netlist it writes, and a missing, short or garbled LEF; the kit's own LEF must give the values the drawing is sized with.
 
-Four planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt). load_inductor_swapped instantiates the load inductor from the source inductor's model (0.4 nH for 2.0 nH), which tunes the tank far above the band; the model bench refits the model from the same transistors, so the agreement row cannot see it (design review R22), and the fault is caught by model_gain, the project row on the model's own band-centre gain. long_frame_applied drops the exact-count term from the register's apply condition, so a frame of 9 or more bits is applied with its last 8 bits; it is caught by logic_bench (1265 failures in a run of the logic bench on a patched copy). Each fault aims at a short bench, never at tran or wake.
+Five planted faults stand as [[fault]] entries, each a patch in `tests/faults/` that sign-off applies to a copy and whose first lines say that it is a deliberate test bug. tank_bridge_missing leaves the bank-to-follower tank bridge out of the core's wiring and is caught by LVS in `signoff/lna_core.toml`. bias_bits_reversed takes the bias bits most significant first in lna_bias's schematic generator and in its drawing alike, so LVS still matches and the build redraws the core; it is caught by the trim_target row (-19.96 % at tt). load_inductor_swapped instantiates the load inductor from the source inductor's model (0.4 nH for 2.0 nH), which tunes the tank far above the band; the model bench refits the model from the same transistors, so the agreement row cannot see it (design review R22), and the fault is caught by model_gain, the project row on the model's own band-centre gain. long_frame_applied drops the exact-count term from the register's apply condition, so a frame of 9 or more bits is applied with its last 8 bits; it is caught by logic_bench (1265 failures in a run of the logic bench on a patched copy). source_bus_end_tap joins M1's source bus in lna_stage to its met3 by via2 at the bus's left end only, with met3 run back along the bus to the drop to S. DRC and LVS still pass and the path check holds (50 % of the kit's limit), but the printed stage_source path rises from 0.29 to 1.53 ohm in the rejoined netlist, so M1's current falls; it is caught by trim_target (-1.40 % at tt in a run on a patched copy, `signoff sim signoff/geltrimlna.toml supply --corner tt`). Each fault aims at a short bench, never at tran or wake.
 
 ## CI
 
