@@ -19,10 +19,8 @@ proc lna_device {device args} {
     return [magic::gencell_makecell sky130::$device {*}$parameters]
 }
 
-# a kit device placed in the cell being drawn with its own origin at x, y
-proc lna_place {cell instance device x y orient args} {
-    set made [lna_device $device {*}$args]
-    load $cell
+# a made cell placed in the edit cell with its own origin at x, y
+proc lna_instance {made instance x y {orient 0}} {
     box 0um 0um 0um 0um
     set where [list child 0 0 parent [lna_um $x] [lna_um $y]]
     if {$orient eq "0"} {
@@ -34,30 +32,91 @@ proc lna_place {cell instance device x y orient args} {
     select clear
 }
 
-# a labelled pin on one layer, port number index
-proc lna_port {name index layer x1 y1 x2 y2} {
+# a kit device made and placed in one step
+proc lna_place {cell instance device x y orient args} {
+    set made [lna_device $device {*}$args]
+    load $cell
+    lna_instance $made $instance $x $y $orient
+}
+
+# a kit device drawn by magic::gencell as an instance at the edit cell's
+# origin; its cell is not the one gencell_makecell makes for the same
+# parameters, so a script must not switch from one to the other
+proc lna_generate {device instance args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$device $instance {*}$args
+}
+
+# a labelled pin, numbered by its index or by its place in a list of names;
+# a size sets the label in FreeSans
+proc lna_port {name order layer x1 y1 x2 y2 {size ""}} {
+    if {[string is integer -strict $order]} {
+        set index $order
+    } else {
+        set index [expr {[lsearch -exact $order $name] + 1}]
+        if {$index == 0} {
+            error "$name is not among the ports $order"
+        }
+    }
     lna_paint $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5um 0 0 0 c $layer
+    if {$size eq ""} {
+        label $name c $layer
+    } else {
+        label $name FreeSans ${size}um 0 0 0 c $layer
+    }
     port make $index
 }
 
-# contacts with their metal pads, centred at x, y
+# a cut centred at x, y, its metal pads below and above given as half
+# widths and half heights
+proc lna_via {via x y cut below above} {
+    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
+    foreach metal $metals pad [list $below $above] {
+        lassign $pad dx dy
+        lna_paint $metal [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    lna_paint $via [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
 proc lna_via1 {x y} {
-    lna_paint met1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    lna_paint met2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    lna_paint via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    lna_via via1 $x $y 0.2 {0.3 0.3} {0.3 0.3}
 }
 
 proc lna_via2 {x y} {
-    lna_paint met2 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    lna_paint met3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    lna_paint via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    lna_via via2 $x $y 0.2 {0.35 0.35} {0.35 0.35}
 }
 
 proc lna_via3 {x y} {
-    lna_paint met3 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
-    lna_paint met4 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
-    lna_paint via3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    lna_via via3 $x $y 0.25 {0.45 0.45} {0.45 0.45}
+}
+
+# a via array over a box, both metals grown around it by one margin or by an
+# x and y pair; li is painted on the box alone, since mcon needs none around it
+proc lna_via_array {via x1 y1 x2 y2 {margin 0.1}} {
+    lassign [concat $margin $margin] grow_x grow_y
+    set metals [dict get {viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3}
+        via3 {metal3 metal4} via4 {metal4 metal5}} $via]
+    foreach metal $metals {
+        if {$metal eq "locali"} {
+            lna_paint $metal $x1 $y1 $x2 $y2
+        } else {
+            lna_paint $metal [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]
+        }
+    }
+    lna_paint $via $x1 $y1 $x2 $y2
+}
+
+# via arrays from metal level from up to level to on one footprint
+proc lna_stack {from to x1 y1 x2 y2 {margin 0.1}} {
+    for {set level $from} {$level < $to} {incr level} {
+        lna_via_array via$level $x1 $y1 $x2 $y2 $margin
+    }
+}
+
+# met1 and met2 over a whole box joined by via1, and met3 by via2 where asked
+proc lna_plane {x1 y1 x2 y2 {top metal2}} {
+    set to [dict get {metal2 2 metal3 3} $top]
+    lna_stack 1 $to [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
 # a strip on one metal or several stacked, counted in a named current path
@@ -87,18 +146,4 @@ proc lna_path_cuts {path via boxes} {
         incr count [lna_cut_count $via {*}$box]
     }
     paths::vias $path $via $count
-}
-
-# a via array over a box, its metals grown 0.1 um around it, counted in a
-# named current path
-proc lna_cuts {path via x1 y1 x2 y2} {
-    set metals [dict get {viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3}
-        via3 {metal3 metal4} via4 {metal4 metal5}} $via]
-    foreach metal $metals {
-        lna_paint $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    lna_paint $via $x1 $y1 $x2 $y2
-    if {$path ne ""} {
-        lna_path_cuts $path $via [list [list $x1 $y1 $x2 $y2]]
-    }
 }

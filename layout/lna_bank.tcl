@@ -4,48 +4,13 @@ proc lna_bank_paint_at {layer origin_x origin_y x1 y1 x2 y2} {
         [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]
 }
 
-# via1 with both metals carried 0.03 um past the cut area along y, which
-# the directional enclosure rule wants even where a strip is narrower
-proc lna_bank_via1 {x1 y1 x2 y2} {
-    lna_paint metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    lna_paint metal2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    lna_paint via1 $x1 $y1 $x2 $y2
-}
-
+# via1 relative to a device origin; every via1 here keeps its metals flush
+# with the cut along x and 0.03 um past it along y, which the directional
+# enclosure rule wants even where a strip is narrower
 proc lna_bank_via1_at {origin_x origin_y x1 y1 x2 y2} {
-    lna_bank_via1 [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
-        [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]
+    lna_via_array via1 [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
+        [expr {$origin_x + $x2}] [expr {$origin_y + $y2}] {0 0.03}
 }
-
-# place a generated cell with its origin at x, y
-proc lna_bank_place {cell name x y {orient ""}} {
-    box 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [lna_um $x] [lna_um $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [lna_um $x] [lna_um $y]
-    }
-    identify $name
-    select clear
-}
-
-proc lna_bank_port {name index layer x1 y1 x2 y2} {
-    lna_paint $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
-# stacked vss: met1 and met2 joined by via1, and met3 by via2 where asked
-proc lna_bank_plane {x1 y1 x2 y2 {top metal2}} {
-    lna_paint metal1 $x1 $y1 $x2 $y2
-    lna_paint metal2 $x1 $y1 $x2 $y2
-    lna_paint via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    if {$top eq "metal3"} {
-        lna_paint metal3 $x1 $y1 $x2 $y2
-        lna_paint via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-}
-
 
 proc draw_lna_bank {} {
     set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
@@ -80,7 +45,7 @@ proc draw_lna_bank {} {
     set bus_y [dict create T0B 33.4 T1B 34.15 T2B 34.9 T0 35.65 T1 36.4 T2 37.15]
 
     # vss plane along the bottom edge, where the core's plane overlaps it
-    lna_bank_plane 0 0 $width 2.0 metal3
+    lna_plane 0 0 $width 2.0 metal3
 
     # fixed capacitor
     # every mim is turned so that its bottom-plate strip on met4 faces down,
@@ -89,7 +54,7 @@ proc draw_lna_bank {} {
     set shift [expr {(28.9 - $fixside) / 2.0}]
     set fix_x [expr {17.2 - $shift}]
     set fix_y [expr {19.5 - $shift}]
-    lna_bank_place $fixcap CFIX $fix_x $fix_y 90
+    lna_instance $fixcap CFIX $fix_x $fix_y 90
 
     # bottom plate down to the plane on met3, and met1 and met2 under the
     # whole capacitor; the plate's lower edge is 0.93 um past the side below
@@ -100,7 +65,7 @@ proc draw_lna_bank {} {
     set plate_y [expr {$fix_y - $fixside / 2.0 - 0.93}]
     lna_paint metal3 $plate_x1 0 $plate_x2 [expr {$plate_y + 0.3}]
     lna_paint via2 [expr {$plate_x1 + 0.2}] 2.0 [expr {$plate_x2 - 0.2}] [expr {$plate_y - 0.1}]
-    lna_bank_plane 1.0 2.0 32.2 [expr {$fix_y + $fixside / 2.0}]
+    lna_plane 1.0 2.0 32.2 [expr {$fix_y + $fixside / 2.0}]
 
     # switched units
     # offsets are taken from the generated switch: 21 diffusion strips on a
@@ -110,9 +75,9 @@ proc draw_lna_bank {} {
         set x [expr {$first + $pitch * $unit}]
         set y $switch_y
         set bit [lindex $bits $unit]
-        lna_bank_place $switch MS$unit $x $y
-        lna_bank_place $unitcap CU$unit $x [expr {$y + 4.625 + $unitside / 2.0}] 90
-        lna_bank_place $pullup RP$unit [expr {$x + 7.4}] [expr {$y + 13.1}]
+        lna_instance $switch MS$unit $x $y
+        lna_instance $unitcap CU$unit $x [expr {$y + 4.625 + $unitside / 2.0}] 90
+        lna_instance $pullup RP$unit [expr {$x + 7.4}] [expr {$y + 13.1}]
 
         # source and guard straight down to the plane
         lna_bank_paint_at metal2 $x $y -4.95 -3.4 4.95 -0.15
@@ -145,15 +110,15 @@ proc draw_lna_bank {} {
         lna_bank_paint_at metal1 $x $y -4.225 2.16 6.3 2.39
         lna_paint metal1 [expr {$x + 5.9}] [expr {$y - 2.39}] \
             [expr {$x + 6.3}] [expr {$gate_bus + 0.2}]
-        lna_bank_via1 [expr {$x + 5.97}] [expr {$gate_bus - 0.13}] \
-            [expr {$x + 6.23}] [expr {$gate_bus + 0.13}]
+        lna_via_array via1 [expr {$x + 5.97}] [expr {$gate_bus - 0.13}] \
+            [expr {$x + 6.23}] [expr {$gate_bus + 0.13}] {0 0.03}
 
         # pull-up to the inverted bit
         set pullup_bus [dict get $bus_y T${bit}B]
         lna_paint metal1 [expr {$x + 7.25}] [expr {$y + 26.5}] \
             [expr {$x + 7.55}] [expr {$pullup_bus + 0.2}]
-        lna_bank_via1 [expr {$x + 7.27}] [expr {$pullup_bus - 0.13}] \
-            [expr {$x + 7.53}] [expr {$pullup_bus + 0.13}]
+        lna_via_array via1 [expr {$x + 7.27}] [expr {$pullup_bus - 0.13}] \
+            [expr {$x + 7.53}] [expr {$pullup_bus + 0.13}] {0 0.03}
     }
 
     # control buses
@@ -171,8 +136,8 @@ proc draw_lna_bank {} {
         set x [expr {136.5 + 3.6 * $bit}]
         set y 25.0
         set input [expr {$x - 1.6}]
-        lna_bank_place $nmos MIN$bit $x $y
-        lna_bank_place $pmos MIP$bit $x [expr {$y + 4.5}]
+        lna_instance $nmos MIN$bit $x $y
+        lna_instance $pmos MIP$bit $x [expr {$y + 4.5}]
 
         # guard rings tied to the sources in li
         lna_bank_paint_at locali $x $y -0.8 -0.3 -0.2 -0.05
@@ -189,8 +154,8 @@ proc draw_lna_bank {} {
         lna_bank_paint_at metal1 $x $y -1.75 1.8 0.145 2.2
         lna_paint metal1 [expr {$input - 0.15}] [expr {$y + 1.8}] \
             [expr {$input + 0.15}] 38.0
-        lna_bank_via1 [expr {$input - 0.13}] [expr {$gate_bus - 0.13}] \
-            [expr {$input + 0.13}] [expr {$gate_bus + 0.13}]
+        lna_via_array via1 [expr {$input - 0.13}] [expr {$gate_bus - 0.13}] \
+            [expr {$input + 0.13}] [expr {$gate_bus + 0.13}] {0 0.03}
 
         # output
         set output_bus [dict get $bus_y T${bit}B]
@@ -199,31 +164,31 @@ proc draw_lna_bank {} {
         lna_bank_via1_at $x $y 0.09 4.55 0.35 4.81
         lna_paint metal1 [expr {$x + 0.09}] [expr {$y + 5.1}] \
             [expr {$x + 0.35}] [expr {$output_bus + 0.2}]
-        lna_bank_via1 [expr {$x + 0.09}] [expr {$output_bus - 0.13}] \
-            [expr {$x + 0.35}] [expr {$output_bus + 0.13}]
+        lna_via_array via1 [expr {$x + 0.09}] [expr {$output_bus - 0.13}] \
+            [expr {$x + 0.35}] [expr {$output_bus + 0.13}] {0 0.03}
 
         # port
         lna_paint metal2 [expr {$input - 0.3}] 37.5 [expr {$input + 0.3}] 38.6
-        lna_bank_via1 [expr {$input - 0.13}] 37.6 [expr {$input + 0.13}] 37.86
+        lna_via_array via1 [expr {$input - 0.13}] 37.6 [expr {$input + 0.13}] 37.86 {0 0.03}
         lna_paint via2 [expr {$input - 0.14}] 38.2 [expr {$input + 0.14}] 38.48
-        lna_bank_port T$bit [expr {6 - $bit}] metal3 [expr {$input - 0.5}] 37.6 \
+        lna_port T$bit [expr {6 - $bit}] metal3 [expr {$input - 0.5}] 37.6 \
             [expr {$input + 0.5}] $height
     }
 
     # damping resistor, tank end stacked up to the tank bus
-    lna_bank_place $damping RQ 149.0 19.0
+    lna_instance $damping RQ 149.0 19.0
     lna_paint locali 144.4 24.15 145.6 24.45
     lna_paint metal2 146.155 14.09 151.845 16.135
     lna_paint metal3 146.155 14.09 151.845 16.135
-    lna_bank_via1 146.3 14.2 148.0 16.0
+    lna_via_array via1 146.3 14.2 148.0 16.0 {0 0.03}
     lna_paint via2 148.4 14.2 150.0 16.0
     lna_paint via3 150.4 14.2 151.7 16.0
 
     # vdd
     lna_paint metal2 144.7 21.865 147.7 38.6
-    lna_bank_via1 146.3 22.0 147.5 23.7
+    lna_via_array via1 146.3 22.0 147.5 23.7 {0 0.03}
     lna_paint via2 144.9 37.9 147.5 38.4
-    lna_bank_port VDD 1 metal3 144.7 37.6 147.7 $height
+    lna_port VDD 1 metal3 144.7 37.6 147.7 $height
 
     # tank bus, riser and ports
     # met4 stays 0.45 um inside the cell edges, so only the met3 port
@@ -234,21 +199,21 @@ proc draw_lna_bank {} {
     lna_paint metal4 149.6 12.0 153.55 38.6
     lna_paint metal4 0.45 $fix_y 3.5 32.0
     lna_paint via3 0.6 28.2 1.0 31.8
-    lna_bank_port TANK 3 metal3 0.0 28.0 1.2 32.0
+    lna_port TANK 3 metal3 0.0 28.0 1.2 32.0
     lna_paint via3 152.95 28.2 153.4 31.8
-    lna_bank_port TANK 3 metal3 152.8 28.0 $width 32.0
+    lna_port TANK 3 metal3 152.8 28.0 $width 32.0
     lna_paint via3 149.9 37.8 153.35 38.4
-    lna_bank_port TANK 3 metal3 149.7 37.6 153.7 $height
+    lna_port TANK 3 metal3 149.7 37.6 153.7 $height
 
     # vss up the right edge beside the tank, met3 broken where the tank port
     # crosses it
-    lna_bank_plane 154.5 2.0 $width $height
+    lna_plane 154.5 2.0 $width $height
     lna_paint metal3 154.5 0 $width 27.5
     lna_paint via2 154.6 2.0 [expr {$width - 0.1}] 27.4
     lna_paint metal3 154.5 32.5 $width $height
     lna_paint via2 154.6 32.6 [expr {$width - 0.1}] [expr {$height - 0.1}]
-    lna_bank_port VSS 2 metal3 154.5 [expr {$height - 1.0}] $width $height
-    lna_bank_port VSS 2 metal2 0 0 $width 2.0
+    lna_port VSS 2 metal3 154.5 [expr {$height - 1.0}] $width $height
+    lna_port VSS 2 metal2 0 0 $width 2.0
 
     # return paths in the core's table: CFIX's plate down to the bottom edge,
     # and one unit's switch sources

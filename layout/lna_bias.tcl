@@ -1,45 +1,26 @@
-# port label, numbered in the schematic's order
-proc lna_bias_label {name layer x1 y1 x2 y2} {
-    box values [lna_um $x1] [lna_um $y1] [lna_um $x2] [lna_um $y2]
-    label $name c $layer
-    port make [expr {[lsearch {VDD VSS IREF PD B3 B2 B1 B0 IB1 IBC IBF} $name] + 1}]
-}
-
-# met1 pad (w by h) under a met2 pad
+# vias whose pads fit the 0.46 um track pitch of the array rows and the
+# logic channels, smaller than lna_via1 to lna_via3
 proc lna_bias_via1 {x y {w 0.26} {h 0.34}} {
-    lna_paint metal1 [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
-    lna_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
-    lna_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    lna_via via1 $x $y 0.13 [list [expr {$w / 2}] [expr {$h / 2}]] {0.16 0.15}
 }
 
 proc lna_bias_via2 {x y} {
-    lna_paint metal2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
-    lna_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    lna_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    lna_via via2 $x $y 0.14 {0.185 0.15} {0.2 0.2}
 }
 
 proc lna_bias_via3 {x y} {
-    lna_paint metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    lna_paint metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    lna_paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    lna_via via3 $x $y 0.16 {0.25 0.25} {0.25 0.25}
 }
 
 # the generator checks the values on one probe instance, which is then
 # removed; every device is placed as a copy of the probe's cell
 proc lna_bias_device {kind parameters} {
-    box values 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 lna_bias_probe {*}$parameters
+    lna_generate ${kind}_01v8 lna_bias_probe {*}$parameters
     set cell [instance list celldef lna_bias_probe]
     select cell lna_bias_probe
     delete
     select clear
     return $cell
-}
-
-proc lna_bias_place {cell name x y} {
-    box values [lna_um $x] [lna_um $y] [lna_um $x] [lna_um $y]
-    getcell $cell child 0 0 parent [lna_um $x] [lna_um $y]
-    identify $name
 }
 
 proc lna_bias_pair {planvar i j group bit} {
@@ -160,6 +141,7 @@ proc lna_bias_track {y x1 x2} {
 proc draw_lna_bias {} {
     cellname create lna_bias
     load lna_bias
+    set ports {VDD VSS IREF PD B3 B2 B1 B0 IB1 IBC IBF}
 
     # devices
     set unit_cell [lna_bias_device pfet {w 4 l 2 nf 1 guard 0 topc 1 botc 0}]
@@ -233,8 +215,8 @@ proc draw_lna_bias {} {
                 set unit_name M${prefix}_unit_[expr {$base + $n}]
                 set switch_name M${prefix}_switch_[expr {$base + $n}]
             }
-            lna_bias_place $unit_cell $unit_name $x [expr {$y + 0.18}]
-            lna_bias_place $switch_cell $switch_name $sx [expr {$y - 0.18}]
+            lna_instance $unit_cell $unit_name $x [expr {$y + 0.18}]
+            lna_instance $switch_cell $switch_name $sx [expr {$y - 0.18}]
             lna_paint metal1 [expr {$x + 1.03}] [expr {$y - 2.0}] [expr {$sx - 0.18}] [expr {$y + 2.0}]
             lna_bias_via1 [expr {$x - 1.145}] [expr {$y + 1.6}]
             if {$group eq "dummy"} {
@@ -310,7 +292,7 @@ proc draw_lna_bias {} {
         }
     }
     lna_paint metal3 [expr {$tap_left - 0.3}] $bus_bottom [expr {$tap_right + 0.3}] $height
-    lna_bias_label VDD metal3 [expr {$tap_left - 0.3}] $bus_bottom [expr {$tap_right + 0.3}] $height
+    lna_port VDD $ports metal3 [expr {$tap_left - 0.3}] $bus_bottom [expr {$tap_right + 0.3}] $height
 
     # logic row: pfets left, nfets right, gates down into their channel,
     # sources and drains up into theirs
@@ -346,7 +328,7 @@ proc draw_lna_bias {} {
     foreach {kind name left gate right} $slots {
         set x [expr {$logic_x + $slot * $logic_pitch}]
         lassign [dict get $kinds $kind] origin w bar strip
-        lna_bias_place [dict get $logic_cells $kind] $name $x [expr {$diff_bottom - $origin}]
+        lna_instance [dict get $logic_cells $kind] $name $x [expr {$diff_bottom - $origin}]
         set top [expr {$diff_bottom + $w}]
         foreach net [list $left $right] side {-1 1} {
             set sx [expr {$x + $side * $strip}]
@@ -406,11 +388,11 @@ proc draw_lna_bias {} {
         dict lappend gate_x $net $x
         lna_paint metal3 [expr {$x - 0.25}] [expr {$gy - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.5}]
         lna_paint metal3 0 [expr {$y - 0.5}] [expr {$x + 0.25}] [expr {$y + 0.5}]
-        lna_bias_label $net metal3 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
+        lna_port $net $ports metal3 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
     }
     set y [dict get $left_port IREF]
     lna_paint metal3 0 [expr {$y - 0.5}] [expr {[dict get $left_spine IREF] + 0.25}] [expr {$y + 0.5}]
-    lna_bias_label IREF metal3 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
+    lna_port IREF $ports metal3 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
 
     # PD comes down on met4 from the top edge
     set pd_x 0.8
@@ -420,7 +402,7 @@ proc draw_lna_bias {} {
     lna_paint metal3 [expr {$pd_x - 0.5}] [expr {$height - 1.5}] [expr {$pd_x + 0.5}] $height
     lna_bias_via3 $pd_x [expr {$height - 0.75}]
     lna_paint metal4 [expr {$pd_x - 0.3}] [expr {[dict get $gate_track PD] - 0.25}] [expr {$pd_x + 0.3}] [expr {$height - 0.5}]
-    lna_bias_label PD metal3 [expr {$pd_x - 0.5}] [expr {$height - 1.0}] [expr {$pd_x + 0.5}] $height
+    lna_port PD $ports metal3 [expr {$pd_x - 0.5}] [expr {$height - 1.0}] [expr {$pd_x + 0.5}] $height
 
     foreach {net points} [dict get $gate_x] {
         lna_bias_track [dict get $gate_track $net] [expr {[tcl::mathfunc::min {*}$points] - 0.2}] [expr {[tcl::mathfunc::max {*}$points] + 0.2}]
@@ -441,11 +423,11 @@ proc draw_lna_bias {} {
         set high [expr {$top_row + [dict get $row_track $net] + 0.2}]
         lna_paint metal3 [expr {$x - 0.25}] [expr {$y - 0.5}] [expr {$x + 0.25}] $high
         lna_paint metal3 $x [expr {$y - 0.5}] $width [expr {$y + 0.5}]
-        lna_bias_label $net metal3 [expr {$width - 1.0}] [expr {$y - 0.5}] $width [expr {$y + 0.5}]
+        lna_port $net $ports metal3 [expr {$width - 1.0}] [expr {$y - 0.5}] $width [expr {$y + 0.5}]
     }
     set x [dict get $right_spine IBF]
     lna_paint metal3 [expr {$x - 0.5}] [expr {$bottom_row - 1.6 - 0.2}] [expr {$x + 0.5}] $height
-    lna_bias_label IBF metal3 [expr {$x - 0.5}] [expr {$height - 1.0}] [expr {$x + 0.5}] $height
+    lna_port IBF $ports metal3 [expr {$x - 0.5}] [expr {$height - 1.0}] [expr {$x + 0.5}] $height
 
     # VSS rail over the nfets' tap
     set tap_start [expr {$logic_x + 11 * $logic_pitch - 0.9}]
@@ -456,7 +438,7 @@ proc draw_lna_bias {} {
     lna_paint metal1 $tap_start 0.43 [expr {$logic_end + 0.4}] 0.77
     lna_paint mcon [expr {$tap_start + 0.12}] 0.515 [expr {$logic_end + 0.28}] 0.685
     lna_paint via1 [expr {$tap_start + 0.1}] 0.47 [expr {$logic_end + 0.3}] 0.73
-    lna_bias_label VSS metal2 0 0 $width 1.2
+    lna_port VSS $ports metal2 0 0 $width 1.2
 
     lna_bias_centroids $plan $pitch_x $pitch_y
     select clear

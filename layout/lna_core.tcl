@@ -6,12 +6,6 @@ foreach part {paths drawing lna_bias lna_stage lna_bank lna_follower lna_decap} 
     source [file join $layout_dir $part.tcl]
 }
 
-proc lna_core_label {name layer x1 y1 x2 y2} {
-    lna_paint $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [expr {[lsearch {VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0} $name] + 1}]
-}
-
 # leaf pins as drawn at each leaf's edge, in the leaf's own um
 set lna_core_drawn {
     lna_bias {
@@ -34,13 +28,6 @@ set lna_core_drawn {
     }
 }
 
-proc lna_core_place {cell name x y} {
-    box values [lna_um $x] [lna_um $y] [lna_um $x] [lna_um $y]
-    getcell $cell child 0 0 parent [lna_um $x] [lna_um $y]
-    identify $name
-    select clear
-}
-
 proc lna_core_size {cell} {
     load $cell
     select top cell
@@ -54,6 +41,7 @@ proc lna_core_size {cell} {
 proc draw_lna_core {} {
     global lna_core_drawn
     units microns
+    set ports {VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0}
     foreach cell {lna_bias lna_stage lna_bank lna_follower lna_decap} {
         dict set size $cell [lna_core_size $cell]
     }
@@ -73,7 +61,7 @@ proc draw_lna_core {} {
             set bias_right [expr {[dict get $origin lna_bias] + [lindex [dict get $size lna_bias] 0]}]
             set x [expr {max($x, $bias_right + 2.0 + 2 * $tile_w + 1.0 - $tile_right)}]
         }
-        lna_core_place $cell $name $x $base
+        lna_instance $cell $name $x $base
         dict set origin $cell $x
         set x [expr {$x + [lindex [dict get $size $cell] 0] + $gap}]
     }
@@ -94,8 +82,8 @@ proc draw_lna_core {} {
     set tile_y [expr {max($stage_top, $bank_top) + 4.5}]
     set tile_b [expr {[dict get $origin lna_bank] + $tile_right - $tile_w}]
     set tile_a [expr {$tile_b - 1.0 - $tile_w}]
-    lna_core_place lna_decap xdecap0 $tile_a $tile_y
-    lna_core_place lna_decap xdecap1 $tile_b $tile_y
+    lna_instance lna_decap xdecap0 $tile_a $tile_y
+    lna_instance lna_decap xdecap1 $tile_b $tile_y
     set tile_top [expr {$tile_y + $tile_h}]
 
     set tallest [expr {$tile_top - $base}]
@@ -120,10 +108,10 @@ proc draw_lna_core {} {
     foreach {x1 x2} $edges {
         if {$x2 - $x1 < 2.0} continue
         lna_wire "" {metal3 metal4} $x1 0 $x2 $base
-        lna_cuts "" via2 [expr {$x1 + 0.3}] 0.3 [expr {$x2 - 0.3}] [expr {$base - 0.3}]
-        lna_cuts "" via3 [expr {$x1 + 0.3}] 0.3 [expr {$x2 - 0.3}] [expr {$base - 0.3}]
+        lna_via_array via2 [expr {$x1 + 0.3}] 0.3 [expr {$x2 - 0.3}] [expr {$base - 0.3}]
+        lna_via_array via3 [expr {$x1 + 0.3}] 0.3 [expr {$x2 - 0.3}] [expr {$base - 0.3}]
     }
-    lna_core_label VSS metal2 0 0 $width 1.0
+    lna_port VSS $ports metal2 0 0 $width 1.0
 
     # returns straight down through the plane to the pin below
     set stack {metal2 metal3 metal4}
@@ -138,7 +126,7 @@ proc draw_lna_core {} {
     foreach {name path} {G "" S stage_source VSSK rdeg_ground} {
         lassign [dict get $pins lna_stage $name] px1 py1 px2 py2
         lna_wire $path metal3 $px1 0 $px2 $py2 y
-        lna_core_label $name metal3 $px1 0 $px2 1.0
+        lna_port $name $ports metal3 $px1 0 $px2 1.0
     }
 
     # tiles' VSS: joined under the gap between them, then across the bank's
@@ -147,26 +135,26 @@ proc draw_lna_core {} {
     lna_wire "" {metal1 metal2} [expr {$tile_a + $tile_w - 0.5}] $tile_y [expr {$tile_b + 0.5}] [expr {$tile_y + 2.2}]
     lna_wire "" {metal1 metal2} [expr {$tile_b + $tile_w - 0.5}] [expr {$bank_top + 0.5}] $vx2 [expr {$tile_y + 2.2}]
     lna_wire "" {metal1 metal2} $vx1 [expr {$bank_top - 0.5}] $vx2 [expr {$tile_y + 2.2}]
-    lna_cuts "" via1 [expr {$vx1 + 0.3}] [expr {$bank_top + 0.3}] [expr {$vx2 - 0.3}] [expr {$tile_y + 1.9}]
+    lna_via_array via1 [expr {$vx1 + 0.3}] [expr {$bank_top + 0.3}] [expr {$vx2 - 0.3}] [expr {$tile_y + 1.9}]
 
     # VSS up beside TANK to the top edge, over the channel and the VDD rail
     lna_wire "" metal3 $vx1 $vy1 $vx2 $height
-    lna_cuts "" via2 [expr {$vx1 + 0.3}] [expr {$bank_top + 0.3}] [expr {$vx2 - 0.3}] [expr {$tile_y + 1.9}]
-    lna_core_label VSS metal3 $vx1 [expr {$height - 1.0}] $vx2 $height
+    lna_via_array via2 [expr {$vx1 + 0.3}] [expr {$bank_top + 0.3}] [expr {$vx2 - 0.3}] [expr {$tile_y + 1.9}]
+    lna_port VSS $ports metal3 $vx1 [expr {$height - 1.0}] $vx2 $height
 
     # VDD rail along the top edge; every leaf's VDD and each tile's top edge rise to it
     lna_wire "" metal2 0 $vdd_y1 $width $height
-    lna_core_label VDD metal2 0 [expr {$height - 1.0}] $width $height
+    lna_port VDD $ports metal2 0 [expr {$height - 1.0}] $width $height
     foreach cell {lna_bias lna_bank lna_follower} {
         lassign [dict get $pins $cell VDD] px1 py1 px2 py2
         lna_paint metal3 $px1 $py1 $px2 $height
-        lna_cuts "" via2 [expr {$px1 + 0.2}] [expr {$vdd_y1 + 0.3}] [expr {$px2 - 0.2}] [expr {$height - 0.3}]
+        lna_via_array via2 [expr {$px1 + 0.2}] [expr {$vdd_y1 + 0.3}] [expr {$px2 - 0.2}] [expr {$height - 0.3}]
     }
     foreach tile [list $tile_a $tile_b] {
         for {set k 0} {$k < 4} {incr k} {
             set sx [expr {$tile + 4.0 + $k * 32.0}]
             lna_paint metal3 $sx [expr {$tile_top - 2.7}] [expr {$sx + 8.0}] $height
-            lna_cuts "" via2 [expr {$sx + 0.3}] [expr {$vdd_y1 + 0.3}] [expr {$sx + 7.7}] [expr {$height - 0.3}]
+            lna_via_array via2 [expr {$sx + 0.3}] [expr {$vdd_y1 + 0.3}] [expr {$sx + 7.7}] [expr {$height - 0.3}]
         }
     }
 
@@ -225,26 +213,26 @@ proc draw_lna_core {} {
     # core ports at the top edge: codes, VDD beside TANK, then VSS
     lassign [dict get $pins lna_bank TANK] px1 py1 px2 py2
     lna_paint metal3 $px1 $py1 $px2 $height
-    lna_core_label TANK metal3 $px1 [expr {$height - 1.0}] $px2 $height
+    lna_port TANK $ports metal3 $px1 [expr {$height - 1.0}] $px2 $height
     foreach name {T2 T1 T0} {
         lassign [dict get $pins lna_bank $name] px1 py1 px2 py2
         lna_paint metal3 $px1 $py1 $px2 $height
-        lna_core_label $name metal3 $px1 [expr {$height - 1.0}] $px2 $height
+        lna_port $name $ports metal3 $px1 [expr {$height - 1.0}] $px2 $height
     }
     lassign [dict get $pins lna_follower VDDF] px1 py1 px2 py2
     lna_wire follower_drain metal3 [expr {$px2 - 6.0}] $py1 $px2 $height y
-    lna_core_label VDDF metal3 $px1 [expr {$height - 1.0}] $px2 $height
+    lna_port VDDF $ports metal3 $px1 [expr {$height - 1.0}] $px2 $height
     lassign [dict get $pins lna_bias PD] px1 py1 px2 py2
     lna_paint metal3 $px1 $py1 $px2 $height
-    lna_core_label PD metal3 $px1 [expr {$height - 1.0}] $px2 $height
+    lna_port PD $ports metal3 $px1 [expr {$height - 1.0}] $px2 $height
     foreach name {IREF B3 B2 B1 B0} {
         lassign [dict get $pins lna_bias $name] px1 py1 px2 py2
         lna_paint metal3 0 $py1 $px2 $py2
-        lna_core_label $name metal3 0 $py1 1.0 $py2
+        lna_port $name $ports metal3 0 $py1 1.0 $py2
     }
     lassign [dict get $pins lna_follower RFOUT] px1 py1 px2 py2
     lna_paint metal3 $px1 $py1 $width $py2
-    lna_core_label RFOUT metal3 [expr {$width - 1.0}] $py1 $width $py2
+    lna_port RFOUT $ports metal3 [expr {$width - 1.0}] $py1 $width $py2
 
     puts [format "lna_core %.1f um by %.1f um" $width $height]
 }

@@ -1,10 +1,5 @@
-proc lna_decap_port {name index layer x1 y1 x2 y2} {
-    lna_paint $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make $index
-}
-
-# via1 and via2 stacked on a met2 island, from a VSS met1 sheet to the met3 plane
+# via1 and via2 stacked on a met2 island cut out of the DAMP sheet, from a
+# VSS met1 sheet to the met3 plane
 proc lna_decap_stack {x y} {
     box values [lna_um [expr {$x - 0.9}]] [lna_um [expr {$y - 0.9}]] [lna_um [expr {$x + 0.9}]] [lna_um [expr {$y + 0.9}]]
     erase metal2
@@ -117,8 +112,8 @@ proc draw_lna_decap {} {
     lna_paint metal1 0 0 $width 2.2
     lna_paint via1 0.3 0.3 [expr {$width - 0.3}] 1.9
     lna_paint via2 0.3 0.3 [expr {$width - 0.3}] 1.9
-    lna_decap_port VSS 2 metal2 0 0 $width 2.2
+    lna_port VSS 2 metal2 0 0 $width 2.2 0.5
     lna_paint metal2 0 52.3 $width $height
     lna_paint via2 0.3 52.5 [expr {$width - 0.3}] 54.8
-    lna_decap_port VDD 1 metal3 0 52.3 $width $height
+    lna_port VDD 1 metal3 0 52.3 $width $height 0.5
 }

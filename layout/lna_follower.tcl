@@ -1,7 +1,7 @@
-# kit device with its lower-left corner at x, y; returns its bounding box
+# kit device moved to put its lower-left corner at x, y, rather than its
+# origin as lna_instance does; returns its bounding box
 proc lna_follower_place {device name x y args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    lna_generate $device $name {*}$args
     select cell $name
     move to ${x}um ${y}um
     select cell $name
@@ -77,18 +77,6 @@ proc lna_follower_small {kind name x y w l} {
     return [dict create source [list [expr {$x1 + 0.6}] [expr {$y1 - 0.9}]] \
         drain [list [expr {$dx + 0.2}] [expr {$y1 - 0.3}]] gate [list $gx [expr {$y2 + 0.6}]] bbox [list $x1 $y1 $x2 $y2]]
 }
-
-# stacked vss: met1 and met2 joined by via1, and met3 by via2 where asked
-proc lna_follower_plane {x1 y1 x2 y2 {top met2}} {
-    lna_paint met1 $x1 $y1 $x2 $y2
-    lna_paint met2 $x1 $y1 $x2 $y2
-    lna_paint via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    if {$top eq "met3"} {
-        lna_paint met3 $x1 $y1 $x2 $y2
-        lna_paint via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-}
-
 
 # contact boxes of every other strip of a fet, starting at strip first
 proc lna_follower_strip_boxes {fet first} {
@@ -207,7 +195,7 @@ proc draw_lna_follower {} {
     lna_paint met1 [expr {$dx + 0.725}] 7.7 [expr {$head_x + 0.125}] 8.3
 
     # vss plane along the bottom edge, where the core's plane overlaps it, and the small sources
-    lna_follower_plane 0 0 $width 2 met3
+    lna_plane 0 0 $width 2 metal3
     foreach device [list $msd $mps $mpf] {
         lassign [dict get $device source] sx sy
         lna_paint met2 [expr {$sx - 0.3}] 0 [expr {$sx + 0.3}] $sy
@@ -222,7 +210,7 @@ proc draw_lna_follower {} {
     set sink_x2 [expr {$drop + 0.3}]
     set ::lna_follower_sink [list $sink_x1 $sink_x2]
     set sink_y [expr {$msbottom - 0.7}]
-    lna_follower_plane $sink_x1 2 [expr {$drop - 0.65}] $sink_y met3
+    lna_plane $sink_x1 2 [expr {$drop - 0.65}] $sink_y metal3
     lna_paint met2 $sink_x1 0 $sink_x2 [expr {$msbottom + 1.6}]
     lna_paint mcon [expr {$drop - 0.085}] [expr {$sy1 + 0.18}] [expr {$drop + 0.085}] [expr {$sy1 + 0.35}]
     lna_via1 $drop [expr {$sy1 + 0.265}]

@@ -1,30 +1,3 @@
-# via tile with both metals grown around it
-proc lna_stage_via {via x1 y1 x2 y2} {
-    set metals [dict get {viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
-    foreach metal $metals {
-        set grow [expr {$metal eq "locali" ? 0.0 : 0.06}]
-        lna_paint $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    lna_paint $via $x1 $y1 $x2 $y2
-}
-
-# vias from metal (from) up to metal (to) on one footprint
-proc lna_stage_stack {from to x1 y1 x2 y2} {
-    for {set metal $from} {$metal < $to} {incr metal} {
-        lna_stage_via via$metal $x1 $y1 $x2 $y2
-    }
-}
-
-# cuts that Magic puts in a drawn via of w by h
-proc lna_stage_cuts {via w h} {
-    lassign [dict get {viali {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}} $via] border size space
-    set count 1
-    foreach side [list $w $h] {
-        set count [expr {$count * int(floor(($side - 2 * $border + $space) / ($size + $space) + 1e-6))}]
-    }
-    return $count
-}
-
 # finger pitch of the kit's nfet generator
 proc lna_stage_pitch {length} {
     return [expr {$length < 0.2 ? 0.48 : 0.54}]
@@ -156,7 +129,7 @@ proc lna_stage_switch {x y drain_side x_drain x_leg} {
     lna_paint viali [expr {$ring - 0.085}] [expr {$y - 0.085}] [expr {$ring + 0.085}] [expr {$y + 0.085}]
     set leg [expr {$x_leg + ($x_leg > $x ? -0.5 : 0.5)}]
     lna_paint metal1 [expr {min($x_leg, $leg)}] 9.19 [expr {max($x_leg, $leg)}] [expr {$y + 0.3}]
-    lna_stage_via via1 [expr {min($x_leg, $leg) + 0.02}] 9.25 [expr {max($x_leg, $leg) - 0.02}] 9.9
+    lna_via_array via1 [expr {min($x_leg, $leg) + 0.02}] 9.25 [expr {max($x_leg, $leg) - 0.02}] 9.9 0.06
 }
 
 proc draw_lna_stage {} {
@@ -206,12 +179,12 @@ proc draw_lna_stage {} {
     set drop_right [expr {$pair + 2.5}]
     lna_paint metal2 $s_left 9 $s_right 11
     set s_via2 [list [expr {$s_left + 0.1}] 9.1 [expr {$s_right - 0.1}] 10.9]
-    lna_stage_via via2 {*}$s_via2
+    lna_via_array via2 {*}$s_via2 0.06
     set side [expr {($drop_left - $s_left) / ($s_right - $s_left)}]
     paths::spread stage_source {metal2 metal3} [expr {$s_left + 0.04}] 9.04 $drop_left 10.96 x $side
     paths::spread stage_source {metal2 metal3} $drop_right 9.04 [expr {$s_right - 0.04}] 10.96 x $side
     lna_wire stage_source metal3 $drop_left 1.0 $drop_right 9.04 y
-    lna_port S 3 metal3 $drop_left 0 $drop_right 1.0
+    lna_port S 3 metal3 $drop_left 0 $drop_right 1.0 0.5
 
     # CASN bus
     lna_paint metal2 [expr {$pair - 19.4}] 16.3 [expr {$pair + 19.4}] 17.3
@@ -221,12 +194,13 @@ proc draw_lna_stage {} {
     set tank_left [expr {$pair - 11.5}]
     set tank_right [expr {$pair + 11.5}]
     lna_paint metal2 $tank_left 24.2 $tank_right 26.2
-    lna_stage_via via2 [expr {$tank_left + 0.1}] 24.3 [expr {$tank_right - 0.1}] 26.1
+    set tank_via2 [list [expr {$tank_left + 0.1}] 24.3 [expr {$tank_right - 0.1}] 26.1]
+    lna_via_array via2 {*}$tank_via2 0.06
     paths::spread stage_tank {metal2 metal3} [expr {$tank_left + 0.04}] 24.24 [expr {$tank_right - 0.04}] 26.16 x
     lna_paint metal3 $tank_left 24.2 [expr {$tank_right - 0.04}] 27.1
     lna_wire stage_tank metal3 [expr {$tank_right - 0.04}] 24.2 127.3 27.1 x
     lna_wire stage_tank metal3 127.3 24.2 $width 32.0 y
-    lna_port TANK 4 metal3 130.2 28.0 $width 32.0
+    lna_port TANK 4 metal3 130.2 28.0 $width 32.0 0.5
 
     # gate straps, met4 for GATE and met3 for IBC
     lna_paint metal4 [expr {$pair - 21.7}] 12.34 [expr {$pair + 20.4}] 14.86
@@ -255,8 +229,8 @@ proc draw_lna_stage {} {
     foreach ring {84.505 86.725 87.505 89.725 97.305} {
         lna_paint viali $ring 19.8 [expr {$ring + 0.17}] 21.6
     }
-    lna_stage_via via1 77.7 12.8 78.5 14.4
-    lna_stage_via via1 77.7 19.8 78.5 21.6
+    lna_via_array via1 77.7 12.8 78.5 14.4 0.06
+    lna_via_array via1 77.7 19.8 78.5 21.6 0.06
 
     # MR1 under M1, drawn as M1 is: gate bars at both ends, a dummy at
     # each end tied to the sources
@@ -305,14 +279,14 @@ proc draw_lna_stage {} {
     lna_paint metal1 85.825 22.86 92.0 23.9
     lna_paint metal1 88.585 22.5 88.815 22.86
     lna_paint metal2 91.2 17.5 92.0 23.9
-    lna_stage_via via1 91.3 17.6 91.9 18.44
-    lna_stage_via via1 91.3 22.96 91.9 23.8
+    lna_via_array via1 91.3 17.6 91.9 18.44 0.06
+    lna_via_array via1 91.3 22.96 91.9 23.8 0.06
     lna_stage_strap 85.16 $m2_y 4 16.4
     lna_stage_strap 86.24 $m2_y 4 16.4
     lna_stage_strap 85.7 $m2_y 4 24.7
-    lna_stage_via via1 85.57 24.1 85.83 24.7
+    lna_via_array via1 85.57 24.1 85.83 24.7 0.06
     lna_paint metal1 79.0 24.1 85.9 24.7
-    lna_stage_via via1 79.1 24.1 79.7 24.7
+    lna_via_array via1 79.1 24.1 79.7 24.7 0.06
     lna_stage_strap 88.16 $m2_y 4 24.2
     lna_stage_strap 89.24 $m2_y 4 24.2
     lna_paint metal2 88.03 24 89.37 43.3
@@ -320,29 +294,29 @@ proc draw_lna_stage {} {
     # VSS and IB1 tracks
     lna_paint metal2 77.6 0 78.6 29.5
     lna_paint metal2 79.0 8.35 79.8 46.6
-    lna_stage_via via1 79.1 8.4 79.7 9
+    lna_via_array via1 79.1 8.4 79.7 9 0.06
 
     # IBC down to the cascode gates
     lna_paint metal4 91.2 18.6 92.7 52
-    lna_stage_via via3 91.3 18.7 92.6 19.7
+    lna_via_array via3 91.3 18.7 92.6 19.7 0.06
     lna_paint metal3 91.2 18.6 96.4 19.8
-    lna_stage_via via2 91.3 18.7 91.9 19.7
+    lna_via_array via2 91.3 18.7 91.9 19.7 0.06
 
     # RCAS
     lna_place lna_stage RCAS sky130_fd_pr__res_high_po_1p41 83.7 35.375 0 l 11.73
     lna_paint metal1 83.2 26.75 84.2 27.6
     lna_paint viali 83.3 26.78 84.1 26.95
-    lna_stage_stack 1 3 83.3 28.5 84.1 29.3
+    lna_stack 1 3 83.3 28.5 84.1 29.3 0.06
     lna_paint metal1 83.2 42.4 89.37 43.2
-    lna_stage_via via1 88.1 42.5 89.3 43.1
+    lna_via_array via1 88.1 42.5 89.3 43.1 0.06
 
     # CVB1, plates fed on met3 from the lane
     lna_place lna_stage CVB1 sky130_fd_pr__cap_mim_m3_1 115.9 38.5 0 w 20 l 20
-    lna_stage_via via2 77.7 28.4 78.5 29.4
+    lna_via_array via2 77.7 28.4 78.5 29.4 0.06
     lna_paint metal3 77.6 28.3 105.1 29.5
-    lna_stage_via via2 79.1 45.7 79.7 46.5
+    lna_via_array via2 79.1 45.7 79.7 46.5 0.06
     lna_paint metal3 79.0 45.6 103.3 46.6
-    lna_stage_via via3 102.5 45.7 103.3 46.5
+    lna_via_array via3 102.5 45.7 103.3 46.5 0.06
     lna_paint metal4 102.4 45.6 105.8 46.6
 
     # CBLK units, bottom-plate contacts turned to the middle
@@ -363,7 +337,7 @@ proc draw_lna_stage {} {
     lna_paint metal4 [expr {$cblk_left + 8.3}] [expr {$cblk_bottom + 9.935}] [expr {$cblk_right - 8.3}] [expr {$cblk_top - 9.935}]
     set middle [expr {($cblk_left + $cblk_right) / 2.0}]
     lna_paint metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] [expr {$cblk_bottom - 9.6}]
-    lna_port G 2 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0
+    lna_port G 2 metal3 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 1.0 0.5
     set link_start [expr {$cblk_right + 9.5}]
     lna_paint metal4 $link_start 11.4 [expr {$pair - 20.9}] 15.8
 
@@ -399,19 +373,21 @@ proc draw_lna_stage {} {
     lna_paint metal1 [expr {48.0 + $shorter}] 14.7 [expr {50.2 + $shorter}] 17.7
     lna_paint metal1 75.5 9.19 77.3 11.7
     lna_paint metal1 75.5 16.2 83.4 17.7
-    lna_stage_via via1 80.3 16.3 83.3 17.6
+    lna_via_array via1 80.3 16.3 83.3 17.6 0.06
 
     # Kelvin wire from RDEG's ground end to VSSK beside S, carrying nothing else
     # met2 drops clear of CBLK, since met3 must keep 1.34 um from the MIM
-    lna_stage_via via1 75.6 9.3 77.2 11.6
+    set kelvin_via1 {75.6 9.3 77.2 11.6}
+    set kelvin_via2 {74.1 2.5 77.2 4.3}
+    lna_via_array via1 {*}$kelvin_via1 0.06
     lna_paint metal2 74.0 2.4 77.3 11.66
-    lna_stage_via via2 74.1 2.5 77.2 4.3
+    lna_via_array via2 {*}$kelvin_via2 0.06
     lna_paint metal3 74.0 2.4 105.8 8.4
     lna_paint metal3 103.8 0 105.8 2.4
-    lna_port VSSK 8 metal3 103.8 0 105.8 1.0
-    paths::vias rdeg_ground via1 [lna_stage_cuts via1 1.6 2.3]
+    lna_port VSSK 8 metal3 103.8 0 105.8 1.0 0.5
+    lna_path_cuts rdeg_ground via1 [list $kelvin_via1]
     paths::wire rdeg_ground metal2 74.0 3.4 77.3 10.45 y
-    paths::vias rdeg_ground via2 [lna_stage_cuts via2 3.1 1.8]
+    lna_path_cuts rdeg_ground via2 [list $kelvin_via2]
     paths::wire rdeg_ground metal3 75.65 2.4 104.8 8.4 x
     paths::wire rdeg_ground metal3 103.8 0.5 105.8 5.4 y
     puts [format "RDEG %.2f um in four pieces" [expr {4 * $piece_length}]]
@@ -420,32 +396,32 @@ proc draw_lna_stage {} {
     # the stub drops to met2 at once and met4 is reached below the
     # capacitor, because met3 must keep 1.34 um from the MIM (capm.11)
     lna_place lna_stage CVCAS sky130_fd_pr__cap_mim_m3_1 17.67 34.9 0 w 30 l 30
-    lna_port IBC 6 metal3 0 15.5 0.6 16.5
-    lna_stage_via via2 0.16 15.6 0.44 16.4
+    lna_port IBC 6 metal3 0 15.5 0.6 16.5 0.5
+    lna_via_array via2 0.16 15.6 0.44 16.4 0.06
     lna_paint metal2 0.1 15.54 1.7 16.46
     lna_paint metal2 1.2 12.1 1.7 16.46
-    lna_stage_via via1 1.25 12.15 1.65 12.65
-    lna_stage_stack 2 4 1.25 15.6 1.65 16.2
+    lna_via_array via1 1.25 12.15 1.65 12.65 0.06
+    lna_stack 2 4 1.25 15.6 1.65 16.2 0.06
     lna_paint metal4 1.19 15.54 2.5 20.6
     lna_paint metal4 20.0 49.5 24.0 52
     lna_paint metal4 20.0 50.95 92.7 52
     lna_paint metal3 16.5 9.2 18.5 19.8
-    lna_stage_via via2 16.6 9.3 18.4 9.9
+    lna_via_array via2 16.6 9.3 18.4 9.9 0.06
 
     # RB, IB1 end left, GATE end up to CBLK1
-    lna_port IB1 5 metal3 0 9.5 7.3 10.5
+    lna_port IB1 5 metal3 0 9.5 7.3 10.5 0.5
     lna_paint metal3 6.5 9.5 7.3 11.5
-    lna_stage_stack 1 3 6.6 10.7 7.2 11.4
+    lna_stack 1 3 6.6 10.7 7.2 11.4 0.06
     lna_paint metal1 6.5 8.35 7.3 18.46
     lna_paint metal1 6.5 8.35 79.8 9.05
     lna_place lna_stage RB sky130_fd_pr__res_high_po_0p35 16.5 16 90 l 23
     lna_paint metal1 4.9 15.8 6.6 16.2
     lna_paint metal1 28.0 15.8 31.7 16.2
-    lna_stage_stack 1 4 31.0 15.7 31.6 16.3
+    lna_stack 1 4 31.0 15.7 31.6 16.3 0.06
     lna_paint metal4 30.9 15.5 35.5 16.5
     lna_paint viali 15.1 15.175 15.5 15.345
     lna_paint metal1 15.0 9.19 15.6 15.4
-    lna_stage_via via1 15.06 9.25 15.54 9.9
+    lna_via_array via1 15.06 9.25 15.54 9.9 0.06
 
     # power-down switches
     lna_place lna_stage MPD3 sky130_fd_pr__nfet_01v8 3.0 12.4 0 w 1 l 0.15 nf 1
@@ -457,32 +433,35 @@ proc draw_lna_stage {} {
     lna_paint metal1 29.6 12.1 30.1 16.2
     lna_paint metal2 2.7 12.95 33.65 13.55
     lna_paint metal2 33.15 12.95 33.65 52.06
-    lna_port PD 7 metal3 32.9 51.4 33.9 $height
-    lna_stage_via via2 33.2 51.5 33.6 52
+    lna_port PD 7 metal3 32.9 51.4 33.9 $height 0.5
+    lna_via_array via2 33.2 51.5 33.6 52 0.06
 
     # cuts on the supply paths at 2.8 mA, the highest bias code and trim
     # reference; half the kit's limits at 90 C are 0.18, 0.145 and 0.24 mA
-    set stripe_mcon1 [lna_stage_cuts viali 0.17 [expr {2 - 0.12}]]
-    set stripe_mcon2 [lna_stage_cuts viali 0.17 [expr {4 - 0.12}]]
-    set strap_via1 [lna_stage_cuts via1 0.26 [expr {2 / 2.0 - 0.13}]]
-    set drain_via1 [lna_stage_cuts via1 0.26 [expr {4 / 2.0 - 0.13}]]
-    set ring_mcon 0
-    foreach {w h} {40.67 3.74 23.99 5.74} {
-        incr ring_mcon [expr {2 * [lna_stage_cuts viali $w 0.17] + 2 * [lna_stage_cuts viali 0.17 $h]}]
+    set source_mcon {}
+    set source_via1 {}
+    for {set j 1} {$j < 82} {incr j 2} {
+        set x [lna_stage_stripe $pair 82 0.48 $j]
+        lappend source_mcon [list [expr {$x - 0.1}] [expr {$m1_y - 1.0}] [expr {$x + 0.1}] [expr {$m1_y + 1.0}]]
+        lappend source_via1 [list [expr {$x - 0.13}] [expr {$m1_y - 0.97}] [expr {$x + 0.13}] [expr {$m1_y - 0.1}]]
     }
-    set paths [list \
-        S mcon [expr {41 * $stripe_mcon1}] S via1 [expr {41 * $strap_via1}] \
-        S via2 [lna_cut_count via2 {*}$s_via2] \
-        TANK mcon [expr {20 * $stripe_mcon2}] TANK via1 [expr {20 * $drain_via1}] \
-        TANK via2 [lna_stage_cuts via2 22.8 1.8] \
-        VSS mcon $ring_mcon VSS via1 [lna_stage_cuts via1 [expr {$width - 0.12}] 1.88]]
-    foreach {path via cuts} [lrange $paths 0 17] {
-        paths::vias [dict get {S stage_source TANK stage_tank} $path] $via $cuts
+    set drain_mcon {}
+    set drain_via1 {}
+    for {set j 2} {$j < 42} {incr j 2} {
+        set x [lna_stage_stripe $pair 42 0.54 $j]
+        lappend drain_mcon [list [expr {$x - 0.1}] [expr {$m2_y - 2.0}] [expr {$x + 0.1}] [expr {$m2_y + 2.0}]]
+        lappend drain_via1 [list [expr {$x - 0.13}] [expr {$m2_y + 0.1}] [expr {$x + 0.13}] [expr {$m2_y + 1.97}]]
     }
+    lna_path_cuts stage_source mcon $source_mcon
+    lna_path_cuts stage_source via1 $source_via1
+    lna_path_cuts stage_source via2 [list $s_via2]
+    lna_path_cuts stage_tank mcon $drain_mcon
+    lna_path_cuts stage_tank via1 $drain_via1
+    lna_path_cuts stage_tank via2 [list $tank_via2]
 
     # rails
     lna_paint metal2 0.2 0 73.7 10
     lna_paint metal1 0 0 $width 2.0
-    lna_port VSS 1 metal2 0 0 $width 2.0
+    lna_port VSS 1 metal2 0 0 $width 2.0 0.5
     lna_paint via1 0.06 0.06 [expr {$width - 0.06}] 1.94
 }
