@@ -1,4 +1,4 @@
-* sign-off corners for supply_resonance.sp, with the kit's res and cap parameters of each
+* sign-off corners for the review decks, with the kit's res and cap parameters of each
 
 .lib tt
 .param MC_MM_SWITCH=0
