@@ -95,8 +95,10 @@ proc header {corner} {
     global corners pdk
     lassign [dict get $corners $corner] process res cap temp vdd
     set text ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
-    foreach part {parameters_fet_$process parameters_res_nom parameters_cap_nom models_global models_fet
-                  models_bjt models_diodes models_resistors models_capacitors} {
+    set res_parameters [expr {$res eq "typical" ? "nom" : $res}]
+    set cap_parameters [expr {$cap eq "typical" ? "nom" : $cap}]
+    foreach part {parameters_fet_$process parameters_res_$res_parameters parameters_cap_$cap_parameters
+                  models_global models_fet models_bjt models_diodes models_resistors models_capacitors} {
         append text ".include $pdk/continuous/[subst $part].spice\n"
     }
     append text ".include $pdk/corners/$process.spice\n.include $pdk/corners/$process/specialized_cells.spice\n"

@@ -77,7 +77,13 @@ lna_core is 485.0 um by 129.4 um (0.063 mm2): one row of lna_bias, lna_stage, ln
 
 ### Input match on the extraction
 
-In a one-off run on the extracted core at tt (`tests/cases/review/match_extracted.sp`, after `signoff extract signoff/lna_core.toml lna_core`), S11 is -15.7 dB at worst over the band and the input seen through Lg at 2.44 GHz is 38.8 + j2.6 ohm. With the return's 0.4 nH set to 1 pH (its 0.2 ohm kept), the real part falls to 27.8 ohm, so the return supplies 11 ohm and the 0.8 nH of degeneration about 22 ohm of the input resistance.
+In a one-off run on the extracted core at tt (`tests/cases/review/match_extracted.sp`, after `signoff extract signoff/lna_core.toml lna_core`, with the supply model and the path parasitics), S11 is -15.76 dB at worst over the band and the input seen through Lg at 2.44 GHz is 38.78 + j2.18 ohm. With the return's 0.4 nH set to 1 pH (its 0.2 ohm kept), the real part falls to 28.16 ohm and S11 to -11.20 dB, so the return supplies 10.6 ohm and the 0.8 nH of degeneration about 22 ohm of the input resistance.
+
+### One-off runs on the extraction
+
+Magic's MIM extraction adds a met3 to met4 overlap capacitance across every MIM, which the top plate shields. `tests/cases/review/mim_overlap.tcl` extracts one isolated MIM of each drawn size, removes that overlap from a copy of the extraction (15 elements across 26 MIMs, 1157 fF in all, 4.4 to 5.2 % of each MIM) and scans the band gain (least of 2.40, 2.44 and 2.48 GHz) at every tank code at bias 8. Without the overlap the best code moves up by one, from 3 (17.20 dB) to 4 (16.97 dB) at tt and from 5 (17.43 dB) to 6 (17.30 dB, a tie with code 5) at ff_cold. The trim, which picks codes 4 and 6 there with the overlap in, keeps one code of reach at each end of the bank either way.
+
+`tests/cases/review/two_tone.tcl` runs two tones at 2.42 and 2.46 GHz on the transistors (the extraction in geltrimlna, mixer load, bias 8, tank 4) at -40 and -30 dBm available from 50 ohm, and takes the fundamentals and the third-order products at 2.38 and 2.50 GHz by Fourier over 50 ns after 120 ns of settling. The products rise by 3.06 dB a dB at tt and 3.00 at ss_hot, and the input IP3 from the -40 dBm level is -6.51 dBm at tt and -7.26 dBm at ss_hot. The model's closed form from its fitted cubic reads -6.53 and -6.90 dBm, and the model's own two-tone figure, which the iip3 row judges, -5.49 and -5.77 dBm (`signoff sim signoff/geltrimlna.toml model --corner tt,ss_hot --samples 0`), 1.0 and 1.5 dB above the transistors' two-tone.
 
 The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings` on the extracted core, which records sparam, noise, supply, bias, tran and trim with every row's verdict in `crossings/results.txt`. Every row of the specification holds there. The least gain after trim is 17.69 dB (ss at 85 C with low passives, tank code 6), the worst S11 -13.6 dB and the worst noise figure 3.08 dB at the same crossing. The project row trim_target, which defines the target at tt, reads -1.60 % to +1.20 % at the crossings, and the trim brings the supply current within 0.62 % there.
 
@@ -277,4 +283,4 @@ Five planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## Open items
 
-`signoff/pending` is empty: every row of the specification and every project row is met on the extracted core at all five corners, the two stretch rows are met, and all four planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
+`signoff/pending` holds two rows, both of `signoff/lna_core_rc.toml` and both starting 'tool:'. That configuration asks signoff for lna_core's resistance extraction (`parasitics = "rc"`) on every CI run, with the core's supply row on it. Magic 8.3.629 crashes there (exit -11, "Cell flat boundary was redefined"). Each leaf extracts with resistance alone except lna_stage, and lna_stage does once RDEG's metal resistor layer is erased, which is the fault reported for Magic's extresist on metal resistors (RTimothyEdwards/magic issue 528). The stand-in is the path table of `make layout`, whose paths with a node of their own are in every row of `signoff/geltrimlna.toml`. Every row of the specification and every project row is met on the extracted core at all five corners, the two stretch rows are met, and all five planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction with the drawn paths stated, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
