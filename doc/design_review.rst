@@ -417,7 +417,7 @@ then (``tclsh tests/cases/review/ground_cases.tcl``, which splits VSS in a
 copy of the extraction where the review found the wire, and reruns the bias,
 noise and tank-scan decks at one corner), and then mended at its cause. The
 baseline of that run reads 19.48 dB at tank code 4 and bias 8 at tt, M1 at
-2.038 mA, a largest bias step of 2.928 % and 2.98 dB of noise figure at
+2.038 mA, a largest bias step of 2.928 % and 3.06 dB of noise figure at
 ss_hot. Magic's resistance extraction still crashes on the redrawn core (see
 Open items in the README), so the drawn paths reach the rows through the path
 table that ``make layout`` prints and writes to
@@ -438,8 +438,8 @@ table that ``make layout`` prints and writes to
        of met2 rail. With 6.85 ohm between the bank's ground and VSS, the
        gain at tank code 4 fell from 19.48 to 15.18 dB at tt and the best
        code moved from 3 to 2; with 0.3 nH added it fell to 13.37 dB and the
-       best code to 1, and at ss_hot to 12.45 dB with 3.82 dB of noise
-       figure.
+       best code to 1, and at ss_hot to 10.99 dB (best code 0) with
+       4.12 dB of noise figure.
      - A VSS plane of met2, met3 and met4 along the whole bottom edge, with
        the VSS pin along it, under every leaf's own stacked VSS strip. CFIX's
        plate drops to the bottom edge on 29 um of met3 and the switch
@@ -452,7 +452,7 @@ table that ``make layout`` prints and writes to
      - high
      - With 1 nH and 0.3 ohm on VDD and VDDF and no decoupling, the gain at
        tank code 4 fell to 10.32 dB at tt (the best code 0 gave 15.02 dB)
-       and to 9.04 dB at ss_hot, with 4.38 dB of noise figure there.
+       and to 7.83 dB at ss_hot, with 4.78 dB of noise figure there.
      - Every bench feeds VDD and VDDF through the stated supply model
        (subckt supply, 1 nH and 0.3 ohm, Q 51.1 at 2.44 GHz, checked by the
        inductors bench) from its ideal source, and reads the supply current
