@@ -511,8 +511,11 @@ table that ``make layout`` prints and writes to
        ff_cold picks codes 4, 2 and 6.
 
 Minor, from the same review: the MIMs' met3 to met4 overlap capacitance,
-which the top plate shields, is still in the extraction, and a one-off run
-without it is in the README; the shorted end dummies still carry the whole S
+which the top plate shields, is still in the extraction. In a one-off run
+without it (``tests/cases/review/mim_overlap.tcl``, README) the best code
+moves up by one, and the trim at ff_cold picks code 7, the end of the bank;
+that stands open in signoff/pending, because half a unit more CFIX takes the
+wake frame's gain at ss_hot under 12 dB; the shorted end dummies still carry the whole S
 and CASN junctions (pessimistic); MR1 is mended under R30; the register's
 findings (rst_n power-up, host timing, the wake bench's timer comment) belong
 to the register's repair, which comes next. VDDF has no on-chip decoupling:

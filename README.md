@@ -81,7 +81,7 @@ In a one-off run on the extracted core at tt (`tests/cases/review/match_extracte
 
 ### One-off runs on the extraction
 
-Magic's MIM extraction adds a met3 to met4 overlap capacitance across every MIM, which the top plate shields. `tests/cases/review/mim_overlap.tcl` extracts one isolated MIM of each drawn size, removes that overlap from a copy of the extraction (15 elements across 26 MIMs, 1157 fF in all, 4.4 to 5.2 % of each MIM) and scans the band gain (least of 2.40, 2.44 and 2.48 GHz) at every tank code at bias 8. Without the overlap the best code moves up by one, from 3 (17.20 dB) to 4 (16.97 dB) at tt and from 5 (17.43 dB) to 6 (17.30 dB, a tie with code 5) at ff_cold. The trim, which picks codes 4 and 6 there with the overlap in, keeps one code of reach at each end of the bank either way.
+Magic's MIM extraction adds a met3 to met4 overlap capacitance across every MIM, which the top plate shields. `tests/cases/review/mim_overlap.tcl` extracts one isolated MIM of each drawn size, removes that overlap from a copy of the extraction (15 elements across 26 MIMs, 1157 fF in all, 4.4 to 5.2 % of each MIM) and scans the band gain (least of 2.40, 2.44 and 2.48 GHz) at every tank code at bias 8. Without the overlap the best code moves up by one, from 3 (17.20 dB) to 4 (16.97 dB) at tt and from 5 (17.43 dB) to 6 (17.30 dB, a tie with code 5) at ff_cold. The trim procedure on that netlist (`benches/trim.tcl` with it as the core) picks code 4 at tt, as with the overlap, but code 7 at ff_cold, the end of the bank, where it picks 6 with the overlap. Half a unit more CFIX would bring the extraction's codes to 1 and 5 but puts the wake frame's gain (bias 3, tank 6) at ss_hot at 11.89 dB (tran), under its row, so the bank's reach stands as an open item in `signoff/pending`.
 
 `tests/cases/review/two_tone.tcl` runs two tones at 2.42 and 2.46 GHz on the transistors (the extraction in geltrimlna, mixer load, bias 8, tank 4) at -40 and -30 dBm available from 50 ohm, and takes the fundamentals and the third-order products at 2.38 and 2.50 GHz by Fourier over 50 ns after 120 ns of settling. The products rise by 3.06 dB a dB at tt and 3.00 at ss_hot, and the input IP3 from the -40 dBm level is -6.51 dBm at tt and -7.26 dBm at ss_hot. The model's closed form from its fitted cubic reads -6.53 and -6.90 dBm, and the model's own two-tone figure, which the iip3 row judges, -5.49 and -5.77 dBm (`signoff sim signoff/geltrimlna.toml model --corner tt,ss_hot --samples 0`), 1.0 and 1.5 dB above the transistors' two-tone.
 
