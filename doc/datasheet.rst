@@ -36,9 +36,10 @@ Pins
        sits beside the load inductor's supply end.
    * - VDDF
      - supply
-     - Drain of the output follower, 3.5 mA at most. It must be tied to VDD
-       outside the macro, through its own bond wire or VDD's. It is a pin of
-       its own so that the follower's current can be measured.
+     - Drain of the output follower, 3.5 mA at most, with 48.5 pF of
+       on-chip decoupling. It must be tied to VDD outside the macro, through
+       its own bond wire or VDD's. It is a pin of its own so that the
+       follower's current can be measured.
    * - VSS
      - ground
      - Ground, along the core's bottom edge and beside TANK. The source
@@ -504,8 +505,9 @@ Layout
 lna_core is drawn in Magic by one script a leaf, placed and wired by
 ``layout/lna_core.tcl``. It is one row of lna_bias, lna_stage, lna_bank and
 lna_follower on a VSS plane of met2, met3 and met4 along the bottom edge, two
-lna_decap tiles above the stage and the bank, and a PD and IBF channel and a
-VDD rail above them. VSS is a pin along the bottom edge and beside TANK, VDD
+lna_decap tiles on VDD above the stage and the bank and one on VDDF right of
+the follower, and a PD and IBF channel and a VDD rail above them. RFOUT leaves
+on met5 over the VDDF tile. VSS is a pin along the bottom edge and beside TANK, VDD
 along the top edge. RDEG's ground has its own pin VSSK beside S, which the
 macro joins to VSS where the ground return lands. Every other port is labelled
 on met2 or met3 at the core's edge. ``signoff run signoff/lna_core.toml``
@@ -519,7 +521,7 @@ code 15 and the highest trim reference.
 
 .. figure:: plots/lna_core.png
 
-   lna_core as drawn, 485.0 um by 129.4 um. From ``make plots``
+   lna_core as drawn, 620.5 um by 129.4 um. From ``make plots``
    (``doc/plots/layout.py``) on the GDS of ``make layout``.
 
 Limits of the simulation

@@ -513,14 +513,40 @@ table that ``make layout`` prints and writes to
 Minor, from the same review: the MIMs' met3 to met4 overlap capacitance,
 which the top plate shields, is still in the extraction. In a one-off run
 without it (``tests/cases/review/mim_overlap.tcl``, README) the best code
-moves up by one, and the trim at ff_cold picks code 7, the end of the bank;
-that stands open in signoff/pending, because half a unit more CFIX takes the
-wake frame's gain at ss_hot under 12 dB; the shorted end dummies still carry the whole S
+moves up by one, and the trim picks codes 3 and 6 at ss_hot and ff_cold
+against 2 and 5 with it; with only the VDD tiles it had picked code 7 at
+ff_cold, and half a unit more CFIX would have taken the wake frame's gain at
+ss_hot under 12 dB (11.89 dB by tran); the shorted end dummies still carry the whole S
 and CASN junctions (pessimistic); MR1 is mended under R30; the register's
 findings (rst_n power-up, host timing, the wake bench's timer comment) belong
-to the register's repair, which comes next. VDDF has no on-chip decoupling:
-the follower's drain does not set its gain, and the stability rows with the
-1 nH on VDDF hold at every code (sparam bench).
+to the register's repair, which comes next.
+
+Found in the crossings of the redrawn core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R43
+     - high
+     - With only the VDD pair of tiles, ``make crossings`` read K of
+       -1218.6 and |delta| of 1.0445 at ff_cold and K of -4436.2 at ss_hot
+       with 2 nH of bond wire: |S22| rose to 1.027 near 9.9 GHz. With 2 nH
+       on VDDF alone the peak stayed, with 2 nH on VDD alone it did not, and
+       at 1 nH the same peak sat at 13.6 GHz, beyond the sparam bench's
+       10 GHz, so the rows held only because of their range.
+     - A third lna_decap tile on VDDF, right of the follower on the plane,
+       its top edge strapped to the VDDF riser above the follower; RFOUT
+       leaves on met5 over it.
+     - ``tests/cases/review/output_stability.sp`` from 0.1 to 30 GHz at mid
+       codes with 0.5, 1 and 2 nH: K at least 191 and |S22| at most 0.949 at
+       ff_cold, K at least 536 at ss_hot. The supply crossings of
+       ``make crossings`` at 2 nH and the sparam bench in the sign-off run.
 
 Not applicable
 --------------

@@ -65,7 +65,13 @@ proc draw_lna_core {} {
         dict set origin $cell $x
         set x [expr {$x + [lindex [dict get $size $cell] 0] + $gap}]
     }
-    set width $x
+
+    # VDDF's own tile right of the follower, on the plane; without it the
+    # follower's drain sits on the bond wire alone, and its output turns
+    # potentially unstable from about 10 GHz (|S22| over 1 with 2 nH)
+    set tile_f $x
+    lna_instance lna_decap xdecap2 $tile_f $base
+    set width [expr {$tile_f + $tile_w + $gap}]
     foreach cell [dict keys $lna_core_drawn] {
         set ox [dict get $origin $cell]
         dict for {name pin} [dict get $lna_core_drawn $cell] {
@@ -222,6 +228,12 @@ proc draw_lna_core {} {
     lassign [dict get $pins lna_follower VDDF] px1 py1 px2 py2
     lna_wire follower_drain metal3 [expr {$px2 - 6.0}] $py1 $px2 $height y
     lna_port VDDF $ports metal3 $px1 [expr {$height - 1.0}] $px2 $height
+
+    # the VDDF tile's top edge up past the follower and across to its riser
+    set follower_top [expr {$base + [lindex [dict get $size lna_follower] 1]}]
+    set strap_y [expr {$follower_top + 2.0}]
+    lna_paint metal3 $tile_f [expr {$base + $tile_h - 2.7}] [expr {$tile_f + 8.0}] [expr {$strap_y + 4.0}]
+    lna_paint metal3 [expr {$px2 - 6.0}] $strap_y [expr {$tile_f + 8.0}] [expr {$strap_y + 4.0}]
     lassign [dict get $pins lna_bias PD] px1 py1 px2 py2
     lna_paint metal3 $px1 $py1 $px2 $height
     lna_port PD $ports metal3 $px1 [expr {$height - 1.0}] $px2 $height
@@ -230,9 +242,12 @@ proc draw_lna_core {} {
         lna_paint metal3 0 $py1 $px2 $py2
         lna_port $name $ports metal3 0 $py1 1.0 $py2
     }
+    # RFOUT up to met5 on the follower's own met4 strap and over the VDDF tile
     lassign [dict get $pins lna_follower RFOUT] px1 py1 px2 py2
-    lna_paint metal3 $px1 $py1 $width $py2
-    lna_port RFOUT $ports metal3 [expr {$width - 1.0}] $py1 $width $py2
+    set rfout_y [expr {($py1 + $py2) / 2.0}]
+    lna_via_array via4 [expr {$px2 - 2.2}] [expr {$rfout_y - 0.6}] [expr {$px2 - 1.0}] [expr {$rfout_y + 0.6}]
+    lna_paint metal5 [expr {$px2 - 2.5}] [expr {$rfout_y - 0.8}] $width [expr {$rfout_y + 0.8}]
+    lna_port RFOUT $ports metal5 [expr {$width - 1.6}] [expr {$rfout_y - 0.8}] $width [expr {$rfout_y + 0.8}]
 
     puts [format "lna_core %.1f um by %.1f um" $width $height]
 }

@@ -7,4 +7,5 @@ xfollower VDD VDDF VSS TANK RFOUT IBF PD lna_follower
 xbias VDD VSS IREF PD B3 B2 B1 B0 IB1 IBC IBF lna_bias
 xdecap0 VDD VSS lna_decap
 xdecap1 VDD VSS lna_decap
+xdecap2 VDDF VSS lna_decap
 .ends lna_core

@@ -73,7 +73,7 @@ The curves are from `make plots` (`doc/plots/curves.sp` on the extracted core at
 
 ![lna_core as drawn by layout/lna_core.tcl](doc/plots/lna_core.png)
 
-lna_core is 485.0 um by 129.4 um (0.063 mm2): one row of lna_bias, lna_stage, lna_bank and lna_follower on a VSS plane along the bottom edge, two lna_decap tiles above the stage and the bank, and a PD and IBF channel and a VDD rail along the top edge. The picture is written by `doc/plots/layout.py` from the GDS (`make plots`). `make layout` draws the whole core in a few seconds and prints each bias group's centroid offset from the array centre (the diode and the three outputs at 0.000 um, bit 0 of IBC and IBF 4.2 um off and their fixed units 0.162 um the other way), MR1's distance from M1's centroid (10.3 um), M1's gate resistance and the path table (Power, ground and decoupling). M1 is 80 fingers of 2 um with a poly contact at both ends of every finger, end dummies and a VSS guard ring with met1 all round, tied to the VSS strip on every side. MR1 sits under M1 with its own end dummies, and MR2 and MC beside M2 in the same orientation and finger width. Every port is labelled on met2 or met3 at the core's edge.
+lna_core is 620.5 um by 129.4 um (0.080 mm2): one row of lna_bias, lna_stage, lna_bank, lna_follower and the VDDF tile on a VSS plane along the bottom edge, two lna_decap tiles on VDD above the stage and the bank, and a PD and IBF channel and a VDD rail along the top edge. The picture is written by `doc/plots/layout.py` from the GDS (`make plots`). `make layout` draws the whole core in a few seconds and prints each bias group's centroid offset from the array centre (the diode and the three outputs at 0.000 um, bit 0 of IBC and IBF 4.2 um off and their fixed units 0.162 um the other way), MR1's distance from M1's centroid (10.3 um), M1's gate resistance and the path table (Power, ground and decoupling). M1 is 80 fingers of 2 um with a poly contact at both ends of every finger, end dummies and a VSS guard ring with met1 all round, tied to the VSS strip on every side. MR1 sits under M1 with its own end dummies, and MR2 and MC beside M2 in the same orientation and finger width. Every port is labelled on met2 or met3 at the core's edge.
 
 ### Input match on the extraction
 
@@ -81,7 +81,7 @@ In a one-off run on the extracted core at tt (`tests/cases/review/match_extracte
 
 ### One-off runs on the extraction
 
-Magic's MIM extraction adds a met3 to met4 overlap capacitance across every MIM, which the top plate shields. `tests/cases/review/mim_overlap.tcl` extracts one isolated MIM of each drawn size, removes that overlap from a copy of the extraction (15 elements across 26 MIMs, 1157 fF in all, 4.4 to 5.2 % of each MIM) and scans the band gain (least of 2.40, 2.44 and 2.48 GHz) at every tank code at bias 8. Without the overlap the best code moves up by one, from 3 (17.20 dB) to 4 (16.97 dB) at tt and from 5 (17.43 dB) to 6 (17.30 dB, a tie with code 5) at ff_cold. The trim procedure on that netlist (`benches/trim.tcl` with it as the core) picks code 4 at tt, as with the overlap, but code 7 at ff_cold, the end of the bank, where it picks 6 with the overlap. Half a unit more CFIX would bring the extraction's codes to 1 and 5 but puts the wake frame's gain (bias 3, tank 6) at ss_hot at 11.89 dB (tran), under its row, so the bank's reach stands as an open item in `signoff/pending`.
+Magic's MIM extraction adds a met3 to met4 overlap capacitance across every MIM, which the top plate shields. `tests/cases/review/mim_overlap.tcl` extracts one isolated MIM of each drawn size, removes that overlap from a copy of the extraction (16 elements across 30 MIMs, 1473 fF in all, 4.4 to 5.2 % of each MIM) and scans the band gain (least of 2.40, 2.44 and 2.48 GHz) at every tank code at bias 8. Without the overlap the best code moves up by one, from 3 (16.95 dB) to 4 (16.68 dB) at tt and from 4 (17.15 dB) to 5 (17.03 dB) at ff_cold. The trim procedure on that netlist (`benches/trim.tcl` with it as the core, iref_scale 1.0) picks code 3 at ss_hot and 6 at ff_cold, where it picks 2 and 5 on the extraction, so the bank keeps a code of reach at each end either way. Before the VDDF tile was added (R43 in the design review), the same run picked code 7 at ff_cold.
 
 `tests/cases/review/two_tone.tcl` runs two tones at 2.42 and 2.46 GHz on the transistors (the extraction in geltrimlna, mixer load, bias 8, tank 4) at -40 and -30 dBm available from 50 ohm, and takes the fundamentals and the third-order products at 2.38 and 2.50 GHz by Fourier over 50 ns after 120 ns of settling. The products rise by 3.06 dB a dB at tt and 3.00 at ss_hot, and the input IP3 from the -40 dBm level is -6.51 dBm at tt and -7.26 dBm at ss_hot. The model's closed form from its fitted cubic reads -6.53 and -6.90 dBm, and the model's own two-tone figure, which the iip3 row judges, -5.49 and -5.77 dBm (`signoff sim signoff/geltrimlna.toml model --corner tt,ss_hot --samples 0`), 1.0 and 1.5 dB above the transistors' two-tone.
 
@@ -119,7 +119,7 @@ The source inductor reaches VSS through a ground return of 0.4 nH and 0.2 ohm, w
 | lna_follower | xschem leaf | VDD VDDF VSS TANK RFOUT IBF PD | CC, gate bias from VDD through RFG, follower MF with its drain on VDDF, sink MS with diode MSD, COUT, power-down switches |
 | lna_bias | xschem leaf (generated) | VDD VSS IREF PD B3 B2 B1 B0 IB1 IBC IBF | 34-unit pfet diode, three trimmed outputs of 26 + code units, IREF shunt and gate pull-up for power-down |
 | lna_decap | xschem leaf | VDD VSS | 48.5 pF tile: four MIMs and a short-channel MOS undamped (10.6 pF), 39.4 pF of MOS behind RDAMP (8.04 ohm) |
-| lna_core | SPICE, drawn in Magic | VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | the four leaves and two lna_decap tiles; drawn by `layout/lna_core.tcl` from one script a leaf |
+| lna_core | SPICE, drawn in Magic | VDD VDDF VSS VSSK G S TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | the four leaves, two lna_decap tiles on VDD and one on VDDF; drawn by `layout/lna_core.tcl` from one script a leaf |
 | inductors | SPICE | per model | ind_gate, ind_source, ind_load, gnd_return, rf_pad and the supply's bond wire (supply), each with its stated values |
 | geltrimlna | SPICE | VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 | lna_core with pad, Pi models, M1's gate resistance, ground return and the drawn path parasitics |
 | geltrimlna (model) | Verilog-A for OpenVAF | RFIN RFOUT VSS | port impedance, cubic voltage gain and input noise voltage at band centre |
@@ -147,7 +147,7 @@ The trim target, the typical supply current at mid codes, is the datasheet const
 
 VDD and VDDF each reach the macro through a bond wire, which every bench holds as the stated model `supply` in `spice/inductors.spice` (1 nH and 0.3 ohm, Q 51.1 at 2.44 GHz, checked by the inductors bench) from its ideal source. Supply currents are read at the ideal sources. VSS is the reference node, where the ground return lands.
 
-Two lna_decap tiles of 48.5 pF sit on VDD above the stage and the bank, beside TANK, where the load inductor meets VDD. Each tile holds 10.6 pF undamped (four 30 um MIMs over a 2 um-channel MOS) and 39.4 pF of 4 um-channel MOS behind RDAMP (8.04 ohm of metal1 at tt), so that the resonance of the bond wire with the decoupling stays damped. In a one-off run (`tests/cases/review/supply_resonance.sp`, the tiles' schematic netlist on 1 nH and 0.3 ohm) the pair resonates at 0.633 GHz with a Q of 1.76 at tt, 0.809 GHz and 1.94 at ss_hot and 0.542 GHz and 1.96 at ff_cold, and VDD reads 1.57 - j2.02 ohm at 2.44 GHz at tt. With 0.5 nH the Q reaches 2.42 at ss_hot and with 2 nH 2.50 at ff_cold, which the supply crossings run. VDDF, the follower's drain, has no decoupling of its own, because the follower's gain does not depend on its drain and the stability rows hold with the bond wire on it.
+Two lna_decap tiles of 48.5 pF sit on VDD above the stage and the bank, beside TANK, where the load inductor meets VDD. Each tile holds 10.6 pF undamped (four 30 um MIMs over a 2 um-channel MOS) and 39.4 pF of 4 um-channel MOS behind RDAMP (8.04 ohm of metal1 at tt), so that the resonance of the bond wire with the decoupling stays damped. In a one-off run (`tests/cases/review/supply_resonance.sp`, the tiles' schematic netlist on 1 nH and 0.3 ohm) the pair resonates at 0.633 GHz with a Q of 1.76 at tt, 0.809 GHz and 1.94 at ss_hot and 0.542 GHz and 1.96 at ff_cold, and VDD reads 1.57 - j2.02 ohm at 2.44 GHz at tt. With 0.5 nH the Q reaches 2.42 at ss_hot and with 2 nH 2.50 at ff_cold, which the supply crossings run. A third tile sits on VDDF, right of the follower, with RFOUT carried over it on met5. Without it the follower's drain sits on its bond wire alone, and the crossings found the output port potentially unstable with 2 nH (|S22| over 1 near 9.9 GHz, K -1218.6 at ff_cold); at 1 nH the same peak lay at 13.6 GHz, beyond the sparam bench's 10 GHz. With the tile, `tests/cases/review/output_stability.sp` reads K of at least 191 and |S22| of at most 0.949 from 0.1 to 30 GHz at ff_cold with 0.5, 1 and 2 nH on both supplies (at least 536 and 0.946 at ss_hot). One tile on 1 nH resonates at 1.17 GHz with a Q of 1.98 at tt and 2.54 at ss_hot (`tests/cases/review/supply_resonance.sp`).
 
 A VSS plane of met2, met3 and met4 runs along the whole bottom edge, which is the VSS pin, under each leaf's own stacked VSS strip. Every consumer returns straight down to it. A VSS riser beside TANK joins the tiles' VSS and ends in a VSS pin beside TANK at the top edge, with the VDD rail along the top edge. Magic's resistance extraction crashes on the core (see Open items), so `make layout` prints the resistance, the inductance of a straight bar (Grover's formula) and the current load of each named current path from the geometry it draws, sheet resistance by squares and vias by the cuts Magic writes, both from the kit's technology LEF. The currents are those at bias code 15 and the highest trim reference (41/34 and 1.15 times the mid-code currents). The tank return carries no DC, so it is sized for the tank's RF current at the tran bench's largest swing. `make layout` stops if any part of a path runs above half the kit's current limit or a path inside the core (one node in its extraction) exceeds 0.5 ohm. The paths with a node of their own are written to `build/layout/lna_core_paths.spice`, which `spice/geltrimlna.spice` includes, so every row holds them.
 
