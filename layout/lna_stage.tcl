@@ -11,6 +11,19 @@ proc lna_stage_stripe {x nf pitch j} {
     return [expr {$x + ($j - $nf / 2.0) * $pitch}]
 }
 
+# straps of every stripe: odd stripes and the end dummies to short_end, the
+# rest to long_end
+proc lna_stage_straps {x y w nf pitch short_end long_end} {
+    for {set j 0} {$j <= $nf} {incr j} {
+        set stripe [lna_stage_stripe $x $nf $pitch $j]
+        if {$j % 2 == 1 || $j == 0 || $j == $nf} {
+            lna_stage_strap $stripe $y $w $short_end
+        } else {
+            lna_stage_strap $stripe $y $w $long_end
+        }
+    }
+}
+
 # rectangle between offsets from a device's edge, below it (side -1) or above it (side 1)
 proc lna_stage_band {layer x1 x2 y w side from to} {
     set a [expr {$y + $side * ($w / 2.0 + $from)}]
@@ -153,22 +166,8 @@ proc draw_lna_stage {} {
     lna_stage_dummy_ties $pair $m2_y 4 0.25 42
 
     # source and drain straps, dummies with the sources
-    for {set j 0} {$j <= 82} {incr j} {
-        set x [lna_stage_stripe $pair 82 0.48 $j]
-        if {$j % 2 == 1 || $j == 0 || $j == 82} {
-            lna_stage_strap $x $m1_y 2 9
-        } else {
-            lna_stage_strap $x $m1_y 2 17.3
-        }
-    }
-    for {set j 0} {$j <= 42} {incr j} {
-        set x [lna_stage_stripe $pair 42 0.54 $j]
-        if {$j % 2 == 1 || $j == 0 || $j == 42} {
-            lna_stage_strap $x $m2_y 4 16.3
-        } else {
-            lna_stage_strap $x $m2_y 4 25.2
-        }
-    }
+    lna_stage_straps $pair $m1_y 2 82 0.48 9 17.3
+    lna_stage_straps $pair $m2_y 4 42 0.54 16.3 25.2
 
     # S bus, met2 and met3 over the whole via2 array, tapped in the middle
     # by the drop to S; each side carries the part of M1's current that its
@@ -240,14 +239,7 @@ proc draw_lna_stage {} {
     puts [format "centroid MR1 to M1 %.1f um" [expr {hypot($pair - $mr1_x, $m1_y - $mr1_y)}]]
     lna_stage_gate_bars $mr1_x $mr1_y 2 0.15 6
     lna_stage_dummy_ties $mr1_x $mr1_y 2 0.15 6
-    for {set j 0} {$j <= 6} {incr j} {
-        set x [lna_stage_stripe $mr1_x 6 0.48 $j]
-        if {$j % 2 == 1 || $j == 0 || $j == 6} {
-            lna_stage_strap $x $mr1_y 2 3.3
-        } else {
-            lna_stage_strap $x $mr1_y 2 8.7
-        }
-    }
+    lna_stage_straps $mr1_x $mr1_y 2 6 0.48 3.3 8.7
 
     # MR1 ring to the rail
     set ring_left [expr {$mr1_x - 2.095}]

@@ -248,6 +248,20 @@ proc fit::closed_iip3 {a1 a3 {rs 50}} {
     return [expr {10 * log10(2 * $a1 / (3 * -$a3 * $rs * 1e-3))}]
 }
 
+# output magnitudes of a two-tone section: the two fundamentals, then the two
+# third-order products below and above them
+proc fit::tones {sections section node low high} {
+    set fundamentals {}
+    set products {}
+    foreach frequency [list $low $high] {
+        lappend fundamentals [magnitude $sections $section $node $frequency]
+    }
+    foreach frequency [list [expr {2 * $low - $high}] [expr {2 * $high - $low}]] {
+        lappend products [magnitude $sections $section $node $frequency]
+    }
+    return [list $fundamentals $products]
+}
+
 # IIP3 in dBm from a two-tone run at an available power per tone; the weaker
 # fundamental and the stronger third-order product are taken
 proc fit::intercept {dbm fundamentals products} {

@@ -76,13 +76,6 @@ proc model::deck {parameters temp} {
 proc model::iip3 {sections} {
     variable two_tone
     dict with two_tone {}
-    set fundamentals {}
-    set products {}
-    foreach frequency [list $low $high] {
-        lappend fundamentals [fit::magnitude $sections two_tone v(rfout) $frequency]
-    }
-    foreach frequency [list [expr {2 * $low - $high}] [expr {2 * $high - $low}]] {
-        lappend products [fit::magnitude $sections two_tone v(rfout) $frequency]
-    }
+    lassign [fit::tones $sections two_tone v(rfout) $low $high] fundamentals products
     return [fit::intercept $dbm $fundamentals $products]
 }

@@ -86,14 +86,7 @@ foreach corner $corners {
     set figures {}
     foreach level $levels lines [run $corner] {
         set sections [fit::sections $lines]
-        set fundamentals {}
-        set products {}
-        foreach frequency [list $low $high] {
-            lappend fundamentals [fit::magnitude $sections two_tone v(rfout) $frequency]
-        }
-        foreach frequency [list [expr {2 * $low - $high}] [expr {2 * $high - $low}]] {
-            lappend products [fit::magnitude $sections two_tone v(rfout) $frequency]
-        }
+        lassign [fit::tones $sections two_tone v(rfout) $low $high] fundamentals products
         dict set figures $level [list $fundamentals $products [fit::intercept $level $fundamentals $products]]
         puts [format "%s %d dBm: fundamentals %.2f %.2f dBV, products (2.38, 2.50 GHz) %.2f %.2f dBV, iip3 %.2f dBm" \
             $corner $level {*}[lmap value [concat $fundamentals $products] {dbv $value}] \
