@@ -283,4 +283,4 @@ Five planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## Open items
 
-`signoff/pending` holds two rows, both of `signoff/lna_core_rc.toml` and both starting 'tool:'. That configuration asks signoff for lna_core's resistance extraction (`parasitics = "rc"`) on every CI run, with the core's supply row on it. Magic 8.3.629 crashes there (exit -11, "Cell flat boundary was redefined"). Each leaf extracts with resistance alone except lna_stage, and lna_stage does once RDEG's metal resistor layer is erased, which is the fault reported for Magic's extresist on metal resistors (RTimothyEdwards/magic issue 528). The stand-in is the path table of `make layout`, whose paths with a node of their own are in every row of `signoff/geltrimlna.toml`. Every row of the specification and every project row is met on the extracted core at all five corners, the two stretch rows are met, and all five planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction with the drawn paths stated, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
+`signoff/pending` holds two rows, both of `signoff/lna_core_rc.toml` and both starting 'tool:'. That configuration asks signoff for lna_core's resistance extraction (`parasitics = "rc"`) on every CI run, with the core's supply row on it. Magic 8.3.629 crashes there (exit -11, "Cell flat boundary was redefined"). Of the leaves alone, lna_stage and lna_decap crash the same way, the two with a metal1 resistor (RDEG and RDAMP). With the metal1 resistor marker removed from a copy of the GDS, both and the whole core extract with resistance, which is the fault reported for Magic's extresist on metal resistors (RTimothyEdwards/magic issue 528). The stand-in is the path table of `make layout`, whose paths with a node of their own are in every row of `signoff/geltrimlna.toml`. Every row of the specification and every project row is met on the extracted core at all five corners, the two stretch rows are met, and all five planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction with the drawn paths stated, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
