@@ -317,33 +317,37 @@ A row that was not measured is not met.
      - ``make plots`` (``doc/plots/compression.tcl``)
      - extracted
    * - M1's gate resistance, in series in every figure
-     - 1.9 ohm
-     - ``make layout``, estimated from the drawn fingers
+     - 2.27 ohm
+     - ``make layout``, estimated from the drawn fingers, taps and strap
      - layout
    * - Noise figure with and without M1's gate resistance, tt
-     - 2.29 dB against 2.17 dB
-     - one-off noise run at tt (design review R17)
+     - 2.56 dB against 2.41 dB
+     - the sign-off run's tt noise deck, once more with rgate_m1 at 1 mohm
      - extracted
    * - Wake at tt: settling within 1 % after sen_n rises, settled supply
        current, gain once settled
-     - 544 ns, 4.2442 mA (-0.018 % of 4.245 mA), 17.472 dB
-     - ``signoff sim signoff/geltrimlna.toml wake --corner tt --samples 0``
+     - 543 ns, 4.2444 mA (-0.015 % of 4.245 mA), 14.805 dB
+     - the sign-off run's wake bench at tt
      - extracted core, register from kit SPICE
    * - Trim register die
      - 3675 um2
      - ``make register`` (the flow's floorplan metrics)
      - routed layout
    * - Core size
-     - 480.5 um by 127.0 um
+     - 620.5 um by 129.4 um
      - ``make layout``
      - layout
+   * - On-chip decoupling, VDD and VDDF
+     - 97.0 pF and 48.5 pF, supply resonance Q 1.76 at tt with 1 nH
+     - ``tests/cases/review/supply_resonance.sp``
+     - schematic
 
 The kit's nfet_01v8 has no gate resistance model (rgatemod = 0) and the
 extraction holds capacitance only. M1's poly gate resistance is therefore
-estimated from the drawn fingers, each contacted at both ends, as 1.6 ohm over
-the 80 fingers and 0.3 ohm of bars and strap. The 1.9 ohm are placed in series
-with M1's gate in the macro's netlist. They cost 0.12 dB of noise figure at
-tt.
+estimated from the drawn fingers, each contacted at both ends, as 1.58 ohm
+over the 80 fingers and 0.69 ohm of taps, strap and link. The 2.27 ohm are
+placed in series with M1's gate in the macro's netlist. They cost 0.15 dB of
+noise figure at tt.
 
 Curves
 ~~~~~~
@@ -414,9 +418,9 @@ current at tt with that code), and the gain at 2.44 GHz and -40 dBm from a
 tone that starts 1 us after PD is released. Its largest step is 100 ps until
 the tone, whose source then bounds the step to a 150th of its period,
 2.73 ps. The gain is taken by Fourier integrals of the input and output over
-periods 16 to 24 of the tone. At tt it reads 17.472 dB, 0.008 dB under the
-tran bench's 17.480 dB at the same codes (``signoff sim signoff/geltrimlna.toml tran --corner tt --at
-bias=3 --at tank=6``). The figures at every corner are in the tables by
+periods 16 to 24 of the tone. At tt the sign-off run reads 14.805 dB,
+0.032 dB over the tran bench's 14.773 dB at the same codes (``signoff sim
+signoff/geltrimlna.toml tran --corner tt --at bias=3 --at tank=6``). The figures at every corner are in the tables by
 corner below.
 
 Behavioural model

@@ -502,13 +502,14 @@ table that ``make layout`` prints and writes to
        leaves VDD capacitive in series with Ld at 2.44 GHz.
      - lna_decap, a tile of 48.5 pF (132.5 by 55.0 um): 10.6 pF undamped
        (four MIMs and a short-channel MOS) and 39.4 pF of MOS behind RDAMP
-       (8.04 ohm at tt), two tiles on VDD. CFIX is 1.14 pF (23.7 um), which
-       brings the trim back to codes 2, 4 and 6 at ss_hot, tt and ff_cold.
+       (8.04 ohm at tt), two tiles on VDD and, from R43, one on VDDF. CFIX
+       is 1.14 pF (23.7 um), which brought the trim back to codes 2, 4 and 6
+       at ss_hot, tt and ff_cold; with the VDDF tile they are 2, 4 and 5.
      - ``tests/cases/review/supply_resonance.sp``: with two tiles on 1 nH
        the supply resonates at 0.633 GHz with a Q of 1.76 at tt, 1.94 at
        ss_hot and 1.96 at ff_cold, and VDD reads 1.57 - j2.02 ohm at
-       2.44 GHz at tt. The trim bench on the extraction at tt, ss_hot and
-       ff_cold picks codes 4, 2 and 6.
+       2.44 GHz at tt. The sign-off run's trim picks codes 2, 4 and 5 at ss,
+       tt and ff at every iref_scale.
 
 Minor, from the same review: the MIMs' met3 to met4 overlap capacitance,
 which the top plate shields, is still in the extraction. In a one-off run

@@ -25,45 +25,45 @@ rst_n, sclk, sen_n, sdi --> geltrimlna_trim (routed, sky130hd) --pd, bias[3:0], 
 
 ## Results
 
-Every amplifier figure below comes from the extracted layout: lna_core drawn by `layout/lna_core.tcl`, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad and the ground return. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15). The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (1.9 ohm) is in series in every figure; a one-off noise run on the extraction at tt with and without it puts its cost at 0.12 dB (2.29 against 2.17 dB). The three model rows come from `signoff sim signoff/geltrimlna.toml model --corner CORNER` at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from `signoff sim signoff/geltrimlna.toml logic --corner tt` (the RTL in Icarus) and `signoff sim signoff/geltrimlna.toml flow --corner tt` (the routed layout of the stock flow at its slow and fast Liberty corners).
+Every amplifier figure below comes from the extracted layout: lna_core drawn by its layout scripts, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad, the ground return and the drawn path parasitics, with VDD and VDDF each fed through the 1 nH bond-wire model. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` as `.ci/run` ran it in a fresh clone of commit 0673978 (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15); later commits change documents and code structure only, with the same GDS. The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (2.27 ohm) is in series in every figure; the sign-off run's tt noise deck run once more with it at 1 mohm puts its cost at 0.15 dB (2.56 against 2.41 dB). The three model rows come from the model bench at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from the logic bench (the RTL in Icarus) and the flow bench (the routed layout of the stock flow at its slow and fast Liberty corners).
 
 | Row | Limit | Worst | Corner | tt | Source |
 |---|---|---|---|---|---|
-| Gain after trim, least of 9 points | at least 12 dB | 18.50 dB | ff_hot, iref_scale 1.15 | 19.48 dB | extracted |
-| Noise figure, worst of 2.40 to 2.48 GHz | at most 4.5 dB | 3.05 dB | ss_hot | 2.29 dB | extracted |
-| S11, worst over the band | at most -8 dB (stretch -10 dB) | -14.2 dB | ff_hot | -15.9 dB | extracted |
-| Gain difference 2.40 to 2.48 GHz after trim | at most 1.5 dB | 0.60 dB | tt | 0.60 dB | extracted |
-| Gain difference before trim (reported) | none | 1.89 dB | ss_cold, iref_scale 0.85 | 0.60 dB | extracted |
-| Rollett K, least of 0.1 to 10 GHz, 24 code pairs | above 1 | 80.8 | ff_cold | 87.4 | extracted |
-| Magnitude of delta, largest | below 1 | 0.945 | ff_cold | 0.944 | extracted |
+| Gain after trim, least of 9 points | at least 12 dB | 15.72 dB | ff_hot, iref_scale 1.15 | 16.43 dB | extracted |
+| Noise figure, worst of 2.40 to 2.48 GHz | at most 4.5 dB | 3.39 dB | ss_hot | 2.56 dB | extracted |
+| S11, worst over the band | at most -8 dB (stretch -10 dB) | -14.8 dB | ff_hot | -15.8 dB | extracted |
+| Gain difference 2.40 to 2.48 GHz after trim | at most 1.5 dB | 0.54 dB | tt, iref_scale 1.15 | 0.53 dB | extracted |
+| Gain difference before trim (reported) | none | 1.48 dB | ss_cold, iref_scale 0.85 | 0.53 dB | extracted |
+| Rollett K, least of 0.1 to 10 GHz, 24 code pairs | above 1 | 145.7 | ff_cold | 218.0 | extracted |
+| Magnitude of delta, largest | below 1 | 0.945 | ff_cold | 0.943 | extracted |
 | Supply power, mid codes | at most 12 mW (tt) | 8.91 mW | tt | 8.91 mW (4.950 mA) | extracted |
 | Power-down supply current, worst of three code sets | at most 2 uA (ff_hot) | 0.228 uA | ff_hot | 0.0047 uA | extracted core, register from kit SPICE |
-| Bias trim reach down | at least 20 % | 23.15 % | ff_cold | 23.38 % | extracted |
-| Bias trim reach up | at least 20 % | 20.23 % | ff_cold | 20.49 % | extracted |
-| Largest bias trim step | at most 3 % | 2.958 % | ss_hot | 2.928 % | extracted |
-| Smallest step under 20 mismatch samples | above 0 | 2.43 % | ff_cold, sample 5 | | extracted |
-| Supply current after trim against the target | within 5 % | 1.63 % | tt, iref_scale 1.15 | 0.002 % | extracted |
-| Inductor models, worst L, R or Q error | at most 2 % | 0.0011 % | tt | 0.0011 % | Pi models |
-| Transient gain at 2.44 GHz, -40 dBm | at least 12 dB | 17.86 dB | ss_hot | 19.99 dB | extracted |
-| Band-centre gain, model against transistors | at most 0.5 dB | 0.030 dB | ss_hot | 0.009 dB | model |
-| IIP3 from the model | at least -12 dBm (stretch) | -6.46 dBm | ss_hot | -6.24 dBm | model |
-| Supply current against the trim target (project row) | within 1 % (tt) | -0.002 % | tt | -0.002 % | extracted |
-| Band-centre gain of the model (project row) | at least 12 dB | 17.85 dB | ss_hot | 19.99 dB | model |
+| Bias trim reach down | at least 20 % | 23.12 % | ff_cold | 23.38 % | extracted |
+| Bias trim reach up | at least 20 % | 20.20 % | ff_cold | 20.49 % | extracted |
+| Largest bias trim step | at most 3 % | 2.964 % | ss_hot | 2.929 % | extracted |
+| Smallest step under 20 mismatch samples | above 0 | 2.28 % | ff_cold, sample 13 | | extracted |
+| Supply current after trim against the target | within 5 % | 1.63 % | tt, iref_scale 1.15 | 0.001 % | extracted |
+| Inductor and bond-wire models, worst L, R or Q error | at most 2 % | 0.0011 % | tt | 0.0011 % | Pi models |
+| Transient gain at 2.44 GHz, -40 dBm | at least 12 dB | 15.39 dB | ss_hot | 16.86 dB | extracted |
+| Band-centre gain, model against transistors | at most 0.5 dB | 0.022 dB | ss_cold | 0.008 dB | model |
+| IIP3 from the model | at least -12 dBm (stretch) | -5.91 dBm | ss_hot | -5.64 dBm | model |
+| Supply current against the trim target (project row) | within 1 % (tt) | 0.001 % | tt | 0.001 % | extracted |
+| Band-centre gain of the model (project row) | at least 12 dB | 15.38 dB | ss_hot | 16.86 dB | model |
 | Power-down windows with other codes than written (project row) | at most 0 | 0 | | 0 | extracted core, register from kit SPICE |
 | Bits of sdo off the frame written, wake bench (project row) | at most 0 | 0 | | 0 | extracted core, register from kit SPICE |
-| Settled supply current after wake against its datasheet value (project row) | within 2 % | -1.70 % | ss_cold | -0.018 % | extracted core, register from kit SPICE |
-| Gain once settled after wake, bias 3 and tank 6 (project row) | at least 12 dB | 13.98 dB | ss_hot | 17.47 dB | extracted core, register from kit SPICE |
-| Gain at -40 dBm less gain at -30 dBm (project row) | at most 0.2 dB | 0.029 dB | ss_hot | 0.023 dB | extracted |
-| Follower's lowest drain current at -30 dBm (project row) | at least 1.25 mA | 1.97 mA | ss_cold | 2.03 mA | extracted |
+| Settled supply current after wake against its datasheet value (project row) | within 2 % | -1.71 % | ss_cold | -0.015 % | extracted core, register from kit SPICE |
+| Gain once settled after wake, bias 3 and tank 6 (project row) | at least 12 dB | 12.29 dB | ss_hot | 14.81 dB | extracted core, register from kit SPICE |
+| Gain at -40 dBm less gain at -30 dBm (project row) | at most 0.2 dB | 0.025 dB | ss_hot | 0.022 dB | extracted |
+| Follower's lowest drain current at -30 dBm (project row) | at least 1.25 mA | 2.34 mA | ss_cold | 2.40 mA | extracted |
 | Failures of the trim register's logic bench | at most 0 | 0 | | 0 | RTL |
 | Unknown register outputs after reset | at most 0 | 0 | | 0 | RTL |
 | Worst setup slack of the routed register | at least 0 ns | 3.04 ns | slow Liberty | 3.04 ns | routed layout |
 | Worst hold slack of the routed register | at least 0 ns | 0.227 ns | fast Liberty | 0.227 ns | routed layout |
 | Routing DRC, antenna, setup, hold, slew, capacitance and fanout violations | at most 0 | 0 | | 0 | routed layout |
 
-The trim picks tank code 2 at ss, 4 at tt and 6 at ff, at every iref_scale, so no corner is pinned at an end of the bank. I(15)/I(8) of M1 is 0.084 % under 41/34 at tt.
+The trim picks tank code 2 at ss, 4 at tt and 5 at ff, at every iref_scale, so no corner is pinned at an end of the bank. I(15)/I(8) of M1 is 0.082 % under 41/34 at tt. The gain is about 3 dB under that of the core before the supply model and the decoupling (19.48 dB at tt with an ideal supply): the bond wire and the decoupling's damping leave VDD at about 1.6 - j2.0 ohm at 2.44 GHz, in series with Ld's own 3 ohm.
 
-`signoff run signoff/lna_core.toml` judges the core alone at tt, ss_hot and ff_cold: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match against the four leaves, the extraction, and its mid-code supply current within 0.99 % of the trim target at all three corners (limit 5 %).
+`signoff run signoff/lna_core.toml` judges the core alone at tt, ss_hot and ff_cold: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match against the leaves (412 devices and 17 ports), the extraction, and its mid-code supply current within 0.82 % of the trim target at all three corners (limit 5 %). `signoff run signoff/lna_core_rc.toml` asks for the resistance extraction of the same core on every run (see Open items).
 
 ![Gain at tank codes 2, 4 and 6, S11 and noise figure at tt](doc/plots/curves_tt.png)
 
@@ -137,7 +137,7 @@ Each output of lna_bias gives I(code) = Iu (26 + code), 100 uA at mid code 8. Ev
 
 ### Tank and trim
 
-The load inductor (2.0 nH at Q 10) is damped by RQ (400 ohm), which sets the gain near 20 dB at tt and lowers the loaded Q to about 6, so a tank step moves the band's slope less. The bank switches 7 units of 153 fF, about 42 % of the tank capacitance. That is more than the 27 % first planned, because the trim runs at 27 C and the procedure's optimum at the fast corner lies 2.5 steps above the typical one. CFIX (23.7 um, 1.14 pF) is set on the extraction with the supply model and the decoupling in place. The decoupling leaves VDD slightly capacitive at 2.44 GHz, in series with Ld, so the tank needs one unit more than with an ideal supply. At tt the procedure picks code 4, and the slow and fast corners, whose MIM capacitance moves by 11.5 %, pick codes 2 and 6. The inductor is larger than the 1.5 nH first planned, with the bank scaled to three quarters, because a tank code four steps off a corner's optimum must still leave 12 dB of gain (the wake bench's frame, bias 3 and tank 6, at ss). Far from resonance the tank's impedance is about omega Ld over twice the fractional detuning, so it grows with Ld at an equal loaded Q. With 1.5 nH the wake bench read 11.21 dB at ss_hot (note 'Gain at the slow corners with tank code 6').
+The load inductor (2.0 nH at Q 10) is damped by RQ (400 ohm), which with the decoupling's resistance in series sets the gain near 16.5 dB at tt and lowers the loaded Q to about 6, so a tank step moves the band's slope less. The bank switches 7 units of 153 fF, about 42 % of the tank capacitance. That is more than the 27 % first planned, because the trim runs at 27 C and the procedure's optimum at the fast corner lies 2.5 steps above the typical one. CFIX (23.7 um, 1.14 pF) is set on the extraction with the supply model and the decoupling in place. The decoupling leaves VDD slightly capacitive at 2.44 GHz, in series with Ld, so the tank needs one unit more than with an ideal supply. At tt the procedure picks code 4, and the slow and fast corners, whose MIM capacitance moves by 11.5 %, pick codes 2 and 5 (5 rather than 6 since the VDDF tile holds the follower's drain at RF ground, so its gate-drain capacitance loads TANK through CC). The inductor is larger than the 1.5 nH first planned, with the bank scaled to three quarters, because a tank code four steps off a corner's optimum must still leave 12 dB of gain (the wake bench's frame, bias 3 and tank 6, at ss). Far from resonance the tank's impedance is about omega Ld over twice the fractional detuning, so it grows with Ld at an equal loaded Q. With 1.5 nH the wake bench read 11.21 dB at ss_hot (note 'Gain at the slow corners with tank code 6').
 
 The trim procedure (`tcl/trim.tcl`) sees only a tester. It picks the bias code whose supply current is nearest the datasheet target and fails unless that is within 5 %, then the tank code with the smallest spread of the output amplitudes at 2.40, 2.44 and 2.48 GHz, the lower code on a tie, and writes both as one 8-bit frame (pd, bias[3:0], tank[2:0]). A reading must be a plain finite decimal inside the tester's stated window, or the procedure stops with a named error. Because a shipped part keeps one pair of codes, the trim bench runs the procedure at 27 C and 1.8 V with the corner's process, passives and reference, and then measures the gain at the corner's own supply and temperature with those codes.
 
@@ -279,7 +279,7 @@ Five planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## CI
 
-`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core from `layout/lna_core.tcl`, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped and long_frame_applied faults. In the last `.ci/run` in a fresh clone with an empty HOME (8 cores, nothing else running), the whole run took 1245 s of wall time: the spec check of the models configuration 907 s, its three faults 216 s, lna_core's five checks 50 s together, and the build and the product tests the rest. The five wake runs are queued after the specification's rows, about 10 minutes into the spec check, and run side by side for about 9 minutes. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core and its path table from the layout scripts, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault), `signoff run signoff/lna_core_rc.toml` (the resistance extraction, open with its two 'tool:' rows) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped, long_frame_applied and source_bus_end_tap faults. In the last `.ci/run` in a fresh clone with an empty HOME (commit 0673978, 8 cores, nothing else running), the whole run took 1480 s of wall time: the spec check of the models configuration 1112 s, its four faults 238 s, and the build, the product tests and the two lna_core configurations the rest. The five wake runs start about 5 minutes into the spec check and run side by side for about 7 minutes. `.ci/run` prints its own wall time.
 
 ## Open items
 
