@@ -261,6 +261,7 @@ set top_code [expr {41.0 / 34 * 1.15}]
 paths::path rdeg_ground [expr {0.1 * $top_code}] {VSSK VSS}
 paths::path stage_source [expr {2.0 * $top_code}] {S S_CORE}
 paths::path stage_tank [expr {2.0 * $top_code}] core
+paths::path stage_vss [expr {0.2 * $top_code}] core
 paths::path tank_return 1.5 core
 paths::path bank_unit_return 0.23 core
 paths::path follower_drain [expr {2.5 * $top_code}] {VDDF VDDF_CORE}

@@ -451,8 +451,8 @@ proc draw_lna_stage {} {
     lna_path_cuts stage_tank via1 $drain_via1
     lna_path_cuts stage_tank via2 [list $tank_via2]
 
-    # rails
-    lna_paint metal2 0.2 0 73.7 10
+    # rails; the replicas' and switches' returns drop to the plane on the met2 track
+    lna_wire stage_vss metal2 0.2 0 73.7 10 y
     lna_paint metal1 0 0 $width 2.0
     lna_port VSS 1 metal2 0 0 $width 2.0 0.5
     lna_paint via1 0.06 0.06 [expr {$width - 0.06}] 1.94

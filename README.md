@@ -156,13 +156,14 @@ A VSS plane of met2, met3 and met4 runs along the whole bottom edge, which is th
 | rdeg_ground | RDEG's ground end to VSSK | 1.010 ohm | 24 pH | 0.14 mA | 2 % | r_rdeg_ground, VSSK to VSS |
 | stage_source | M1's sources to S | 0.290 ohm | 6 pH | 2.77 mA | 15 % | r_stage_source, in series with Ls |
 | stage_tank | M2's drains to the tank bridge | 0.418 ohm | 9 pH | 2.77 mA | 15 % | inside the core |
+| stage_vss | the stage's VSS track to the plane | 0.017 ohm | 3 pH | 0.28 mA | 0 % | inside the core |
 | tank_return | CFIX's plate to the VSS pin | 0.011 ohm | 3 pH | 1.50 mA (RF) | 1 % | inside the core |
 | bank_unit_return | a unit's switch sources to the plane | 0.202 ohm | 1 pH | 0.23 mA (RF) | 1 % | inside the core |
 | follower_drain | VDDF pin to MF's drains | 0.887 ohm | 58 pH | 3.47 mA | 14 % | r_follower_drain, in series with VDDF |
 | follower_output | MF's sources to MS's drains | 0.307 ohm | 4 pH | 3.47 mA | 23 % | inside the core |
 | follower_sink | MS's sources to the VSS pin | 0.187 ohm | 5 pH | 3.61 mA | 24 % | inside the core |
 
-The load is the worst part of the path against the kit's average current limit at 90 C (via cuts and metal widths). The figures are from `make layout` on the drawn geometry. The VDD and VSS of the stage carry only the replicas' and switches' currents (lna_stage draws nothing from VDD, and its VDD port was removed). M1's gate resistance, 2.27 ohm from the drawn fingers (1.58 ohm), taps, strap and link, is printed by the same run and stands in series with G in `spice/geltrimlna.spice`.
+The load is the worst part of the path against the kit's average current limit at 90 C (via cuts and metal widths). The figures are from `make layout` on the drawn geometry. The stage's VSS carries only the replicas' and switches' returns, M1's current leaving by S, and lna_stage draws nothing from VDD, so its unused VDD port was removed. M1's gate resistance, 2.27 ohm from the drawn fingers (1.58 ohm), taps, strap and link, is printed by the same run and stands in series with G in `spice/geltrimlna.spice`.
 
 ### Trim register
 
