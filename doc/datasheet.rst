@@ -313,7 +313,7 @@ A row that was not measured is not met.
      - Run
      - Source
    * - Input 1 dB compression point, 2.44 GHz, tt, mid codes
-     - -15.9 dBm available
+     - -14.6 dBm available
      - ``make plots`` (``doc/plots/compression.tcl``)
      - extracted
    * - M1's gate resistance, in series in every figure

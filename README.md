@@ -85,7 +85,7 @@ Magic's MIM extraction adds a met3 to met4 overlap capacitance across every MIM,
 
 `tests/cases/review/two_tone.tcl` runs two tones at 2.42 and 2.46 GHz on the transistors (the extraction in geltrimlna, mixer load, bias 8, tank 4) at -40 and -30 dBm available from 50 ohm, and takes the fundamentals and the third-order products at 2.38 and 2.50 GHz by Fourier over 50 ns after 120 ns of settling. The products rise by 3.06 dB a dB at tt and 3.00 at ss_hot, and the input IP3 from the -40 dBm level is -6.51 dBm at tt and -7.26 dBm at ss_hot. The model's closed form from its fitted cubic reads -6.53 and -6.90 dBm, and the model's own two-tone figure, which the iip3 row judges, -5.49 and -5.77 dBm (`signoff sim signoff/geltrimlna.toml model --corner tt,ss_hot --samples 0`), 1.0 and 1.5 dB above the transistors' two-tone.
 
-The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) are run outside CI by `make crossings` on the extracted core, which records sparam, noise, supply, bias, tran and trim with every row's verdict in `crossings/results.txt`. Every row of the specification holds there. The least gain after trim is 17.69 dB (ss at 85 C with low passives, tank code 6), the worst S11 -13.6 dB and the worst noise figure 3.08 dB at the same crossing. The project row trim_target, which defines the target at tt, reads -1.60 % to +1.20 % at the crossings, and the trim brings the supply current within 0.62 % there.
+The crossings of the specification's ranges (ss at -40 C, ss at 85 C and 1.62 V with low passives, ff at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V) and the bond wire at 0.5 and 2 nH at ss_hot and ff_cold are run outside CI by `make crossings` on the extracted core, which records sparam, noise, supply, bias, tran and trim (trim at the four range crossings) with every row's verdict in `crossings/results.txt` (35 minutes on one thread). Every row of the specification holds there. The least gain after trim is 14.96 dB (ss at 85 C with low passives, tank code 5), the worst S11 -14.06 dB and the worst noise figure 3.45 dB (ss_hot with 0.5 nH); the trim picks tank codes 2 to 5. With 2 nH of bond wire K is at least 143 and |delta| at most 0.945 (ff_cold). The project row trim_target, which defines the target at tt and is judged there alone, reads -1.62 % to +1.18 % at the range crossings, and the trim brings the supply current within 0.68 % there.
 
 ### Trim register on transistors
 
