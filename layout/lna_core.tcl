@@ -151,10 +151,15 @@ proc draw_lna_core {} {
     # VDD rail along the top edge; every leaf's VDD and each tile's top edge rise to it
     lna_wire "" metal2 0 $vdd_y1 $width $height
     lna_port VDD $ports metal2 0 [expr {$height - 1.0}] $width $height
-    foreach cell {lna_bias lna_bank lna_follower} {
+    foreach cell {lna_bias lna_bank lna_follower} path {bias_vdd "" ""} {
         lassign [dict get $pins $cell VDD] px1 py1 px2 py2
-        lna_paint metal3 $px1 $py1 $px2 $height
-        lna_via_array via2 [expr {$px1 + 0.2}] [expr {$vdd_y1 + 0.3}] [expr {$px2 - 0.2}] [expr {$height - 0.3}]
+        lna_wire $path metal3 $px1 $py1 $px2 $vdd_y1 y
+        lna_paint metal3 $px1 $vdd_y1 $px2 $height
+        set cuts [list [expr {$px1 + 0.2}] [expr {$vdd_y1 + 0.3}] [expr {$px2 - 0.2}] [expr {$height - 0.3}]]
+        lna_via_array via2 {*}$cuts
+        if {$path ne ""} {
+            lna_path_cuts $path via2 [list $cuts]
+        }
     }
     foreach tile [list $tile_a $tile_b] {
         for {set k 0} {$k < 4} {incr k} {
@@ -264,6 +269,7 @@ paths::path stage_tank [expr {2.0 * $top_code}] core
 paths::path stage_vss [expr {0.2 * $top_code}] core
 paths::path tank_return 1.5 core
 paths::path bank_unit_return 0.23 core
+paths::path bias_vdd [expr {0.45 * $top_code}] core
 paths::path follower_drain [expr {2.5 * $top_code}] {VDDF VDDF_CORE}
 paths::path follower_output [expr {2.5 * $top_code}] core
 paths::path follower_sink [expr {2.6 * $top_code}] core

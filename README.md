@@ -159,11 +159,12 @@ A VSS plane of met2, met3 and met4 runs along the whole bottom edge, which is th
 | stage_vss | the stage's VSS track to the plane | 0.017 ohm | 3 pH | 0.28 mA | 0 % | inside the core |
 | tank_return | CFIX's plate to the VSS pin | 0.011 ohm | 3 pH | 1.50 mA (RF) | 1 % | inside the core |
 | bank_unit_return | a unit's switch sources to the plane | 0.202 ohm | 1 pH | 0.23 mA (RF) | 1 % | inside the core |
+| bias_vdd | the VDD rail down to lna_bias | 0.009 ohm | 3 pH | 0.62 mA | 0 % | inside the core |
 | follower_drain | VDDF pin to MF's drains | 0.887 ohm | 58 pH | 3.47 mA | 14 % | r_follower_drain, in series with VDDF |
 | follower_output | MF's sources to MS's drains | 0.307 ohm | 4 pH | 3.47 mA | 23 % | inside the core |
 | follower_sink | MS's sources to the VSS pin | 0.187 ohm | 5 pH | 3.61 mA | 24 % | inside the core |
 
-The load is the worst part of the path against the kit's average current limit at 90 C (via cuts and metal widths). The figures are from `make layout` on the drawn geometry. The stage's VSS carries only the replicas' and switches' returns, M1's current leaving by S, and lna_stage draws nothing from VDD, so its unused VDD port was removed. M1's gate resistance, 2.27 ohm from the drawn fingers (1.58 ohm), taps, strap and link, is printed by the same run and stands in series with G in `spice/geltrimlna.spice`.
+The load is the worst part of the path against the kit's average current limit at 90 C (via cuts and metal widths). Under each path the printed table gives every strip and every via array with its cuts and current a cut, for example 183 via2 cuts at 0.019 mA from the VDDF riser into the follower's drain bus, 1456 via2 cuts at the bias's VDD riser and 396 via2 cuts at 0.007 mA under M1's source bus. The figures are from `make layout` on the drawn geometry. The stage's VSS carries only the replicas' and switches' returns, M1's current leaving by S, and lna_stage draws nothing from VDD, so its unused VDD port was removed. M1's gate resistance, 2.27 ohm from the drawn fingers (1.58 ohm), taps, strap and link, is printed by the same run and stands in series with G in `spice/geltrimlna.spice`.
 
 ### Trim register
 
