@@ -322,7 +322,7 @@ A row that was not measured is not met.
      - layout
    * - Noise figure with and without M1's gate resistance, tt
      - 2.56 dB against 2.41 dB
-     - the sign-off run's tt noise deck, once more with rgate_m1 at 1 mohm
+     - the sign-off run's tt noise deck, once more with the gate resistance at 1 mohm
      - extracted
    * - Wake at tt: settling within 1 % after sen_n rises, settled supply
        current, gain once settled
@@ -346,7 +346,7 @@ The kit's nfet_01v8 has no gate resistance model (rgatemod = 0) and the
 extraction holds capacitance only. M1's poly gate resistance is therefore
 estimated from the drawn fingers, each contacted at both ends, as 1.58 ohm
 over the 80 fingers and 0.69 ohm of taps, strap and link. The 2.27 ohm are
-placed in series with M1's gate in the macro's netlist. They cost 0.15 dB of
+placed in series with M1's gate in the macro's netlist by ``make layout``, as the path m1_gate. They cost 0.15 dB of
 noise figure at tt.
 
 Curves

@@ -9,8 +9,8 @@ proc lna_paint {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a kit device cell; the generator keeps the last call's parameters as its
-# defaults, so every call starts again from the kit's own
+# a kit device cell, every parameter given: the kit's defaults with the
+# call's own over them
 proc lna_device {device args} {
     set parameters [sky130::${device}_defaults]
     foreach {key value} $args {

@@ -263,6 +263,8 @@ proc draw_lna_core {} {
 # bench's largest swing (0.1 V at 2.4 GHz on CFIX's 0.99 pF and a unit's 153 fF)
 paths::read_kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 set top_code [expr {41.0 / 34 * 1.15}]
+# M1's gate carries rf alone, about 1 mA at the input's 1 dB compression
+paths::path m1_gate 1.0 {LG G}
 paths::path rdeg_ground [expr {0.1 * $top_code}] {VSSK VSS}
 paths::path stage_source [expr {2.0 * $top_code}] {S S_CORE}
 paths::path stage_tank [expr {2.0 * $top_code}] core

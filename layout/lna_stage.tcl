@@ -349,6 +349,8 @@ proc draw_lna_stage {} {
     set link [expr {[dict get $kit met4 sheet] * ($strap_start - $link_start) / 4.4}]
     puts [format "gate resistance M1 %.2f ohm over 80 fingers, %.2f ohm with bars, taps, strap and link" \
         $fingers [expr {$fingers + $bars + $taps + $strap + $link}]]
+    paths::fixed m1_gate $fingers "M1's 80 fingers"
+    paths::fixed m1_gate [expr {$bars + $taps + $strap + $link}] "bars, taps, strap and link"
 
     # RDEG in four pieces under CBLK, REPS in at the top
     # RDEG and the printed rdeg_ground path come to 15.75 ohm at 0.125 ohm

@@ -303,7 +303,11 @@ proc paths::spice {generator} {
                 lappend ports $node
             }
         }
-        lappend body "r_$name $from ${name}_mid $ohms" "l_$name ${name}_mid $to $henry"
+        if {[dict get $figures henry] > 0} {
+            lappend body "r_$name $from ${name}_mid $ohms" "l_$name ${name}_mid $to $henry"
+        } else {
+            lappend body "r_$name $from $to $ohms"
+        }
     }
     set lines [list "* written by $generator from the geometry it draws; not edited by hand" \
         "* paths inside lna_core, each under 0.5 ohm, held in its extraction as one node:"]

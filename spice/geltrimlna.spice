@@ -11,18 +11,13 @@
 .subckt geltrimlna VDD VDDF VSS RFIN RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0
 xpad RFIN PADIN VSS rf_pad
 xlg PADIN LG VSS ind_gate
-
-* M1's poly gate resistance as make layout prints it from the drawn fingers
-* (80 of 2 um, contacted at both ends, 1.58 ohm) and its taps, strap and link
-* (0.69 ohm): the kit's nfet_01v8 has rgatemod = 0 and the extraction is
-* capacitance only, so it is in series here, where the noise figure holds it
-rgate_m1 LG G 2.27
 xcore VDD VDDF_CORE VSS VSSK G S_CORE TANK RFOUT IREF PD B3 B2 B1 B0 T2 T1 T0 lna_core
 
 * the drawn paths that have a node of their own, as make layout writes them
-* from the geometry it draws: RDEG's Kelvin wire to where the ground return
-* lands, M1's source to the S pin, the follower's drain from the VDDF pin
-xpaths VSSK VSS S S_CORE VDDF VDDF_CORE lna_core_paths
+* from the geometry it draws: M1's poly gate resistance (the kit's nfet_01v8
+* has rgatemod = 0), RDEG's Kelvin wire to where the ground return lands,
+* M1's source to the S pin, the follower's drain from the VDDF pin
+xpaths LG G VSSK VSS S S_CORE VDDF VDDF_CORE lna_core_paths
 xls S RETURN VSS ind_source
 xreturn RETURN VSS gnd_return
 xld VDD TANK VSS ind_load

@@ -51,6 +51,11 @@ test::equal paths_spice_ports [lsearch -inline $lines .subckt*] ".subckt lna_cor
 test::equal paths_spice_resistor [lsearch -inline $lines r_stacked*] "r_stacked VSSK stacked_mid 2.7222"
 test::equal paths_spice_stated [lsearch -inline $lines "\\* single *"] "* single 5 ohm 9.895e-11 H, inside lna_core"
 
+# a part known apart from a drawn strip, with no inductance, goes in as a resistor alone
+paths::path gate 1.0 {LG G}
+paths::fixed gate 2.25 "fingers"
+test::equal paths_spice_fixed [lsearch -inline [split [paths::spice test] \n] r_gate*] "r_gate LG G 2.25"
+
 # errors: undeclared or twice, no width, unknown layer, no cut
 test::fails paths_no_cut {paths::vias single via2 0} {PATHS NOCUT}
 test::fails paths_cut_garbled {paths::vias single via2 1.5} {PATHS NOCUT}

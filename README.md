@@ -25,7 +25,7 @@ rst_n, sclk, sen_n, sdi --> geltrimlna_trim (routed, sky130hd) --pd, bias[3:0], 
 
 ## Results
 
-Every amplifier figure below comes from the extracted layout: lna_core drawn by its layout scripts, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad, the ground return and the drawn path parasitics, with VDD and VDDF each fed through the 1 nH bond-wire model. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` as `.ci/run` ran it in a fresh clone of commit b69c162 (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15); the runs of commits 0673978 and 829c371 gave the same figures, and later commits change documents only. The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (2.27 ohm) is in series in every figure; the sign-off run's tt noise deck run once more with it at 1 mohm puts its cost at 0.15 dB (2.56 against 2.41 dB). The three model rows come from the model bench at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from the logic bench (the RTL in Icarus) and the flow bench (the routed layout of the stock flow at its slow and fast Liberty corners).
+Every amplifier figure below comes from the extracted layout: lna_core drawn by its layout scripts, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad, the ground return and the drawn path parasitics, with VDD and VDDF each fed through the 1 nH bond-wire model. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` as `.ci/run` ran it in a fresh clone of commit b69c162 (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15); the runs of commits 0673978 and 829c371 gave the same figures, and later commits change documents only. The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (2.27 ohm) is in series in every figure; the sign-off run's tt noise deck run once more with it at 1 mohm (before it moved into the path table as r_m1_gate, at 2.27 ohm) puts its cost at 0.15 dB (2.56 against 2.41 dB). The three model rows come from the model bench at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from the logic bench (the RTL in Icarus) and the flow bench (the routed layout of the stock flow at its slow and fast Liberty corners).
 
 | Row | Limit | Worst | Corner | tt | Source |
 |---|---|---|---|---|---|
@@ -153,6 +153,7 @@ A VSS plane of met2, met3 and met4 runs along the whole bottom edge, which is th
 
 | Path | From, to | Resistance | Inductance | Current | Load | In the netlist |
 |---|---|---|---|---|---|---|
+| m1_gate | Lg's end to M1's fingers | 2.268 ohm | | 1.0 mA (RF) | 0 % | r_m1_gate, LG to G |
 | rdeg_ground | RDEG's ground end to VSSK | 1.010 ohm | 24 pH | 0.14 mA | 2 % | r_rdeg_ground, VSSK to VSS |
 | stage_source | M1's sources to S | 0.290 ohm | 6 pH | 2.77 mA | 15 % | r_stage_source, in series with Ls |
 | stage_tank | M2's drains to the tank bridge | 0.418 ohm | 9 pH | 2.77 mA | 15 % | inside the core |
@@ -164,7 +165,7 @@ A VSS plane of met2, met3 and met4 runs along the whole bottom edge, which is th
 | follower_output | MF's sources to MS's drains | 0.307 ohm | 4 pH | 3.47 mA | 23 % | inside the core |
 | follower_sink | MS's sources to the VSS pin | 0.187 ohm | 5 pH | 3.61 mA | 24 % | inside the core |
 
-The load is the worst part of the path against the kit's average current limit at 90 C (via cuts and metal widths). Under each path the printed table gives every strip and every via array with its cuts and current a cut, for example 183 via2 cuts at 0.019 mA from the VDDF riser into the follower's drain bus, 1456 via2 cuts at the bias's VDD riser and 396 via2 cuts at 0.007 mA under M1's source bus. The figures are from `make layout` on the drawn geometry. The stage's VSS carries only the replicas' and switches' returns, M1's current leaving by S, and lna_stage draws nothing from VDD, so its unused VDD port was removed. M1's gate resistance, 2.27 ohm from the drawn fingers (1.58 ohm), taps, strap and link, is printed by the same run and stands in series with G in `spice/geltrimlna.spice`.
+The load is the worst part of the path against the kit's average current limit at 90 C (via cuts and metal widths). Under each path the printed table gives every strip and every via array with its cuts and current a cut, for example 183 via2 cuts at 0.019 mA from the VDDF riser into the follower's drain bus, 1456 via2 cuts at the bias's VDD riser and 396 via2 cuts at 0.007 mA under M1's source bus. The figures are from `make layout` on the drawn geometry. The stage's VSS carries only the replicas' and switches' returns, M1's current leaving by S, and lna_stage draws nothing from VDD, so its unused VDD port was removed. M1's gate resistance, 2.27 ohm from the drawn fingers (1.58 ohm), taps, strap and link, is a path of the same table (m1_gate, from LG to G), so it too reaches every row from the drawing.
 
 ### Trim register
 
