@@ -549,6 +549,12 @@ Found in the crossings of the redrawn core:
        ff_cold, K at least 536 at ss_hot. The supply crossings of
        ``make crossings`` at 2 nH and the sparam bench in the sign-off run.
 
+The VDDF tile has a cost in measurement: the tran bench reads the follower's
+current at VDDF's ideal source, which the bond wire and the tile now filter,
+so follower_current (2.34 mA at ss_cold, 1.97 mA before the tile with the same
+DC current) no longer sees MF's own lowest current over a cycle. That stands
+open in signoff/pending until the bench reads MF's drain inside the core.
+
 Not applicable
 --------------
 

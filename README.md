@@ -54,7 +54,7 @@ Every amplifier figure below comes from the extracted layout: lna_core drawn by 
 | Settled supply current after wake against its datasheet value (project row) | within 2 % | -1.71 % | ss_cold | -0.015 % | extracted core, register from kit SPICE |
 | Gain once settled after wake, bias 3 and tank 6 (project row) | at least 12 dB | 12.29 dB | ss_hot | 14.81 dB | extracted core, register from kit SPICE |
 | Gain at -40 dBm less gain at -30 dBm (project row) | at most 0.2 dB | 0.025 dB | ss_hot | 0.022 dB | extracted |
-| Follower's lowest drain current at -30 dBm (project row) | at least 1.25 mA | 2.34 mA | ss_cold | 2.40 mA | extracted |
+| Follower's lowest drain current at -30 dBm (project row), read at VDDF's source through the bond wire and the VDDF tile (see Open items) | at least 1.25 mA | 2.34 mA | ss_cold | 2.40 mA | extracted |
 | Failures of the trim register's logic bench | at most 0 | 0 | | 0 | RTL |
 | Unknown register outputs after reset | at most 0 | 0 | | 0 | RTL |
 | Worst setup slack of the routed register | at least 0 ns | 3.04 ns | slow Liberty | 3.04 ns | routed layout |
@@ -286,4 +286,4 @@ Five planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## Open items
 
-`signoff/pending` holds two rows, both of `signoff/lna_core_rc.toml` and both starting 'tool:'. That configuration asks signoff for lna_core's resistance extraction (`parasitics = "rc"`) on every CI run, with the core's supply row on it. Magic 8.3.629 crashes there (exit -11, "Cell flat boundary was redefined"). Of the leaves alone, lna_stage and lna_decap crash the same way, the two with a metal1 resistor (RDEG and RDAMP). With the metal1 resistor marker removed from a copy of the GDS, both and the whole core extract with resistance, which is the fault reported for Magic's extresist on metal resistors (RTimothyEdwards/magic issue 528). The stand-in is the path table of `make layout`, whose paths with a node of their own are in every row of `signoff/geltrimlna.toml`. Every row of the specification and every project row is met on the extracted core at all five corners, the two stretch rows are met, and all five planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction with the drawn paths stated, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
+`signoff/pending` holds three rows. The project's own row follower_current_reading says that the tran bench reads the follower's current at VDDF's ideal source, which the bond wire and the VDDF tile now filter, so the follower_current row (2.34 mA at ss_cold) no longer sees MF's own lowest current over a cycle; before the tile the same bench read 1.97 mA there with the same DC current. The other two rows are of `signoff/lna_core_rc.toml` and both start 'tool:'. That configuration asks signoff for lna_core's resistance extraction (`parasitics = "rc"`) on every CI run, with the core's supply row on it. Magic 8.3.629 crashes there (exit -11, "Cell flat boundary was redefined"). Of the leaves alone, lna_stage and lna_decap crash the same way, the two with a metal1 resistor (RDEG and RDAMP). With the metal1 resistor marker removed from a copy of the GDS, both and the whole core extract with resistance, which is the fault reported for Magic's extresist on metal resistors (RTimothyEdwards/magic issue 528). The stand-in is the path table of `make layout`, whose paths with a node of their own are in every row of `signoff/geltrimlna.toml`. Every row of the specification and every project row is met on the extracted core at all five corners, the two stretch rows are met, and all five planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction with the drawn paths stated, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
