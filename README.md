@@ -25,7 +25,7 @@ rst_n, sclk, sen_n, sdi --> geltrimlna_trim (routed, sky130hd) --pd, bias[3:0], 
 
 ## Results
 
-Every amplifier figure below comes from the extracted layout: lna_core drawn by its layout scripts, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad, the ground return and the drawn path parasitics, with VDD and VDDF each fed through the 1 nH bond-wire model. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` as `.ci/run` ran it in a fresh clone of commit b69c162 (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15); the runs of commits 0673978 and 829c371 gave the same figures, and later commits change documents only. The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (2.27 ohm) is in series in every figure; the sign-off run's tt noise deck run once more with it at 1 mohm (before it moved into the path table as r_m1_gate, at 2.27 ohm) puts its cost at 0.15 dB (2.56 against 2.41 dB). The three model rows come from the model bench at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from the logic bench (the RTL in Icarus) and the flow bench (the routed layout of the stock flow at its slow and fast Liberty corners).
+Every amplifier figure below comes from the extracted layout: lna_core drawn by its layout scripts, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad, the ground return and the drawn path parasitics, with VDD and VDDF each fed through the 1 nH bond-wire model. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` as `.ci/run` ran it in a fresh clone of commit dd786a5 (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15); the runs of commits 0673978, 829c371 and b69c162 gave the same figures to the digits shown, and later commits change documents only. The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (2.27 ohm) is in series in every figure; the sign-off run's tt noise deck run once more with it at 1 mohm (before it moved into the path table as r_m1_gate, at 2.27 ohm) puts its cost at 0.15 dB (2.56 against 2.41 dB). The three model rows come from the model bench at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from the logic bench (the RTL in Icarus) and the flow bench (the routed layout of the stock flow at its slow and fast Liberty corners).
 
 | Row | Limit | Worst | Corner | tt | Source |
 |---|---|---|---|---|---|
@@ -282,7 +282,7 @@ Five planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## CI
 
-`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core and its path table from the layout scripts, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault), `signoff run signoff/lna_core_rc.toml` (the resistance extraction, open with its two 'tool:' rows) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped, long_frame_applied and source_bus_end_tap faults. In the last `.ci/run` in a fresh clone with an empty HOME (commit b69c162, 8 cores, nothing else running), the whole run took 1778 s of wall time: the spec check of the models configuration 1349 s, its four faults 285 s, and the build, the product tests and the two lna_core configurations the rest. The five wake runs start about 5 minutes into the spec check and run side by side for about 7 minutes. The two fresh-clone runs before it, of commits 0673978 and 829c371 with the same figures, took 1480 s and 1546 s, so the run sits close to the 30-minute budget. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core and its path table from the layout scripts, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault), `signoff run signoff/lna_core_rc.toml` (the resistance extraction, open with its two 'tool:' rows) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped, long_frame_applied and source_bus_end_tap faults. In the last `.ci/run` in a fresh clone with an empty HOME (commit dd786a5, 8 cores, nothing else running), the whole run took 1735 s of wall time: the spec check of the models configuration 1315 s, its four faults 266 s, and the build, the product tests and the two lna_core configurations the rest. The five wake runs start about 5 minutes into the spec check and run side by side for about 7 minutes. The fresh-clone runs before it, of commits 0673978, 829c371 and b69c162, took 1480 s, 1546 s and 1778 s, so the run sits close to the 30-minute budget. `.ci/run` prints its own wall time.
 
 ## Open items
 
