@@ -312,7 +312,7 @@ A row that was not measured is not met.
      - Value
      - Run
      - Source
-   * - Input 1 dB compression point, 2.44 GHz, tt, mid codes
+   * - 1 dB compression of V(RFOUT)/V(RFIN), 2.44 GHz, tt, mid codes
      - -14.6 dBm available
      - ``make plots`` (``doc/plots/compression.tcl``)
      - extracted
@@ -360,11 +360,13 @@ Curves
 
 .. figure:: plots/compression_tt.png
 
-   Gain of the fundamental from RFIN to RFOUT at 2.44 GHz against the
+   Gain of the fundamental, V(RFOUT)/V(RFIN), at 2.44 GHz against the
    available input power, at tt with mid codes. Each point is a transient run
    on the extracted core with a tone from a 50-ohm source, in 2 ps steps,
    measured over periods 40 to 48. From ``make plots``
-   (``doc/plots/compression.tcl``), which prints the compression point.
+   (``doc/plots/compression.tcl``), which prints where V(RFOUT)/V(RFIN) is
+   1 dB down. V(RFIN) falls as the stage compresses, so the output against
+   the available input power reaches 1 dB of compression at a lower level.
 
 Bias trim under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -187,7 +187,7 @@ proc compression::main {} {
     set handle [open [file join $root build plots compression_point.gp] w]
     puts $handle "p1db = $point\nreference = $reference"
     close $handle
-    puts [format "input 1 dB compression point %.2f dBm, gain %.3f dB at %d dBm (extracted core at tt, mid codes)" \
+    puts [format "1 dB compression of V(RFOUT)/V(RFIN) at %.2f dBm available, gain %.3f dB at %d dBm (extracted core at tt, mid codes)" \
         $point $reference [lindex $powers 0]]
 }
 

@@ -239,17 +239,9 @@ The model bench (`benches/model.tcl`) runs ngspice three times at its corner. Th
 | nf_db, transistor_nf_db | noise figure at 2.44 GHz |
 | a1, a3_per_v2, rin_ohm, xin_ohm | the fitted parameters |
 
-iip3_dbm lies above iip3_closed_dbm by the port's mismatch, -20 log10 abs(2 Zin / (Zin + 50 ohm)), which is 1.0 dB at tt and 1.4 dB at ff_hot, because an input under 50 ohm takes less than half the EMF.
+iip3_dbm lies above iip3_closed_dbm by the port's mismatch, -20 log10 abs(2 Zin / (Zin + 50 ohm)), because an input under 50 ohm takes less than half the EMF.
 
-| Corner | a1 | a3 (1/V2) | rin (ohm) | xin (ohm) | nf (dB) | Gain error (dB) | IIP3 (dBm) | Closed form (dBm) | Top level under P1dB (dB) | Fit residual (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.9929 | -708.9 | 39.87 | -2.26 | 2.265 | 0.009 | -6.24 | -7.26 | 7.17 | 0.55 |
-| ss_hot | 7.8064 | -579.6 | 39.92 | -3.58 | 2.979 | 0.030 | -6.46 | -7.46 | 6.95 | 0.17 |
-| ss_cold | 8.8501 | -568.1 | 42.99 | -3.65 | 1.752 | 0.029 | -6.17 | -6.83 | 7.24 | 0.19 |
-| ff_hot | 8.4460 | -583.0 | 36.82 | -2.21 | 2.769 | 0.013 | -5.73 | -7.14 | 7.69 | 1.14 |
-| ff_cold | 9.4764 | -546.1 | 39.31 | -2.73 | 1.650 | 0.011 | -5.27 | -6.36 | 8.16 | 0.50 |
-
-The figures are from the model bench's runs in `signoff run signoff/geltrimlna.toml` (the same as `signoff sim signoff/geltrimlna.toml model --corner CORNER`), the model fitted to the extracted layout. The top level is nearest its limit at ss_hot.
+The fitted parameters and the model's figures at each corner are given once, in the datasheet's table of the Verilog-A model fitted to the extracted core (Figures by corner), which `make datasheet` writes from the model bench's runs in `signoff run signoff/geltrimlna.toml` (the same as `signoff sim signoff/geltrimlna.toml model --corner CORNER`).
 
 ## Benches
 
