@@ -25,7 +25,7 @@ rst_n, sclk, sen_n, sdi --> geltrimlna_trim (routed, sky130hd) --pd, bias[3:0], 
 
 ## Results
 
-Every amplifier figure below comes from the extracted layout: lna_core drawn by its layout scripts, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad, the ground return and the drawn path parasitics, with VDD and VDDF each fed through the 1 nH bond-wire model. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` as `.ci/run` ran it in a fresh clone of commit dd786a5 (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15); the runs of commits 0673978, 829c371 and b69c162 gave the same figures to the digits shown, and later commits change documents only. The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (2.27 ohm) is in series in every figure; the sign-off run's tt noise deck run once more with it at 1 mohm (before it moved into the path table as r_m1_gate, at 2.27 ohm) puts its cost at 0.15 dB (2.56 against 2.41 dB). The three model rows come from the model bench at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from the logic bench (the RTL in Icarus) and the flow bench (the routed layout of the stock flow at its slow and fast Liberty corners).
+Every amplifier figure below comes from the extracted layout: lna_core drawn by its layout scripts, extracted by Magic (capacitance only) and rejoined with the Pi models, the pad, the ground return and the drawn path parasitics, with VDD and VDDF each fed through the 1 nH bond-wire model. The worst corner of each row is from `signoff run signoff/geltrimlna.toml` as `.ci/run` ran it in a fresh clone of commit dd786a5 (five corners, 20 mismatch samples of the bias bench at each, the trim at iref_scale 0.85, 1.0 and 1.15); the runs of commits 0673978, 829c371 and b69c162 gave the same figures to the digits shown, as did a fresh-clone run of 95459e6 (its datasheet tables equal the committed ones), and later commits change no circuit, bench, layout or configuration. The tt column is the same run's figure at tt, which `make results` (`signoff sim signoff/geltrimlna.toml BENCH --corner tt --samples 0`) repeats, with mid codes unless noted. M1's estimated gate resistance (2.27 ohm) is in series in every figure; the sign-off run's tt noise deck run once more with it at 1 mohm (before it moved into the path table as r_m1_gate, at 2.27 ohm) puts its cost at 0.15 dB (2.56 against 2.41 dB). The three model rows come from the model bench at each of the five corners, and their figures are the Verilog-A model's, fitted to the extracted layout. The power-down and wake rows run the extracted core with the routed trim register beside it as the kit's standard cells from the kit's SPICE, whose own wiring is not extracted, so the sign-off run labels them met on the schematic. The trim register's rows are judged once, not at each corner, and their figures come from the logic bench (the RTL in Icarus) and the flow bench (the routed layout of the stock flow at its slow and fast Liberty corners).
 
 | Row | Limit | Worst | Corner | tt | Source |
 |---|---|---|---|---|---|
@@ -278,4 +278,8 @@ Five planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## Open items
 
-`signoff/pending` holds three rows. The project's own row follower_current_reading says that the tran bench reads the follower's current at VDDF's ideal source, which the bond wire and the VDDF tile now filter, so the follower_current row (2.34 mA at ss_cold) no longer sees MF's own lowest current over a cycle; before the tile the same bench read 1.97 mA there with the same DC current. The other two rows are of `signoff/lna_core_rc.toml` and both start 'tool:'. That configuration asks signoff for lna_core's resistance extraction (`parasitics = "rc"`) on every CI run, with the core's supply row on it. Magic 8.3.629 crashes there (exit -11, "Cell flat boundary was redefined"). Of the leaves alone, lna_stage and lna_decap crash the same way, the two with a metal1 resistor (RDEG and RDAMP). With the metal1 resistor marker removed from a copy of the GDS, both and the whole core extract with resistance, which is the fault reported for Magic's extresist on metal resistors (RTimothyEdwards/magic issue 528). The stand-in is the path table of `make layout`, whose paths with a node of their own are in every row of `signoff/geltrimlna.toml`. Every row of the specification and every project row is met on the extracted core at all five corners, the two stretch rows are met, and all five planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction with the drawn paths stated, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
+`signoff/pending` holds twelve rows. The project's own row follower_current_reading says that the tran bench reads the follower's current at VDDF's ideal source, which the bond wire and the VDDF tile now filter, so the follower_current row (2.34 mA at ss_cold) no longer sees MF's own lowest current over a cycle; before the tile the same bench read 1.97 mA there with the same DC current. The other two rows are of `signoff/lna_core_rc.toml` and both start 'tool:'. That configuration asks signoff for lna_core's resistance extraction (`parasitics = "rc"`) on every CI run, with the core's supply row on it. Magic 8.3.629 crashes there (exit -11, "Cell flat boundary was redefined"). Of the leaves alone, lna_stage and lna_decap crash the same way, the two with a metal1 resistor (RDEG and RDAMP). With the metal1 resistor marker removed from a copy of the GDS, both and the whole core extract with resistance, which is the fault reported for Magic's extresist on metal resistors (RTimothyEdwards/magic issue 528). The stand-in is the path table of `make layout`, whose paths with a node of their own are in every row of `signoff/geltrimlna.toml`.
+
+The other nine rows are the parts not yet built, each with the best figure known and the run it comes from: the tank's RF loop closed locally (R44), the supply damped in series (R45), a path table that follows the drawing (R46), the VDDF tile on a node of its own (R47), the RF rows on the core's own resistance extraction (R50, where the design review's run reads a noise figure of 4.67 dB at ss_hot, over the specification's 4.5 dB), the register's repairs (R33 to R37, R42), the macro with its LEF and Verilog view (R48), the sub-GHz band (R39, R40, R49) and lower power (R41). The R numbers are those of the design review of the architecture.
+
+Every row of the specification and every project row is met on the capacitance extraction with the drawn paths at all five corners, the two stretch rows are met, and all five planted faults are caught. What was not simulated is listed in the datasheet (no periodic noise analysis, a capacitance-only extraction with the drawn paths stated, the register's own wiring not extracted, no ESD device in the core). The design review is kept in `doc/design_review.rst`, and the notes on design failures met on the way are in `doc/notes/`.
