@@ -274,7 +274,7 @@ Five planted faults stand as [[fault]] entries, each a patch in `tests/faults/` 
 
 ## CI
 
-`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core and its path table from the layout scripts, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault), `signoff run signoff/lna_core_rc.toml` (the resistance extraction, open with its two 'tool:' rows) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped, long_frame_applied and source_bus_end_tap faults. In the last `.ci/run` in a fresh clone with an empty HOME (commit dd786a5, 8 cores, nothing else running), the whole run took 1735 s of wall time: the spec check of the models configuration 1315 s, its four faults 266 s, and the build, the product tests and the two lna_core configurations the rest. The five wake runs start about 5 minutes into the spec check and run side by side for about 7 minutes. The fresh-clone runs before it, of commits 0673978, 829c371 and b69c162, took 1480 s, 1546 s and 1778 s, so the run sits close to the 30-minute budget. `.ci/run` prints its own wall time.
+`.ci/run` checks the tools, then runs `make test`: the netlists from xschem, the drawn core and its path table from the layout scripts, the trim register through the stock flow and its netlist of kit cells (`make register`), the compiled model, the product tests, `signoff run signoff/lna_core.toml` (DRC in Magic and KLayout, LVS, extraction, the core's supply row at three corners, and the tank_bridge_missing fault), `signoff run signoff/lna_core_rc.toml` (the resistance extraction, open with its two 'tool:' rows) and `signoff run signoff/geltrimlna.toml` on the extraction at all five corners, with 20 mismatch samples of the bias bench at each, the trim at three reference currents, the model, powerdown and wake benches at every corner, the register's logic and flow benches once, and the bias_bits_reversed, load_inductor_swapped, long_frame_applied and source_bus_end_tap faults. In the last `.ci/run` in a fresh clone with an empty HOME (commit 117c971, nothing else running), the whole run took 2882 s of wall time: the spec check of the models configuration 2124 s, its four faults 562 s, and the build, the product tests and the two lna_core configurations the rest. The run of 95459e6 before it took 2979 s (spec 2234 s, faults 547 s). The fresh-clone run of dd786a5 took 1735 s (spec 1315 s, faults 266 s), and no circuit, bench or configuration changed between it and these two runs, so the difference lies in the machine. The last two runs are over the 30-minute aim. The five wake runs start about 5 minutes into the spec check and run side by side. `.ci/run` prints its own wall time.
 
 ## Open items
 
